@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------------
+* fixture.spice    source, load and tuning around the filter
+* ----------------------------------------------------------------------------
+
+.include ../cells/highpass.spice
+.include ../cells/core.spice
+.include ../cells/wire_loads.spice
+.include settings.spice
+
+* supply source impedance
+rsup     vsupply  vdd    1
+
+* input and reference sources, pin and pad
+rinpad   iin      0      1g
+cinpad   iin      0      1.5p
+iref     0        iref   {iref}
+rrefpad  iref     0      1g
+crefpad  iref     0      1.5p
+
+* output into the fixed node through a probe
+vprobe   iout     vo     0
+vload    vo       0      {vout}
+
+* tuning current, a PTAT voltage across a resistor matched to Rf
+bptat    ptat     0      v = {vtune} * (temper + 273.15) / 300.15
+xrbench  ptat     pm     0  sky130_fd_pr__res_xhigh_po  w={rf_w}  l={rf_l}
+vpm      pm       0      0
+ftune    0        itune  vpm  1
+
+xdut     vdd  0  iin  iout  iref  itune  highpass

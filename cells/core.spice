@@ -1,0 +1,16 @@
+* ----------------------------------------------------------------------------
+* core.spice    leapfrog core, integrators, capacitors and tuning
+* ----------------------------------------------------------------------------
+
+.subckt core vdd vss s ca cb itune pb pc nb nc
+
+* integrator A drives the summing node, B drives CA
+xinta   vdd vss ca s  ref va vb pb pc nb nc  integrator
+xintb   vdd vss cb ca ref va vb pb pc nb nc  integrator
+
+xcaps   ca cb vss  capacitors
+xtune   vdd vss va vb itune ref pb pc nb nc  tuning
+
+xwires  vss ca cb va vb ref  wire_loads_core
+
+.ends core

@@ -1,0 +1,14 @@
+* ----------------------------------------------------------------------------
+* highpass.spice    leapfrog high-pass filter, top level
+* ----------------------------------------------------------------------------
+
+.subckt highpass vdd vss iin iout iref itune
+
+xbias    vdd vss iref nb nc pb pc pbd pcl       bias_tree
+xinput   vdd vss iin s nc pbd pcl               input_mirror
+xoutput  vdd vss s iout ca cb nb nc pcl         output_mirror
+xcore    vdd vss s ca cb itune pb pc nb nc      core
+
+xwires   vss iin iout s ca cb nb nc pb pc       wire_loads_top
+
+.ends highpass

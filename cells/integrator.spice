@@ -1,0 +1,67 @@
+* ----------------------------------------------------------------------------
+* integrator.spice    transconductance integrator, flipped-voltage follower pair
+* ----------------------------------------------------------------------------
+
+.subckt integrator vdd vss cap out ref va vb pb pc nb nc
+
+* follower halves, signal and reference
+xsignal     vdd  vss  cap  ecap  ecap  out     ref  va  vb  pb  pc  nb  integrator_half
+xreference  vdd  vss  ref  eref  eref  mirror  ref  va  vb  pb  pc  nb  integrator_half
+
+* degeneration between the two E nodes
+xdegen      ecap  eref  vss  integrator_degeneration
+
+* output mirror, reference-half current into out
+xmpd   mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58   ; 100 um2 for mirror matching
+xmpo   out     mirror  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58   ; 100 um2 for mirror matching
+
+.ends integrator
+
+* ----------------------------------------------------------------------------
+* Follower half
+* ----------------------------------------------------------------------------
+
+* The shunt drain is a port of its own, so the loop testbench can open the
+* follower loop at the drain of M4. The integrator ties it to e.
+
+.subckt integrator_half vdd vss gate e shunt drain casc va vb pb pc nb
+
+* follower current, two pb units
+xpu1   pu1   pb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=20  ad=0.29   as=0.29   pd=2.58   ps=2.58    ; bias unit, 20 nA
+xpc1   x     pc    pu1   vdd  sky130_fd_pr__pfet_01v8  w=1    l=2   ad=0.29   as=0.29   pd=2.58   ps=2.58    ; bias cascode unit
+xpu2   pu2   pb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=20  ad=0.29   as=0.29   pd=2.58   ps=2.58    ; bias unit, 20 nA
+xpc2   x     pc    pu2   vdd  sky130_fd_pr__pfet_01v8  w=1    l=2   ad=0.29   as=0.29   pd=2.58   ps=2.58    ; bias cascode unit
+
+* dominant pole of the follower loop
+xcx    x     vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22   ; about 1 pF, phase margin over 60 degrees
+
+* follower
+xm1    x     gate  e     vss  sky130_fd_pr__nfet_01v8  w=4    l=2   ad=1.16   as=1.16   pd=8.58   ps=8.58    ; pair matching sets the output offset
+
+* level shift, so that X clears the E window with the shunt in weak inversion
+xmf    vdd   x     g2    vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; weak inversion, about 0.4 V shift
+xnu    g2    nb    vss   vss  sky130_fd_pr__nfet_01v8  w=2    l=20  ad=0.58   as=0.58   pd=4.58   ps=4.58    ; bias unit, 50 nA
+
+* shunt
+xm2    t     g2    vss   vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; weak inversion up to 230 nA, saturates at T
+
+* steering pair
+xm4    shunt va    t     vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; weak inversion up to 170 nA, matched to M5
+xm5    d5    vb    t     vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; weak inversion up to 170 nA, matched to M4
+
+* M5 cascode on ref, so both halves see the same M5 drain voltage
+xm6    drain casc  d5    vss  sky130_fd_pr__nfet_01v8  w=4    l=2   ad=1.16   as=1.16   pd=8.58   ps=8.58    ; low DIBL, source near 0.5 V
+
+.ends integrator_half
+
+* ----------------------------------------------------------------------------
+* Degeneration
+* ----------------------------------------------------------------------------
+
+.subckt integrator_degeneration ecap eref vss
+
+* one segment a half
+xrcap  ecap  rmid  vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=571   ; 4.2 MOhm, n = 1 gives 0.88 of 320 Hz at tt
+xrref  eref  rmid  vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=571   ; 4.2 MOhm, n = 1 gives 0.88 of 320 Hz at tt
+
+.ends integrator_degeneration

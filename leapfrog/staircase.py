@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# staircase.py    full scale and idle output from one tone staircase
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from leapfrog import measure
+
+TONE_HZ = 1000.0
+WINDOW_S = 2e-3
+FULL_SCALE_THD = 0.01
+
+
+@dataclass
+class Staircase:
+    levels: np.ndarray          # input tone amplitude of each step, A peak
+    thd: np.ndarray             # output THD of each step, ratio
+    output: np.ndarray          # output tone amplitude of each step, A peak
+    idle: float                 # mean output over the quiet lead-in, A
+    fullscale: float            # input amplitude at 1% THD, A peak
+    fullscale_output: float     # output amplitude at that level, A peak
+
+
+def plateaus(t, envelope):
+    """Flat parts of the envelope as (level, start, end), in time order."""
+    t = np.asarray(t, dtype=float)
+    envelope = np.asarray(envelope, dtype=float)
+    if t.size != envelope.size or t.size < 3:
+        raise ValueError("time and envelope: equal lengths of three or more needed")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time is not monotonic")
+    span = np.max(np.abs(envelope))
+    if not span > 0:
+        raise ValueError("envelope: no step above zero")
+
+    flat = []
+    start = 0
+    for index in range(1, t.size + 1):
+        if index == t.size or abs(envelope[index] - envelope[start]) > 1e-6 * span:
+            if t[index - 1] - t[start] >= WINDOW_S * 0.999:
+                flat.append((float(envelope[start]), float(t[start]), float(t[index - 1])))
+            start = index
+    return flat
+
+
+def analyse(t, output, envelope):
+    """Idle output, THD of every step and the 1% THD full scale."""
+    t = np.asarray(t, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if output.size != t.size:
+        raise ValueError("time and output: unequal lengths")
+    flat = plateaus(t, envelope)
+
+    # quiet lead-in
+    if not flat or flat[0][0] != 0.0:
+        raise ValueError("staircase: no quiet lead-in at the start")
+    _, start, end = flat[0]
+    quiet = (t >= end - WINDOW_S) & (t <= end)
+    idle = float(np.trapezoid(output[quiet], t[quiet]) / (t[quiet][-1] - t[quiet][0]))
+
+    # tone steps
+    levels, thd_values, amplitudes = [], [], []
+    for level, start, end in flat[1:]:
+        if level <= 0:
+            raise ValueError(f"staircase: step of level {level:g} after the lead-in")
+        window = (t >= end - WINDOW_S - 1e-9) & (t <= end + 1e-9)
+        levels.append(level)
+        thd_values.append(measure.thd(t[window], output[window], TONE_HZ))
+        amplitudes.append(measure.tone_amplitude(t[window], output[window], TONE_HZ))
+    if len(levels) < 2:
+        raise ValueError("staircase: fewer than two tone steps")
+
+    levels = np.array(levels)
+    thd_values = np.array(thd_values)
+    amplitudes = np.array(amplitudes)
+    fullscale = measure.level_at_thd(levels, thd_values, FULL_SCALE_THD)
+    gain = np.interp(np.log(fullscale), np.log(levels), amplitudes / levels)
+    return Staircase(levels, thd_values, amplitudes, idle, fullscale, fullscale * gain)
