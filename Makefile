@@ -25,7 +25,7 @@ signoff:
 	exit $$status
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 model: build/model/highpass.osdi
 

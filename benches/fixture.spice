@@ -22,9 +22,14 @@ vprobe   iout     vo     0
 vload    vo       0      {vout}
 
 * tuning current, a PTAT voltage across a resistor matched to Rf
-bptat    ptat     0      v = {vtune} * (temper + 273.15) / 300.15
+* The PTAT voltage is scaled by a unit source, so that source stepping in
+* the operating-point search ramps it with the supplies. Left at full
+* value, it drove itune far below vss while the filter was still off.
+vunit    unit     0      1
+bptat    ptat     0      v = {vtune} * (temper + 273.15) / 300.15 * v(unit)
 xrbench  ptat     pm     0  sky130_fd_pr__res_xhigh_po  w={rf_w}  l={rf_l}
 vpm      pm       0      0
 ftune    0        itune  vpm  1
 
 xdut     vdd  0  iin  iout  iref  itune  highpass
+

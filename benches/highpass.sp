@@ -13,6 +13,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* op first, since the transient's own operating-point search can settle
+* on a false solution of the kit's poly resistor, and it starts from this
+op
 tran 5u 82m 0 10u
 wrdata highpass_tran.txt i(vprobe)
 .endc

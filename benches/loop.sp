@@ -3,47 +3,43 @@ follower loop phase margin
 * loop.sp    follower loop phase margin of one integrator
 * ----------------------------------------------------------------------------
 
-* The bias lines are ideal stand-ins until the bias tree is in place. Each
-* follower loop is opened at the drain of M4 in its own copy of the
+* The bias lines come from the bias tree, fed from iref as in the filter.
+* Each follower loop is opened at the drain of M4 in its own copy of the
 * integrator halves, the drain held at AC ground by a large capacitor and
 * fed its DC through a large inductor, and the loop gain is the current
-* returned by M4 over a test current injected into E.
+* returned by M4 over a test current injected into E. A whole integrator,
+* its loop closed, sits beside the copies with the same bias, and its E
+* level is the check that the opened copies sit at the same operating point.
 
-.param vtune_100  = -0.0474
-.param vtune_320  = 0
-.param vtune_1000 = 0.0483
-.param vtune      = 0
-.param offset     = 0
+.include settings.spice
+.param offset = 0
 
 * ----------------------------------------------------------------------------
-* Supplies and bias line stand-ins
+* Supply, bias tree and tuning
 * ----------------------------------------------------------------------------
 
 vsup    vdd     0       {vdd}
-vbias   vbias   0       {vdd}
+iref    0       nb      {iref}
+xbias   vdd  0  nb  nc  pb  pc  pbd  pcl  bias_tree
 
-xpbd    pb      pb      vbias   vbias   sky130_fd_pr__pfet_01v8  w=1   l=20
-ipb     pb      0       20n
-vpcs    vbias   pcs     0.2
-xpcd    pc      pc      pcs     vbias   sky130_fd_pr__pfet_01v8  w=1   l=2
-ipc     pc      0       20n
-
-xnbd    nb      nb      0       0       sky130_fd_pr__nfet_01v8  w=2   l=20
-inb     vbias   nb      50n
-vncs    ncs     0       0.2
-xncd    nc      nc      ncs     0       sky130_fd_pr__nfet_01v8  w=2   l=2
-inc     vbias   nc      50n
-
-* ----------------------------------------------------------------------------
-* Tuning block and tuning current
-* ----------------------------------------------------------------------------
-
-bptat   ptat    0       v = {vtune} * (temper + 273.15) / 300.15
-xrbench ptat    pm      0       sky130_fd_pr__res_xhigh_po  w=0.35  l=182
+* The PTAT voltage is scaled by a unit source, so that source stepping in
+* the operating-point search ramps it with the supplies. Left at full
+* value, it drove itune far below vss while the filter was still off.
+vunit    unit     0      1
+bptat   ptat    0       v = {vtune} * (temper + 273.15) / 300.15 * v(unit)
+xrbench ptat    pm      0       sky130_fd_pr__res_xhigh_po  w={rf_w}  l={rf_l}
 vpm     pm      0       0
 ftune   0       itune   vpm     1
 
-xtune   vdd  0  va  vb  itune  ref  pb  pc  nb  nc  tuning
+xtune   vdd  0  va  itune  ref  pb  pc  nb  nc  tuning
+
+* ----------------------------------------------------------------------------
+* Closed integrator, the operating-point check
+* ----------------------------------------------------------------------------
+
+vcapc   capc    ref     {offset}
+xclosed vdd  0  capc  outc  ref  va  itune  pb  pc  nb  nc  integrator
+voutc   outc    0       1.0
 
 * E is moved across its full-scale swing by offsetting cap against ref
 vcap    cap     ref     {offset}
@@ -52,8 +48,8 @@ vcap    cap     ref     {offset}
 * Copy 1, signal-half loop opened
 * ----------------------------------------------------------------------------
 
-xsig1   vdd  0  cap  ecap1  open1  out1  ref  va  vb  pb  pc  nb  integrator_half
-xref1   vdd  0  ref  eref1  eref1  mir1  ref  va  vb  pb  pc  nb  integrator_half
+xsig1   vdd  0  cap  ecap1  open1  out1  ref  va  itune  pb  pc  nb  integrator_half
+xref1   vdd  0  ref  eref1  eref1  mir1  ref  va  itune  pb  pc  nb  integrator_half
 xdeg1   ecap1  eref1  0  integrator_degeneration
 vout1   out1    0       1.0
 vmir1   mir1    0       1.3
@@ -67,8 +63,8 @@ iinj1   0       ecap1   dc 0  ac 1
 * Copy 2, reference-half loop opened
 * ----------------------------------------------------------------------------
 
-xsig2   vdd  0  cap  ecap2  ecap2  out2  ref  va  vb  pb  pc  nb  integrator_half
-xref2   vdd  0  ref  eref2  open2  mir2  ref  va  vb  pb  pc  nb  integrator_half
+xsig2   vdd  0  cap  ecap2  ecap2  out2  ref  va  itune  pb  pc  nb  integrator_half
+xref2   vdd  0  ref  eref2  open2  mir2  ref  va  itune  pb  pc  nb  integrator_half
 xdeg2   ecap2  eref2  0  integrator_degeneration
 vout2   out2    0       1.0
 vmir2   mir2    0       1.3
@@ -89,15 +85,7 @@ set worst = 180
 
 foreach setting 100 320 1000
   foreach shift -0.135 0 0.135
-    if $setting = 100
-      alterparam vtune = -0.0474
-    end
-    if $setting = 320
-      alterparam vtune = 0
-    end
-    if $setting = 1000
-      alterparam vtune = 0.0483
-    end
+    alterparam setting = $setting
     alterparam offset = $shift
     reset
 
@@ -107,6 +95,10 @@ foreach setting 100 320 1000
     set edc1 = "$&edc"
     let edc = v(eref2)
     set edc2 = "$&edc"
+    let edc = v(xclosed.ecap)
+    set eclosed1 = "$&edc"
+    let edc = v(xclosed.eref)
+    set eclosed2 = "$&edc"
     ac dec 20 10 1e9
 
     * both copies, crossing found by a scan so that no stale value survives
@@ -114,9 +106,11 @@ foreach setting 100 320 1000
       if $copy = 1
         let loopgain = -i(vret1)
         set edc = $edc1
+        set eclosed = $eclosed1
       else
         let loopgain = -i(vret2)
         set edc = $edc2
+        set eclosed = $eclosed2
       end
       let magnitude = db(loopgain)
       let phase = 180 / pi * cph(loopgain)
@@ -132,10 +126,11 @@ foreach setting 100 320 1000
         end
         let k = k + 1
       end
-      if $edc < 0.2
-        let margin = 0
-      end
-      if $edc > 0.8
+      * an opened copy away from the closed integrator's E sits on a
+      * false operating point, and its margin counts as zero
+      let gap = abs($edc - $eclosed)
+      if gap > 0.02
+        echo "opened copy $copy at E $edc V, closed integrator at $eclosed V"
         let margin = 0
       end
       echo "setting $setting Hz, offset $shift V, half $copy, E $edc V, margin $&margin deg"

@@ -23,23 +23,38 @@ report("offset_na", stairs.idle * 1e9)
 report("offset_pct", 100 * stairs.idle / stairs.fullscale)
 
 # added input DC that rails integrator A, both ways
-added, response = load("offset_dc.txt", "i(vprobe)")
-order = np.argsort(added)
-added, response = added[order], response[order]
-if not added[0] < 0 < added[-1]:
-    raise SystemExit("offset: the DC sweep does not span zero")
-moved = np.abs(response - np.interp(0.0, added, response))
+STEP_A = 48e-9
+STEP_AT = 2e-3
+BASELINE_S = 1e-3
+FINAL_S = 1e-3
+SETTLED_A = 0.2e-9
 
-margins = []
-for side in (added > 0, added < 0):
-    steps, shifts = np.abs(added[side]), moved[side]
-    steps, shifts = steps[np.argsort(steps)], shifts[np.argsort(steps)]
-    beyond = np.flatnonzero(shifts > RAILED_A)
-    if beyond.size == 0:
-        raise SystemExit(f"offset: integrator A not railed within {steps[-1] * 1e9:g} nA")
-    upper = beyond[0]
-    lower = max(upper - 1, 0)
-    margins.append(float(np.interp(RAILED_A, shifts[[lower, upper]], steps[[lower, upper]])))
+
+def absorbed(name):
+    """DC that integrator A absorbs out of a step of STEP_A.
+
+    The output's shift after the step has settled is the part of the step
+    that A cannot take. A shift of less than RAILED_A means that A took the
+    whole step, and the step is returned as a lower bound of its reach.
+    """
+    t, output = load(name, "i(vprobe)")
+    if t[-1] < STEP_AT + 4 * FINAL_S:
+        raise SystemExit(f"offset: {name} ends before the step has settled")
+    before = (t >= STEP_AT - BASELINE_S) & (t < STEP_AT)
+    last = t >= t[-1] - FINAL_S
+    previous = (t >= t[-1] - 2 * FINAL_S) & ~last
+    baseline = np.mean(output[before])
+    shift = abs(np.mean(output[last]) - baseline)
+    drift = abs(np.mean(output[last]) - np.mean(output[previous]))
+    if drift > SETTLED_A:
+        raise SystemExit(f"offset: {name} still moves by {drift * 1e9:g} nA a millisecond at its end")
+    if shift < RAILED_A:
+        print(f"note: {name}: integrator A took the whole {STEP_A * 1e9:g} nA step, a lower bound is taken")
+        return STEP_A
+    return STEP_A - shift
+
+
+margins = [absorbed("offset_step_pos.txt"), absorbed("offset_step_neg.txt")]
 report("railed_pos_na", margins[0] * 1e9)
 report("railed_neg_na", margins[1] * 1e9)
 

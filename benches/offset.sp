@@ -4,6 +4,8 @@
 
 vsup   vsupply  0     {vdd}
 idc    0        iin   dc 0  ac 1
+istep  0        iin   pwl(0 0  2m 0  2.1m {step}  1 {step})
+.param step = 0
 
 .control
 set num_threads=1
@@ -12,14 +14,31 @@ set wr_vecnames
 option numdgt=7
 
 * idle output and full scale at the 320 Hz setting
+* op first, since the transient's own operating-point search can settle
+* on a false solution of the kit's poly resistor, and it starts from this
+op
 tran 2u 33m 0 5u
 wrdata offset_tran.txt i(vprobe) v(env)
 
-* DC that integrator A can still absorb at the 100 Hz setting
+* DC that integrator A can still absorb at the 100 Hz setting. A DC step
+* beyond A's reach leaves the output moved by the part that A cannot take.
+* A DC sweep was tried first, and under the sign-off tool's settings every
+* point fell back to gmin stepping.
 alterparam setting = 100
+alterparam tone = 0
+alterparam step = 48n
 reset
-dc idc -40n 40n 1n
-wrdata offset_dc.txt i(vprobe)
+op
+tran 10u 16m 0 40u
+wrdata offset_step_pos.txt i(vprobe)
+alterparam step = -48n
+reset
+op
+tran 10u 16m 0 40u
+wrdata offset_step_neg.txt i(vprobe)
+alterparam step = 0
+reset
+op
 ac dec 10 1k 1k
 wrdata offset_ac.txt i(vprobe)
 .endc

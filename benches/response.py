@@ -9,10 +9,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from leapfrog.bench import load, report
-from leapfrog.measure import cutoff_hz, gain_db_at
+import numpy as np
+
+from leapfrog.measure import cutoff_hz, db, gain_db_at
 
 f, h = load("response.txt", "i(vprobe)")
 fc = cutoff_hz(f, h)
 report("fc_hz", fc)
 report("gain_10fc_db", gain_db_at(f, h, 10 * fc))
+report("peaking_db", float(np.max(db(h))) - gain_db_at(f, h, 10 * fc))
 report("atten_quarter_db", -gain_db_at(f, h, fc / 4))

@@ -18,8 +18,8 @@ t, output, envelope = load("ripple_tran.txt", "i(vprobe)", "v(env)")
 stairs = analyse(t, output, envelope)
 report("fullscale_na", stairs.fullscale * 1e9)
 
-f, ripple = load("ripple_ac.txt", "i(vprobe)")
 for label, frequency in (("1k", 1e3), ("100k", 1e5)):
+    f, ripple = load(f"ripple_{label}.txt", "i(vprobe)")
     index = int(np.argmin(np.abs(f - frequency)))
     if abs(f[index] - frequency) > 1e-6 * frequency:
         raise SystemExit(f"ripple: no point at {frequency:g} Hz")

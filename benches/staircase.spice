@@ -12,4 +12,5 @@ venv   env  0  pwl(0 0  3m 0
 +                  19m 75n  23m 75n
 +                  24m 100n 28m 100n
 +                  29m 140n 33m 140n)
-bstair 0    iin  i = v(env) * sin(2 * pi * 1000 * time)
+bstair 0    iin  i = {tone} * v(env) * sin(2 * pi * 1000 * time)
+.param tone = 1

@@ -8,6 +8,9 @@ set num_threads=1
 alterparam setting = 1000
 reset
 option numdgt=7
+* op first, since the transient's own operating-point search can settle
+* on a false solution of the kit's poly resistor, and it starts from this
+op
 tran 5u 3m 0 20u
 meas tran idd avg i(vsup) from=2m to=3m
 let idd_ua = -idd * 1e6

@@ -2,14 +2,13 @@
 * bias_tree.spice    gate lines of the unit current sources from iref
 * ----------------------------------------------------------------------------
 
-.subckt bias_tree vdd vss iref nb nc pb pc pbd pcl
+.subckt bias_tree vdd vss nb nc pb pc pbd pcl
 
-* reference diode, cascoded
-xref1   iref   nc     nref   vss   sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; cascode unit, 50 nA
-xref2   iref   nc     nref   vss   sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; cascode unit, 50 nA
+* reference diode, cascoded, with the nb line on its drain (the iref pin)
+xref1   nb     nc     nref   vss   sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; cascode unit, 50 nA
+xref2   nb     nc     nref   vss   sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; cascode unit, 50 nA
 xref3   nref   nb     vss    vss   sky130_fd_pr__nfet_01v8      w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   ; nb unit, 50 nA
 xref4   nref   nb     vss    vss   sky130_fd_pr__nfet_01v8      w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   ; nb unit, 50 nA
-xrefr   iref   nb     vss          sky130_fd_pr__res_xhigh_po   w=0.35 l=10                                           ; about 75 kOhm, pole well above the loop's unity gain
 
 * nc, weak diode
 xncs    nc     pb     vdd    vdd   sky130_fd_pr__pfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58   ; pb unit, 20 nA
@@ -20,7 +19,7 @@ xnc4    nc3    nc     nc4    vss   sky130_fd_pr__nfet_01v8      w=0.5  l=20   ad
 xnc5    nc4    nc     vss    vss   sky130_fd_pr__nfet_01v8      w=0.5  l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58   ; stack
 
 * pb, diode of five units
-xpbs1   pb     nb     vss    vss   sky130_fd_pr__nfet_01v8      w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   ; nb unit, 50 nA
+xpbs1   pb     nb     vss    vss   sky130_fd_pr__nfet_01v8      w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   ; nb unit, 50 nA; no nc cascode, since nc needs pb to start
 xpbs2   pb     nb     vss    vss   sky130_fd_pr__nfet_01v8      w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   ; nb unit, 50 nA
 xpb1    pb     pc     pref   vdd   sky130_fd_pr__pfet_01v8      w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   ; cascode unit, 20 nA
 xpb2    pb     pc     pref   vdd   sky130_fd_pr__pfet_01v8      w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   ; cascode unit, 20 nA
@@ -43,7 +42,7 @@ xpc2    pc1    pc     vdd    vdd   sky130_fd_pr__pfet_01v8      w=1    l=20   ad
 xpls1   pcl    nc     pln    vss   sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; cascode unit, 50 nA
 xpls2   pln    nb     vss    vss   sky130_fd_pr__nfet_01v8      w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   ; nb unit, 50 nA
 xpl1    pcl    pcl    pla    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58   ; mirror drains 0.22 V below their sources
-xplr    vdd    pla    vdd          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, 0.1 V at 50 nA as in the mirrors
+xplr    vdd    pla    vss          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, 0.1 V at 50 nA as in the mirrors
 
 * pbd, degenerated diode of five units
 xpds1   pbd    nc     pdn1   vss   sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; cascode unit, 50 nA
@@ -57,8 +56,8 @@ xpd4    pdd    pbd    pda    vdd   sky130_fd_pr__pfet_01v8      w=1    l=20   ad
 xpd5    pdd    pbd    pda    vdd   sky130_fd_pr__pfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58   ; pb unit size, 20 nA
 xpd6    pdd    pbd    pda    vdd   sky130_fd_pr__pfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58   ; pb unit size, 20 nA
 xpd7    pdd    pbd    pda    vdd   sky130_fd_pr__pfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58   ; pb unit size, 20 nA
-xpdr1   vdd    pda    vdd          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, two give 0.1 V at 100 nA
-xpdr2   vdd    pda    vdd          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, two give 0.1 V at 100 nA
+xpdr1   vdd    pda    vss          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, two give 0.1 V at 100 nA
+xpdr2   vdd    pda    vss          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, two give 0.1 V at 100 nA
 
 * line bypass
 xcnb    vss    nb     vss    vss   sky130_fd_pr__nfet_01v8      w=10   l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58  ; MOS capacitor, about 1 pF

@@ -5,12 +5,12 @@
 .subckt core vdd vss s ca cb itune pb pc nb nc
 
 * integrator A drives the summing node, B drives CA
-xinta   vdd vss ca s  ref va vb pb pc nb nc  integrator
-xintb   vdd vss cb ca ref va vb pb pc nb nc  integrator
+xinta   vdd vss ca s  ref va itune pb pc nb nc  integrator
+xintb   vdd vss cb ca ref va itune pb pc nb nc  integrator
 
 xcaps   ca cb vss  capacitors
-xtune   vdd vss va vb itune ref pb pc nb nc  tuning
+xtune   vdd vss va itune ref pb pc nb nc  tuning
 
-xwires  vss ca cb va vb ref  wire_loads_core
+xwires  vss ca cb va itune ref  wire_loads_core
 
 .ends core

@@ -4,11 +4,11 @@
 
 .subckt highpass vdd vss iin iout iref itune
 
-xbias    vdd vss iref nb nc pb pc pbd pcl       bias_tree
+xbias    vdd vss iref nc pb pc pbd pcl            bias_tree
 xinput   vdd vss iin s nc pbd pcl               input_mirror
-xoutput  vdd vss s iout ca cb nb nc pcl         output_mirror
-xcore    vdd vss s ca cb itune pb pc nb nc      core
+xoutput  vdd vss s iout ca cb iref nc pcl       output_mirror
+xcore    vdd vss s ca cb itune pb pc iref nc    core
 
-xwires   vss iin iout s ca cb nb nc pb pc       wire_loads_top
+xwires   vss iin iout s ca cb iref nc pb pc     wire_loads_top
 
 .ends highpass

@@ -60,8 +60,9 @@ xm6    drain casc  d5    vss  sky130_fd_pr__nfet_01v8  w=4    l=2   ad=1.16   as
 
 .subckt integrator_degeneration ecap eref vss
 
-* one segment a half
-xrcap  ecap  rmid  vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=571   ; 4.2 MOhm, n = 1 gives 0.88 of 320 Hz at tt
-xrref  eref  rmid  vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=571   ; 4.2 MOhm, n = 1 gives 0.88 of 320 Hz at tt
+* Both halves are drawn as one device. A node between two series devices
+* is left without a DC path, and the operating-point search can then settle
+* on a false solution far outside the rails.
+xrdeg  ecap  eref  vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=1142   ; 8.4 MOhm, two halves of 4.2, n = 1 gives 0.88 of 320 Hz at tt
 
 .ends integrator_degeneration

@@ -6,8 +6,8 @@
 * Copy unit, 50 nA
 * ----------------------------------------------------------------------------
 
-.subckt output_mirror_unit vdd s pcl out
-xr      vdd    a      vdd          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, 0.1 V degeneration at 50 nA
+.subckt output_mirror_unit vdd vss s pcl out
+xr      vdd    a      vss          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, 0.1 V degeneration at 50 nA
 xm      b      s      a      vdd   sky130_fd_pr__pfet_01v8_lvt  w=5    l=20   ad=1.45   as=1.45   pd=10.58  ps=10.58  ; 100 um2, degenerated for matching
 xc      out    pcl    b      vdd   sky130_fd_pr__pfet_01v8_lvt  w=5    l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58  ; low-threshold cascode, 50 nA
 .ends output_mirror_unit
@@ -19,15 +19,15 @@ xc      out    pcl    b      vdd   sky130_fd_pr__pfet_01v8_lvt  w=5    l=2    ad
 .subckt output_mirror vdd vss s iout ca cb nb nc pcl
 
 * diode on s
-xd1     vdd    s      pcl    s      output_mirror_unit
-xd2     vdd    s      pcl    s      output_mirror_unit
+xd1     vdd    vss    s      pcl    s      output_mirror_unit
+xd2     vdd    vss    s      pcl    s      output_mirror_unit
 
 * copies
-xo1     vdd    s      pcl    iout   output_mirror_unit
-xo2     vdd    s      pcl    iout   output_mirror_unit
-xa1     vdd    s      pcl    ca     output_mirror_unit
-xa2     vdd    s      pcl    ca     output_mirror_unit
-xb1     vdd    s      pcl    cb     output_mirror_unit
+xo1     vdd    vss    s      pcl    iout   output_mirror_unit
+xo2     vdd    vss    s      pcl    iout   output_mirror_unit
+xa1     vdd    vss    s      pcl    ca     output_mirror_unit
+xa2     vdd    vss    s      pcl    ca     output_mirror_unit
+xb1     vdd    vss    s      pcl    cb     output_mirror_unit
 
 * sinks
 xoc1    iout   nc     on1    vss   sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; cascode unit

@@ -2,7 +2,7 @@
 * tuning.spice    steering gate lines and the follower reference level
 * ----------------------------------------------------------------------------
 
-.subckt tuning vdd vss va vb itune ref pb pc nb nc
+.subckt tuning vdd vss va itune ref pb pc nb nc
 
 * ----------------------------------------------------------------------------
 * Reference level
@@ -31,7 +31,7 @@ xpcg2  vg    pc    pg2   vdd  sky130_fd_pr__pfet_01v8  w=1    l=2   ad=0.29   as
 * buffer replica, M4 replica and the T level
 xmar   vg    vg    var   vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; replica of the buffer follower
 xm4r   var   var   tr    vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; replica of M4 at rest, 40 nA
-xrt    tr    vss   vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=508   ; 3.7 MOhm, T near 0.15 V at 40 nA
+xrt    tr    vss   vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=447   ; 3.3 MOhm, T near 0.13 V at 40 nA
 
 * ----------------------------------------------------------------------------
 * Buffer, flipped-voltage follower on va
@@ -67,7 +67,6 @@ xcxa   xa    vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22   ; about 1 pF
 
 xrf    va    itune vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=182   ; Rf, matched to the resistor that makes itune
 
-* vb is the itune pin. The link carries no DC current, since vb drives gates only.
-xrlink itune vb    vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=1     ; short wide link, a few hundred ohms
+* The steering gate line vb is the itune pin itself, since it drives gates only.
 
 .ends tuning

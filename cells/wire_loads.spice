@@ -9,12 +9,12 @@
 * Core
 * ----------------------------------------------------------------------------
 
-.subckt wire_loads_core vss ca cb va vb ref
+.subckt wire_loads_core vss ca cb va itune ref
 
 cwca   ca   vss  60f    ; array bus, 44 units around the centroid
 cwcb   cb   vss  60f    ; array bus, 44 units around the centroid
 cwva   va   vss  10f    ; gate line to four steering pairs
-cwvb   vb   vss  10f    ; gate line to four steering pairs
+cwvb   itune  vss  10f    ; gate line to four steering pairs
 cwref  ref  vss  10f    ; gate line to two reference followers
 
 .ends wire_loads_core

@@ -172,19 +172,22 @@ def level_at_thd(levels, thd_values, target=0.01):
 def cutoff_hz(f, h):
     """Half-power (-3.01 dB) frequency of a high-pass response.
 
-    The passband gain is the gain at the highest frequency of the sweep. The
-    sweep is searched downwards from there, so the highest crossing is
-    returned, interpolated in dB against log frequency.
+    The passband gain is the largest gain of the sweep, so that a roll-off
+    of parasitic poles at the top of the sweep does not lower the reference.
+    The sweep is searched downwards from the frequency of that largest gain,
+    so the highest crossing below it is returned, interpolated in dB against
+    log frequency.
     """
     f, h = _frequency(f, h)
     gain = np.abs(h)
-    passband = gain[-1]
+    peak = int(np.argmax(gain))
+    passband = gain[peak]
     if passband == 0:
-        raise ValueError("zero gain at the highest frequency")
+        raise ValueError("zero gain over the whole sweep")
     relative = db(gain / passband)
     level = db(HALF_POWER)
 
-    below = np.flatnonzero(relative < level)
+    below = np.flatnonzero(relative[: peak + 1] < level)
     if below.size == 0:
         raise ValueError("response never falls 3 dB below the passband")
     lower = below[-1]

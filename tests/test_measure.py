@@ -135,8 +135,16 @@ def test_cutoff_known_highpass(response):
 
 def test_cutoff_takes_highest_crossing():
     f = np.logspace(0, 5, 201)
-    h = highpass_butterworth(f, 2000.0) + (f < 3.0) * 5.0
+    h = highpass_butterworth(f, 2000.0) + (f < 3.0) * 0.9
     assert measure.cutoff_hz(f, h) == pytest.approx(2000.0, rel=2e-3)
+
+
+def test_cutoff_passband_under_a_parasitic_rolloff():
+    # A parasitic pole at 50 times the cutoff lowers the gain at the top of
+    # the sweep by more than 3 dB; the passband is the plateau below it.
+    f = np.logspace(1, 6, 401)
+    h = highpass_butterworth(f, 1000.0) / (1 + 1j * f / 50e3)
+    assert measure.cutoff_hz(f, h) == pytest.approx(1000.0, rel=5e-3)
 
 
 def test_cutoff_rejects_missing_crossing():

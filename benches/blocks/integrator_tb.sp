@@ -47,8 +47,8 @@ inc     vbias   nc      50n
 * Steering lines and reference
 * ----------------------------------------------------------------------------
 
-* va from an M4 replica at 40 nA on a 0.15 V T level, vb below it by vsteer
-vtlev   tlev    0       0.15
+* va from an M4 replica at 40 nA on a 0.13 V T level, vb below it by vsteer
+vtlev   tlev    0       0.13
 xvad    va      va      tlev    0       sky130_fd_pr__nfet_01v8  w=10  l=4
 iva     vbias   va      40n
 vsteer  va      vb      {vsteer}

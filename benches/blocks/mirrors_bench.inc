@@ -16,11 +16,11 @@ vin     vddi   0      dc {supply}  ac 20m
 vout    vddo   0      dc {supply}  ac 20m
 vbench  vddb   0      dc {supply}  ac 20m
 
-iiref   0      iref   dc 100n
-riref   iref   0      1g
-ciref   iref   0      1.5p
+iiref   0      nb     dc 100n
+riref   nb     0      1g
+ciref   nb     0      1.5p
 
-xtree   vddt   0      iref   nb     nc     pb     pc     pbd    pcl    bias_tree
+xtree   vddt   0      nb     nc     pb     pc     pbd    pcl    bias_tree
 
 * ----------------------------------------------------------------------------
 * Chain, input mirror into output mirror
@@ -76,7 +76,7 @@ set num_threads=1
 op
 
 * line and node voltages
-let v_iref      = v(iref)
+let v_iref      = v(nb)
 let v_nb        = v(nb)
 let v_nc        = v(nc)
 let vdd_pb      = v(vddt) - v(pb)
@@ -106,18 +106,122 @@ let idd_output_na = -i(vout)*1e9/2
 print idd_tree_na idd_input_na idd_output_na
 
 * unit currents
-let i_nb_unit_na = i(vnu)*1e9
-let i_pb_unit_na = -i(vpu)*1e9
+let i_nb_unit_na = -i(vnu)*1e9
+let i_pb_unit_na = i(vpu)*1e9
 print i_nb_unit_na i_pb_unit_na
 
 * chain at x = 0
-let i_sink_s_na = i(vsink)*1e9
-let chain_iout_na = -i(viout1)*1e9
-let chain_ca_na = -i(vca1)*1e9
-let chain_cb_na = -i(vcb1)*1e9
+let i_sink_s_na   = i(vsink)*1e9
+let chain_iout_na = i(viout1)*1e9
+let chain_ca_na   = i(vca1)*1e9
+let chain_cb_na   = i(vcb1)*1e9
 print i_sink_s_na chain_iout_na chain_ca_na chain_cb_na
 
-* forced diode at 100 nA
-let copy_iout_na = @m.xout2.xo1.xc.msky130_fd_pr__pfet_01v8_lvt[id]*1e9 + @m.xout2.xo2.xc.msky130_fd_pr__pfet_01v8_lvt[id]*1e9
-print copy_iout_na
+* copies and sinks, diode at 100 nA
+let copy_iout_na = (@m.xout2.xo1.xc.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xout2.xo2.xc.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
+let copy_ca_na   = (@m.xout2.xa1.xc.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xout2.xa2.xc.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
+let copy_cb_na   = @m.xout2.xb1.xc.msky130_fd_pr__pfet_01v8_lvt[id]*1e9
+let sink_iout_na = (@m.xout2.xoc1.msky130_fd_pr__nfet_01v8[id] + @m.xout2.xoc2.msky130_fd_pr__nfet_01v8[id])*1e9
+let sink_ca_na   = (@m.xout2.xac1.msky130_fd_pr__nfet_01v8[id] + @m.xout2.xac2.msky130_fd_pr__nfet_01v8[id])*1e9
+let sink_cb_na   = @m.xout2.xbc1.msky130_fd_pr__nfet_01v8[id]*1e9
+let out_iout_na  = i(viout2)*1e9
+let out_ca_na    = i(vca2)*1e9
+let out_cb_na    = i(vcb2)*1e9
+print copy_iout_na copy_ca_na copy_cb_na sink_iout_na sink_ca_na sink_cb_na
+print out_iout_na out_ca_na out_cb_na
+let i_sink_s_forced_na = -i(es3)*1e9
+print i_sink_s_forced_na
+
+* capacitor nodes low and high
+alter vca2 dc = 0.865
+alter vcb2 dc = 0.865
+op
+let copy_ca_low_na = (@m.xout2.xa1.xc.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xout2.xa2.xc.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
+let copy_cb_low_na = @m.xout2.xb1.xc.msky130_fd_pr__pfet_01v8_lvt[id]*1e9
+let sink_ca_low_na = (@m.xout2.xac1.msky130_fd_pr__nfet_01v8[id] + @m.xout2.xac2.msky130_fd_pr__nfet_01v8[id])*1e9
+let sink_cb_low_na = @m.xout2.xbc1.msky130_fd_pr__nfet_01v8[id]*1e9
+let out_ca_low_na  = i(vca2)*1e9
+let out_cb_low_na  = i(vcb2)*1e9
+print copy_ca_low_na copy_cb_low_na sink_ca_low_na sink_cb_low_na out_ca_low_na out_cb_low_na
+alter vca2 dc = 1.135
+alter vcb2 dc = 1.135
+op
+let copy_ca_high_na = (@m.xout2.xa1.xc.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xout2.xa2.xc.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
+let copy_cb_high_na = @m.xout2.xb1.xc.msky130_fd_pr__pfet_01v8_lvt[id]*1e9
+let sink_ca_high_na = (@m.xout2.xac1.msky130_fd_pr__nfet_01v8[id] + @m.xout2.xac2.msky130_fd_pr__nfet_01v8[id])*1e9
+let sink_cb_high_na = @m.xout2.xbc1.msky130_fd_pr__nfet_01v8[id]*1e9
+let out_ca_high_na  = i(vca2)*1e9
+let out_cb_high_na  = i(vcb2)*1e9
+print copy_ca_high_na copy_cb_high_na sink_ca_high_na sink_cb_high_na out_ca_high_na out_cb_high_na
+alter vca2 dc = 1.0
+alter vcb2 dc = 1.0
+
+* copy ratios, diode from 40 to 160 nA
+save viout2#branch vca2#branch vcb2#branch v(s2)
+dc iy 40n 160n 10n
+let n_mid = 6
+let ratio_iout = (i(viout2)[n_mid+1] - i(viout2)[n_mid-1])/20n
+let ratio_ca   = (i(vca2)[n_mid+1] - i(vca2)[n_mid-1])/20n
+let ratio_cb   = (i(vcb2)[n_mid+1] - i(vcb2)[n_mid-1])/20n
+let out_iout_40_na  = i(viout2)[0]*1e9
+let out_iout_160_na = i(viout2)[12]*1e9
+let v_s_40  = v(s2)[0]
+let v_s_160 = v(s2)[12]
+print ratio_iout ratio_ca ratio_cb out_iout_40_na out_iout_160_na v_s_40 v_s_160
+
+* input mirror ratio and linearity, x from -60 to 60 nA
+save es3#branch viout1#branch v(s1)
+dc ix3 -60n 60n 10n
+let x       = vector(13)*10n - 60n
+let y       = -i(es3)
+let x_mean  = mean(x)
+let y_mean  = mean(y)
+let slope   = mean((x - x_mean)*(y - y_mean))/mean((x - x_mean)*(x - x_mean))
+let input_ratio = slope
+let input_nonlinearity_na = vecmax(abs(y - y_mean - slope*(x - x_mean)))*1e9
+print input_ratio input_nonlinearity_na
+
+* chain ratio and linearity
+dc ix -60n 60n 10n
+let x       = vector(13)*10n - 60n
+let y       = i(viout1)
+let x_mean  = mean(x)
+let y_mean  = mean(y)
+let slope   = mean((x - x_mean)*(y - y_mean))/mean((x - x_mean)*(x - x_mean))
+let chain_ratio = slope
+let chain_nonlinearity_na = vecmax(abs(y - y_mean - slope*(x - x_mean)))*1e9
+let v_s_low  = vecmin(v(s1))
+let v_s_high = vecmax(v(s1))
+print chain_ratio chain_nonlinearity_na v_s_low v_s_high
+
+* supply ripple, 20 mV
+save viout1#branch vca1#branch vcb1#branch vnu#branch vpu#branch nb nc pb pc pbd pcl vddt
+ac lin 1 1k 1k
+let ripple_iout_1k_pa = mag(i(viout1))*1e12
+let ripple_ca_1k_pa   = mag(i(vca1))*1e12
+let ripple_cb_1k_pa   = mag(i(vcb1))*1e12
+let ripple_nb_unit_1k_pa = mag(i(vnu))*1e12
+let ripple_pb_unit_1k_pa = mag(i(vpu))*1e12
+let ripple_nb_line_1k_uv = mag(v(nb))*1e6
+let ripple_nc_line_1k_uv = mag(v(nc))*1e6
+let ripple_pb_line_1k_uv = mag(v(vddt) - v(pb))*1e6
+let ripple_pc_line_1k_uv = mag(v(vddt) - v(pc))*1e6
+let ripple_pbd_line_1k_uv = mag(v(vddt) - v(pbd))*1e6
+let ripple_pcl_line_1k_uv = mag(v(vddt) - v(pcl))*1e6
+print ripple_iout_1k_pa ripple_ca_1k_pa ripple_cb_1k_pa ripple_nb_unit_1k_pa ripple_pb_unit_1k_pa
+print ripple_nb_line_1k_uv ripple_nc_line_1k_uv ripple_pb_line_1k_uv ripple_pc_line_1k_uv ripple_pbd_line_1k_uv ripple_pcl_line_1k_uv
+ac lin 1 100k 100k
+let ripple_iout_100k_pa = mag(i(viout1))*1e12
+let ripple_ca_100k_pa   = mag(i(vca1))*1e12
+let ripple_cb_100k_pa   = mag(i(vcb1))*1e12
+let ripple_nb_unit_100k_pa = mag(i(vnu))*1e12
+let ripple_pb_unit_100k_pa = mag(i(vpu))*1e12
+let ripple_nb_line_100k_uv = mag(v(nb))*1e6
+let ripple_nc_line_100k_uv = mag(v(nc))*1e6
+let ripple_pb_line_100k_uv = mag(v(vddt) - v(pb))*1e6
+let ripple_pc_line_100k_uv = mag(v(vddt) - v(pc))*1e6
+let ripple_pbd_line_100k_uv = mag(v(vddt) - v(pbd))*1e6
+let ripple_pcl_line_100k_uv = mag(v(vddt) - v(pcl))*1e6
+print ripple_iout_100k_pa ripple_ca_100k_pa ripple_cb_100k_pa ripple_nb_unit_100k_pa ripple_pb_unit_100k_pa
+print ripple_nb_line_100k_uv ripple_nc_line_100k_uv ripple_pb_line_100k_uv ripple_pc_line_100k_uv ripple_pbd_line_100k_uv ripple_pcl_line_100k_uv
 .endc

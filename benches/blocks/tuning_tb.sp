@@ -45,7 +45,7 @@ inc     vbias   nc      50n
 
 itune   0       itune   dc 0
 istep   0       itune   dc 0  pulse(0 55n 10u 100n 100n 200u 400u)
-xtune   vdd  0  va  vb  itune  ref  pb  pc  nb  nc  tuning
+xtune   vdd  0  va  itune  ref  pb  pc  nb  nc  tuning
 
 .control
 option numdgt=6
@@ -55,7 +55,7 @@ foreach current -55n 0 55n
   alter itune dc = $current
   op
   echo "itune $current A"
-  print v(va) v(vb) v(ref) v(xtune.erest) v(xtune.tr) v(xtune.xa) v(va)-v(vb) i(vdd)
+  print v(va) v(itune) v(ref) v(xtune.erest) v(xtune.tr) v(xtune.xa) v(va)-v(itune) i(vdd)
 end
 
 * step response of the va buffer, 0 to +55 nA

@@ -1,0 +1,178 @@
+Design failures
+===============
+
+Each failure found while building the filter is kept here with its cause and
+its fix. Figures are from ``signoff sim`` on the schematic unless a section
+says otherwise.
+
+1. Tuning settings from the plan
+--------------------------------
+
+The first settings were the plan's PTAT voltages of -42 and +42 mV. At tt the
+ratio of the 1000 Hz to the 100 Hz cutoff read 7.35 against the row's 7.5,
+and the 1000 Hz cutoff missed its 600 Hz floor.
+
+Cause: the slope factor of M4 and M5 at their operating current is about
+1.59 in the kit, not 1.4, so 42 mV moves n by a factor of 2.8 instead of
+3.16.
+
+Fix: the settings are -47.4 and +48.3 mV, taken from the follower-loop
+bench's tuning sweep. The ratio reads 9.90 at tt.
+
+2. Cutoff read against a rolled-off passband
+--------------------------------------------
+
+The cutoff was first read 3 dB below the gain at the top of the sweep
+(50 kHz). The output mirror and the integrator outputs put a pole near
+50 kHz, so the gain there is already 3.1 dB down, and every cutoff read
+about 25% low (212 Hz where the response crosses -3 dB at 284 Hz). The
+degeneration was then shortened from 1142 µm to 852 µm to move the cutoff up,
+which would have put the real cutoff 33% high.
+
+Cause: the measurement took the passband to be the last point of the sweep.
+
+Fix: the passband is the largest gain of the sweep, and the crossing is
+searched below it. A test with a parasitic pole at 50 times the cutoff now
+holds the measurement. The degeneration is back at 1142 µm, and the 320 Hz
+setting reads 283.7 Hz (0.886 of target) at tt.
+
+3. Start-up hang in the bias tree
+---------------------------------
+
+With the pb diode's NMOS units cascoded by nc, the whole filter sat with its
+output near zero for 22 ms after the supply ramp, then kicked to 170 nA and
+had not settled by 30 ms.
+
+Cause: nc is made by a pb unit, and pb by the diode that nc cascodes, so the
+tree had a state with no current in either line that only leakage left.
+
+Fix: the pb diode is made of plain nb units again, so pb starts from nb,
+which iref sets directly. Start-up reads 8.7 ms at tt.
+
+4. DC-margin sweep
+------------------
+
+The DC margin of integrator A was first read from a DC sweep of the input
+at the 100 Hz setting. Three versions failed in turn.
+
+- From -40 nA to +40 nA through zero, 19 of 30 samples did not rail A
+  within the sweep, and in others single points jumped by up to 98 nA and
+  back, which read as a rail at 1 nA.
+- Two sweeps walking outward from zero, ±100 nA in 1 nA steps, took 45 to
+  75 s each, and two samples of 30 stopped with an overflow error inside a
+  poly resistor's voltage coefficient.
+- ±48 nA in 3 nA steps still stopped three samples of 30 with the same
+  error.
+
+Cause: under the sign-off tool's simulator settings, the Newton iteration
+did not converge from one sweep point to the next, and every point fell back
+to gmin stepping, during which a node can pass through hundreds of volts.
+More iterations and a shunt conductance on every node were tried and did
+not help. With the simulator's default settings the same sweep converged
+at once. A ramp in a transient was also tried and rejected, because the
+high-pass passes a ramp of 6 µA/s at about 11 nA.
+
+Fix: two transients at the 100 Hz setting apply a step of +48 nA and of
+-48 nA. The output's settled shift is the part of the step that A cannot
+take, so the step less that shift is A's reach. At the 48 nA point the
+transient gave the same shift as the DC sweep to 0.01 nA. A side that takes
+the whole step gives the step as a lower bound. The short link resistor
+between the itune pin and the vb line, where the first overflow was seen,
+is gone, since vb is the itune pin itself.
+
+5. False operating point of a poly resistor
+-------------------------------------------
+
+One mismatch sample at tt sat at -99.9 nA of output through the whole
+staircase, and its full scale could not be read.
+
+Cause: the operating point put the source of both output copies at
+-9.5e8 V. The kit's res_xhigh_po has a voltage coefficient that makes its
+resistance grow with the voltage across it, so it passes a finite current
+at an unbounded voltage, and the Newton iteration can settle there.
+
+Starting guesses (``.nodeset``) on every resistor node did not help. The
+tool's simulator settings also made the operating-point search fall back to
+gmin stepping from its first iteration, and a transient's own search landed
+on the false solution where a plain ``op`` of the same circuit did not.
+
+Fix: the sign-off configuration sets ``gminsteps=0``, so that the search
+ramps the sources as a power-up does, and every bench runs ``op`` before
+each transient, whose search then starts from that solution. The reference
+diode's gate resistor of 75 kΩ, which carried no current and stood on the
+path to the false solution in one sample, is gone, and the nb line is the
+iref pin itself. The false solution is a property of the simulation model.
+
+6. Ripple sweep dropped its last point
+--------------------------------------
+
+``ac lin 2 1k 100k`` wrote the 1 kHz point only, and the post found no
+100 kHz point.
+
+Fix: one AC run a frequency.
+
+7. Noise sweep short of the band
+--------------------------------
+
+The noise sweep ended at 10 kHz, and its last point fell at 9.46 kHz, so
+the 20 Hz to 10 kHz integration was refused.
+
+Fix: the sweep runs to 20 kHz.
+
+8. Silent poly resistors in .noise
+----------------------------------
+
+The body of res_xhigh_po is a behavioural resistor and makes no noise in
+ngspice, so the first noise figure left out the degeneration, Rf and the
+mirror degeneration.
+
+Fix: the ``dynamic`` bench adds a noise twin across every poly resistor of
+the filter (a plain resistor of the body's value and a noiseless
+transconductance of minus its conductance), so that the operating point
+stays the same. Dynamic range reads 57.7 dB at tt with the twins.
+
+9. Resistor substrate on the supply
+-----------------------------------
+
+The degeneration resistors of the PMOS mirrors and of the bias tree had
+their substrate terminal on ``vdd``. The kit's resistor puts its parasitic
+capacitance and its substrate voltage coefficient on that terminal, and the
+drawn resistor sits over the p-substrate.
+
+Fix: every poly resistor has its substrate terminal on ``vss``, and the
+mirror unit has a ``vss`` port for it.
+
+10. Degeneration as two series devices
+--------------------------------------
+
+The two halves of the degeneration were first two devices in series. The
+node between them has no DC path other than the two bodies, and the
+operating-point search settled on a solution far outside the rails.
+
+Fix: both halves are drawn as one device of twice the length.
+
+11. Loop bench missing its integrator
+-------------------------------------
+
+The ``loop`` bench instantiated only the integrator's halves. The sign-off
+tool includes the listed cells that a deck instantiates by name, so the
+halves were unknown and the bench failed.
+
+Fix: a whole integrator with its loop closed sits beside the opened copies.
+Its E levels are also the check that each opened copy sits at the same
+operating point.
+
+12. Planted fault invisible to the response rows
+------------------------------------------------
+
+The planted fault draws the 1/2 copy of the output mirror into CB as a full
+copy. The ``response`` rows are taken against the measured cutoff, and with
+the fault the response is a second-order high-pass of Q = 1 instead of
+0.707. Its gain at ten times the cutoff rises by 0.05 dB and its attenuation
+at a quarter of the cutoff rises from 24.0 dB to 26.5 dB, so neither
+``passband_gain`` nor ``stopband_attenuation`` can fail.
+
+Fix: the project's own row ``peaking`` bounds the largest gain of the
+response above its gain at ten times the cutoff to 0.5 dB. Butterworth is
+maximally flat and reads 0.005 dB at tt. With the fault it reads 1.25 dB, so
+the fault is aimed at ``peaking``.
