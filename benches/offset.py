@@ -10,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from leapfrog.bench import load, passband_sign, report
+from leapfrog.bench import load, report
+from leapfrog.measure import tone_phasor
 from leapfrog.staircase import analyse
 
 # Integrator A is railed once the output DC has moved by this much.
@@ -59,7 +60,14 @@ report("railed_pos_na", margins[0] * 1e9)
 report("railed_neg_na", margins[1] * 1e9)
 
 # integrator A's own share of a full-scale 1 kHz tone, a = y - x
-f, h = load("offset_ac.txt", "i(vprobe)")
-share = abs(passband_sign(h) * h[-1] - 1.0) * stairs.fullscale
+TONE_A = 10e-9
+FIT_START = 6e-3
+
+t, output = load("offset_tone.txt", "i(vprobe)")
+gain = tone_phasor(t, output, 1e3, FIT_START, t[-1]) / (-1j * TONE_A)
+if gain.real < 0:
+    gain = -gain
+share = abs(gain - 1.0) * stairs.fullscale
+report("gain_1k_100", abs(gain))
 report("signal_share_na", share * 1e9)
 report("dc_margin_na", (min(margins) - share) * 1e9)

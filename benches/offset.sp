@@ -5,7 +5,9 @@
 vsup   vsupply  0     {vdd}
 idc    0        iin   dc 0  ac 1
 istep  0        iin   pwl(0 0  2m 0  2.1m {step}  1 {step})
+itone  0        iin   sin(0 {tonea} 1k)
 .param step = 0
+.param tonea = 0
 
 .control
 set num_threads=1
@@ -36,10 +38,15 @@ reset
 op
 tran 10u 16m 0 40u
 wrdata offset_step_neg.txt i(vprobe)
+
+* integrator A's share of the signal, from a 1 kHz tone. An AC analysis
+* here gave a gain of 0.003 in two samples at fast under the sign-off
+* tool's simulator settings, where the default settings gave 1.003.
 alterparam step = 0
+alterparam tonea = 10n
 reset
 op
-ac dec 10 1k 1k
-wrdata offset_ac.txt i(vprobe)
+tran 5u 12m 0 10u
+wrdata offset_tone.txt i(vprobe)
 .endc
 .end

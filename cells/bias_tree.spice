@@ -43,6 +43,7 @@ xpls1   pcl    nc     pln    vss   sky130_fd_pr__nfet_01v8      w=2    l=2    ad
 xpls2   pln    nb     vss    vss   sky130_fd_pr__nfet_01v8      w=2    l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   ; nb unit, 50 nA
 xpl1    pcl    pcl    pla    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58   ; mirror drains 0.22 V below their sources
 xplr    vdd    pla    vss          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, 0.1 V at 50 nA as in the mirrors
+xdcl    vss    pla                 sky130_fd_pr__diode_pw2nd_05v5  area=1  perim=4                                       ; keeps the node above vss - 0.6 V, out of the resistor model's false solution
 
 * pbd, degenerated diode of five units
 xpds1   pbd    nc     pdn1   vss   sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; cascode unit, 50 nA
@@ -58,6 +59,7 @@ xpd6    pdd    pbd    pda    vdd   sky130_fd_pr__pfet_01v8      w=1    l=20   ad
 xpd7    pdd    pbd    pda    vdd   sky130_fd_pr__pfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58   ; pb unit size, 20 nA
 xpdr1   vdd    pda    vss          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, two give 0.1 V at 100 nA
 xpdr2   vdd    pda    vss          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, two give 0.1 V at 100 nA
+xdcd    vss    pda                 sky130_fd_pr__diode_pw2nd_05v5  area=1  perim=4                                       ; keeps the node above vss - 0.6 V, out of the resistor model's false solution
 
 * line bypass
 xcnb    vss    nb     vss    vss   sky130_fd_pr__nfet_01v8      w=10   l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58  ; MOS capacitor, about 1 pF

@@ -7,6 +7,7 @@
 * bias source, 100 nA into iin
 xbr1    vdd    ba     vss          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, two give 0.1 V at 100 nA
 xbr2    vdd    ba     vss          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, two give 0.1 V at 100 nA
+xdc     vss    ba                  sky130_fd_pr__diode_pw2nd_05v5  area=1  perim=4                                       ; keeps the node above vss - 0.6 V, out of the resistor model's false solution
 xb1     bb     pbd    ba     vdd   sky130_fd_pr__pfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58   ; pb unit size, 20 nA
 xb2     bb     pbd    ba     vdd   sky130_fd_pr__pfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58   ; pb unit size, 20 nA
 xb3     bb     pbd    ba     vdd   sky130_fd_pr__pfet_01v8      w=1    l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58   ; pb unit size, 20 nA

@@ -8,6 +8,7 @@
 
 .subckt output_mirror_unit vdd vss s pcl out
 xr      vdd    a      vss          sky130_fd_pr__res_xhigh_po   w=0.35 l=270                                          ; 2 MOhm, 0.1 V degeneration at 50 nA
+xdc     vss    a                   sky130_fd_pr__diode_pw2nd_05v5  area=1  perim=4                                       ; keeps the node above vss - 0.6 V, out of the resistor model's false solution
 xm      b      s      a      vdd   sky130_fd_pr__pfet_01v8_lvt  w=5    l=20   ad=1.45   as=1.45   pd=10.58  ps=10.58  ; 100 um2, degenerated for matching
 xc      out    pcl    b      vdd   sky130_fd_pr__pfet_01v8_lvt  w=5    l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58  ; low-threshold cascode, 50 nA
 .ends output_mirror_unit

@@ -103,7 +103,28 @@ diode's gate resistor of 75 kΩ, which carried no current and stood on the
 path to the false solution in one sample, is gone, and the nb line is the
 iref pin itself. The false solution is a property of the simulation model.
 
-6. Ripple sweep dropped its last point
+With source stepping, one sample still stopped with an overflow in Rf's
+model. The bench's PTAT voltage is a behavioural source, which source
+stepping does not ramp, so the tuning current was at full value while the
+filter was still off. The PTAT voltage is now scaled by a unit source that
+source stepping ramps with the supplies, and the 30 samples at tt ran
+without an error.
+
+6. AC gain lost in two mismatch samples
+---------------------------------------
+
+Integrator A's share of the signal was first read from an AC analysis at
+1 kHz at the 100 Hz setting. In two of 30 samples at fast the gain read
+0.003, so the share came out as the whole full scale and the DC margin as
+-50 nA. The operating point of those samples was normal, and the same deck
+gave a gain of 1.003 under the simulator's default settings. The cause
+inside the simulator was not traced.
+
+Fix: the share comes from a 10 nA tone at 1 kHz in a 12 ms transient,
+fitted over its last 6 ms. All 30 samples at fast then read a gain of
+0.986 to 1.025.
+
+7. Ripple sweep dropped its last point
 --------------------------------------
 
 ``ac lin 2 1k 100k`` wrote the 1 kHz point only, and the post found no
@@ -111,7 +132,7 @@ iref pin itself. The false solution is a property of the simulation model.
 
 Fix: one AC run a frequency.
 
-7. Noise sweep short of the band
+8. Noise sweep short of the band
 --------------------------------
 
 The noise sweep ended at 10 kHz, and its last point fell at 9.46 kHz, so
@@ -119,7 +140,7 @@ the 20 Hz to 10 kHz integration was refused.
 
 Fix: the sweep runs to 20 kHz.
 
-8. Silent poly resistors in .noise
+9. Silent poly resistors in .noise
 ----------------------------------
 
 The body of res_xhigh_po is a behavioural resistor and makes no noise in
@@ -131,8 +152,8 @@ the filter (a plain resistor of the body's value and a noiseless
 transconductance of minus its conductance), so that the operating point
 stays the same. Dynamic range reads 57.7 dB at tt with the twins.
 
-9. Resistor substrate on the supply
------------------------------------
+10. Resistor substrate on the supply
+------------------------------------
 
 The degeneration resistors of the PMOS mirrors and of the bias tree had
 their substrate terminal on ``vdd``. The kit's resistor puts its parasitic
@@ -142,7 +163,7 @@ drawn resistor sits over the p-substrate.
 Fix: every poly resistor has its substrate terminal on ``vss``, and the
 mirror unit has a ``vss`` port for it.
 
-10. Degeneration as two series devices
+11. Degeneration as two series devices
 --------------------------------------
 
 The two halves of the degeneration were first two devices in series. The
@@ -151,7 +172,7 @@ operating-point search settled on a solution far outside the rails.
 
 Fix: both halves are drawn as one device of twice the length.
 
-11. Loop bench missing its integrator
+12. Loop bench missing its integrator
 -------------------------------------
 
 The ``loop`` bench instantiated only the integrator's halves. The sign-off
@@ -162,7 +183,7 @@ Fix: a whole integrator with its loop closed sits beside the opened copies.
 Its E levels are also the check that each opened copy sits at the same
 operating point.
 
-12. Planted fault invisible to the response rows
+13. Planted fault invisible to the response rows
 ------------------------------------------------
 
 The planted fault draws the 1/2 copy of the output mirror into CB as a full

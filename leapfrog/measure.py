@@ -116,6 +116,29 @@ def tone_amplitude(t, x, f0, periods=None):
     return float(_spectrum(t, x, f0, periods)[1])
 
 
+def tone_phasor(t, x, f0, start, stop):
+    """Complex amplitude P of the tone at f0 between start and stop.
+
+    x is fitted by least squares as Re(P exp(j 2 pi f0 t)) plus an offset and
+    a slope, so that a slow settling tail does not leak into the tone. A sine
+    of amplitude A gives P = -j A.
+    """
+    t = _finite("t", t)
+    x = _finite("x", x)
+    if t.shape != x.shape:
+        raise ValueError("t and x differ in length")
+    window = (t >= start) & (t <= stop)
+    if stop <= start or np.count_nonzero(window) < 8:
+        raise ValueError("too few points in the fitting window")
+    if (stop - start) * f0 < 1:
+        raise ValueError("the fitting window holds less than one period")
+    tw, xw = t[window], x[window]
+    phase = 2 * np.pi * f0 * tw
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(tw), tw - tw[0]])
+    coefficients, *_ = np.linalg.lstsq(basis, xw, rcond=None)
+    return complex(coefficients[0], -coefficients[1])
+
+
 def thd(t, x, f0, harmonics=5, periods=None):
     """Total harmonic distortion of a tone at f0, as a ratio.
 

@@ -280,3 +280,29 @@ def test_worst_rejects_empty_and_nan():
         measure.worst([])
     with pytest.raises(ValueError):
         measure.worst([1.0, float("nan")])
+
+
+# ----------------------------------------------------------------------------
+# tone_phasor
+# ----------------------------------------------------------------------------
+
+def test_tone_phasor_known_amplitude_and_phase():
+    t = np.linspace(0, 10e-3, 4001)
+    x = 3e-9 * np.cos(2 * np.pi * 1e3 * t + 0.4) + 2e-9 + 1e-7 * t
+    phasor = measure.tone_phasor(t, x, 1e3, 4e-3, 10e-3)
+    assert abs(phasor) == pytest.approx(3e-9, rel=1e-6)
+    assert np.angle(phasor) == pytest.approx(0.4, abs=1e-6)
+    sine = measure.tone_phasor(t, 5e-9 * np.sin(2 * np.pi * 1e3 * t), 1e3, 0, 10e-3)
+    assert sine == pytest.approx(-5e-9j, abs=1e-15)
+    assert measure.tone_phasor(t, -x, 1e3, 4e-3, 10e-3) == pytest.approx(-phasor, rel=1e-9)
+
+
+def test_tone_phasor_refuses_a_short_window():
+    t = np.linspace(0, 10e-3, 4001)
+    x = np.sin(2 * np.pi * 1e3 * t)
+    with pytest.raises(ValueError):
+        measure.tone_phasor(t, x, 1e3, 5e-3, 5.5e-3)
+    with pytest.raises(ValueError):
+        measure.tone_phasor(t, x[:-1], 1e3, 0, 10e-3)
+    with pytest.raises(ValueError):
+        measure.tone_phasor(t, np.where(t > 5e-3, np.nan, x), 1e3, 0, 10e-3)
