@@ -25,7 +25,7 @@ report("offset_pct", 100 * stairs.idle / stairs.fullscale)
 
 # added input DC that rails integrator A, both ways
 STEP_A = 48e-9
-STEP_AT = 2e-3
+STEP_AT = 16e-3
 BASELINE_S = 1e-3
 FINAL_S = 1e-3
 SETTLED_A = 0.2e-9
@@ -44,7 +44,10 @@ def absorbed(name):
     before = (t >= STEP_AT - BASELINE_S) & (t < STEP_AT)
     last = t >= t[-1] - FINAL_S
     previous = (t >= t[-1] - 2 * FINAL_S) & ~last
+    earlier = (t >= STEP_AT - 2 * BASELINE_S) & (t < STEP_AT - BASELINE_S)
     baseline = np.mean(output[before])
+    if abs(baseline - np.mean(output[earlier])) > SETTLED_A:
+        raise SystemExit(f"offset: {name} has not settled from the supply ramp before its step")
     shift = abs(np.mean(output[last]) - baseline)
     drift = abs(np.mean(output[last]) - np.mean(output[previous]))
     if drift > SETTLED_A:
@@ -61,7 +64,7 @@ report("railed_neg_na", margins[1] * 1e9)
 
 # integrator A's own share of a full-scale 1 kHz tone, a = y - x
 TONE_A = 10e-9
-FIT_START = 6e-3
+FIT_START = 18e-3
 
 t, output = load("offset_tone.txt", "i(vprobe)")
 gain = tone_phasor(t, output, 1e3, FIT_START, t[-1]) / (-1j * TONE_A)

@@ -2,10 +2,10 @@
 .include fixture.spice
 .include staircase.spice
 
-vsup   vsupply  0     {vdd}
-idc    0        iin   dc 0  ac 1
-istep  0        iin   pwl(0 0  2m 0  2.1m {step}  1 {step})
-itone  0        iin   sin(0 {tonea} 1k)
+vsup   vsupply  0     pwl(0 {vstart}  10u {vdd})
+.param vstart = {vdd}
+istep  0        iin   pwl(0 0  16m 0  16.1m {step}  1 {step})
+itone  0        iin   sin(0 {tonea} 1k 12m)
 .param step = 0
 .param tonea = 0
 
@@ -24,29 +24,26 @@ wrdata offset_tran.txt i(vprobe) v(env)
 
 * DC that integrator A can still absorb at the 100 Hz setting. A DC step
 * beyond A's reach leaves the output moved by the part that A cannot take.
-* A DC sweep was tried first, and under the sign-off tool's settings every
-* point fell back to gmin stepping.
+* These runs start from a supply ramp, as the chip does, because the
+* operating-point search at this setting settled on a false solution of
+* the degeneration resistor in one sample.
 alterparam setting = 100
 alterparam tone = 0
+alterparam vstart = 0
 alterparam step = 48n
 reset
-op
-tran 10u 16m 0 40u
+tran 10u 30m 0 40u uic
 wrdata offset_step_pos.txt i(vprobe)
 alterparam step = -48n
 reset
-op
-tran 10u 16m 0 40u
+tran 10u 30m 0 40u uic
 wrdata offset_step_neg.txt i(vprobe)
 
-* integrator A's share of the signal, from a 1 kHz tone. An AC analysis
-* here gave a gain of 0.003 in two samples at fast under the sign-off
-* tool's simulator settings, where the default settings gave 1.003.
+* integrator A's share of the signal, from a 1 kHz tone
 alterparam step = 0
 alterparam tonea = 10n
 reset
-op
-tran 5u 12m 0 10u
+tran 5u 24m 0 10u uic
 wrdata offset_tone.txt i(vprobe)
 .endc
 .end

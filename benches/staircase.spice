@@ -11,6 +11,6 @@ venv   env  0  pwl(0 0  3m 0
 +                  14m 50n  18m 50n
 +                  19m 75n  23m 75n
 +                  24m 100n 28m 100n
-+                  29m 140n 33m 140n)
++                  29m 120n 33m 120n)
 bstair 0    iin  i = {tone} * v(env) * sin(2 * pi * 1000 * time)
 .param tone = 1

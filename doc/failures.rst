@@ -87,44 +87,80 @@ One mismatch sample at tt sat at -99.9 nA of output through the whole
 staircase, and its full scale could not be read.
 
 Cause: the operating point put the source of both output copies at
--9.5e8 V. The kit's res_xhigh_po has a voltage coefficient that makes its
-resistance grow with the voltage across it, so it passes a finite current
-at an unbounded voltage, and the Newton iteration can settle there.
+-9.5e8 V. The kit's res_xhigh_po has a voltage coefficient that lowers its
+resistance as the voltage across it grows, so it passes a finite current
+at an unbounded voltage, and the Newton iteration can settle there. The
+source of a degenerated PMOS copy has nothing else that holds it above
+``vss``.
 
-Starting guesses (``.nodeset``) on every resistor node did not help. The
-tool's simulator settings also made the operating-point search fall back to
-gmin stepping from its first iteration, and a transient's own search landed
-on the false solution where a plain ``op`` of the same circuit did not.
+Attempts, in order:
 
-Fix: the sign-off configuration sets ``gminsteps=0``, so that the search
-ramps the sources as a power-up does, and every bench runs ``op`` before
-each transient, whose search then starts from that solution. The reference
-diode's gate resistor of 75 kΩ, which carried no current and stood on the
-path to the false solution in one sample, is gone, and the nb line is the
-iref pin itself. The false solution is a property of the simulation model.
+- Starting guesses (``.nodeset``) on every resistor node did not help.
+- Source stepping in place of gmin stepping (``gminsteps=0``) found the
+  working state in that sample, but another sample at slow still settled
+  on a false state, and the AC analyses after a source-stepped operating
+  point lost their gain (see the next section).
+- Each transient now follows an ``op``, since a transient's own
+  operating-point search landed on the false solution where a plain ``op``
+  of the same circuit did not. This stays in every transient bench.
 
-With source stepping, one sample still stopped with an overflow in Rf's
-model. The bench's PTAT voltage is a behavioural source, which source
-stepping does not ramp, so the tuning current was at full value while the
-filter was still off. The PTAT voltage is now scaled by a unit source that
-source stepping ramps with the supplies, and the 30 samples at tt ran
-without an error.
+Fix: a small n+ diode (sky130_fd_pr__diode_pw2nd_05v5, 1 µm²) from ``vss``
+to each node between a poly resistor and a PMOS source (seven output
+mirror units, the input bias source and two bias tree diodes). In operation
+it is reverse-biased by about 1.7 V and carries only leakage, and it keeps
+the node out of the false solution. The 90 offset samples then ran without
+a false state.
 
-6. AC gain lost in two mismatch samples
----------------------------------------
+Clamps to ``vdd`` (sky130_fd_pr__diode_pd2nw_05v5) were also tried on
+the E nodes of the integrators and on ``va``, ``itune`` and the T level of
+the tuning block. With them, the voltage across Rf moved by 10 mV at zero
+tuning current and the cutoffs rose by about 60%, so they were removed; the
+cause was not traced. One sample at fast then still settled with the
+degeneration of integrator B across 7.8 kV at the 100 Hz setting, where a
+supply ramp of the same sample reached the working state. The ``offset``
+bench's runs at the 100 Hz setting therefore start from a supply ramp, as
+the ``startup`` bench does, and measure after 16 ms.
 
-Integrator A's share of the signal was first read from an AC analysis at
-1 kHz at the 100 Hz setting. In two of 30 samples at fast the gain read
-0.003, so the share came out as the whole full scale and the DC margin as
--50 nA. The operating point of those samples was normal, and the same deck
-gave a gain of 1.003 under the simulator's default settings. The cause
-inside the simulator was not traced.
+The reference diode's gate resistor of 75 kΩ, which carried no current and
+stood on the path to the false solution in one sample, is gone, and the nb
+line is the iref pin itself.
 
-Fix: the share comes from a 10 nA tone at 1 kHz in a 12 ms transient,
-fitted over its last 6 ms. All 30 samples at fast then read a gain of
-0.986 to 1.025.
+The bench's PTAT voltage is a behavioural source. In one sample the
+operating-point search drove itune, a pin with no load of its own, to an
+overflow of Rf's model while the ``va`` buffer was still off. The itune pin
+now has the same 1 GΩ with 1.5 pF as the other pins, and the PTAT voltage
+is scaled by a unit source that source stepping would ramp with the
+supplies. The pin's load moved the 320 Hz setting by 1.7%, and the tuning
+voltages were shifted by +0.5 mV to put it back at 0.88 of target.
 
-7. Ripple sweep dropped its last point
+6. AC gain lost after source stepping
+-------------------------------------
+
+With ``gminsteps=0``, integrator A's share of the signal, then read from an
+AC analysis at 1 kHz at the 100 Hz setting, came out with a gain of 0.003
+in two of 30 samples at fast, and the ``loop`` bench read a loop gain of
+-28 dB where it is 63 dB at the 1000 Hz setting at slow. The operating
+points were normal. Without ``gminsteps=0`` the same decks gave a gain of
+1.003 and a phase margin of 75°. The cause inside the simulator was not
+traced.
+
+Fix: ``gminsteps=0`` is gone, since the clamp diodes of the previous
+section remove the false solution. The signal share comes from a 10 nA
+tone at 1 kHz in a 12 ms transient, fitted over its last 6 ms, which does
+not depend on an AC analysis.
+
+7. Time step failure in overload
+--------------------------------
+
+One mismatch sample at slow stopped at 29.96 ms of the staircase with a
+time step too small at a node of the bias tree. The staircase's last level,
+140 nA, drives the filter far past its full scale of about 80 nA.
+
+Fix: the last level is 120 nA, still above full scale at every corner and
+sample seen (at most 84.5 nA), so the 1% THD crossing stays bracketed. The
+failing sample then ran to its end.
+
+8. Ripple sweep dropped its last point
 --------------------------------------
 
 ``ac lin 2 1k 100k`` wrote the 1 kHz point only, and the post found no
@@ -132,7 +168,7 @@ fitted over its last 6 ms. All 30 samples at fast then read a gain of
 
 Fix: one AC run a frequency.
 
-8. Noise sweep short of the band
+9. Noise sweep short of the band
 --------------------------------
 
 The noise sweep ended at 10 kHz, and its last point fell at 9.46 kHz, so
@@ -140,8 +176,8 @@ the 20 Hz to 10 kHz integration was refused.
 
 Fix: the sweep runs to 20 kHz.
 
-9. Silent poly resistors in .noise
-----------------------------------
+10. Silent poly resistors in .noise
+-----------------------------------
 
 The body of res_xhigh_po is a behavioural resistor and makes no noise in
 ngspice, so the first noise figure left out the degeneration, Rf and the
@@ -152,7 +188,7 @@ the filter (a plain resistor of the body's value and a noiseless
 transconductance of minus its conductance), so that the operating point
 stays the same. Dynamic range reads 57.7 dB at tt with the twins.
 
-10. Resistor substrate on the supply
+11. Resistor substrate on the supply
 ------------------------------------
 
 The degeneration resistors of the PMOS mirrors and of the bias tree had
@@ -163,7 +199,7 @@ drawn resistor sits over the p-substrate.
 Fix: every poly resistor has its substrate terminal on ``vss``, and the
 mirror unit has a ``vss`` port for it.
 
-11. Degeneration as two series devices
+12. Degeneration as two series devices
 --------------------------------------
 
 The two halves of the degeneration were first two devices in series. The
@@ -172,7 +208,7 @@ operating-point search settled on a solution far outside the rails.
 
 Fix: both halves are drawn as one device of twice the length.
 
-12. Loop bench missing its integrator
+13. Loop bench missing its integrator
 -------------------------------------
 
 The ``loop`` bench instantiated only the integrator's halves. The sign-off
@@ -183,7 +219,7 @@ Fix: a whole integrator with its loop closed sits beside the opened copies.
 Its E levels are also the check that each opened copy sits at the same
 operating point.
 
-13. Planted fault invisible to the response rows
+14. Planted fault invisible to the response rows
 ------------------------------------------------
 
 The planted fault draws the 1/2 copy of the output mirror into CB as a full
