@@ -5,8 +5,8 @@ The plan of the filter was reviewed before design work began. The reviewers
 worked concrete failing cases through the plan by hand from the kit's model
 files, and each finding was fixed in the plan or answered with a reason. The
 table below keeps each finding with its severity, its fix, the bench or run
-that covers it and its result in this release. Results are from
-``signoff sim`` on the schematic, as the README's results table gives them,
+that covers it and its result in this release. Results are from the whole
+``signoff run`` on the schematic that the README's results table gives,
 unless the entry says otherwise.
 
 .. list-table::
@@ -27,14 +27,14 @@ unless the entry says otherwise.
        diode on S, NMOS sinks, cascoded and degenerated PMOS sources, gate
        lines bypassed to their rail.
      - ``ripple`` at every corner, 1.5 pF at ``iin``
-     - met: 59.6 to 59.9 dB at 100 kHz, 69.3 to 70.3 dB at 1 kHz
+     - met: 64.4 to 71.0 dB at 100 kHz, 69.3 to 70.4 dB at 1 kHz
    * - R2
      - Output offset of 5.6% of full scale with 40 µm² lvt copies.
      - serious
      - NMOS copies and sinks of 80 µm², lvt copies of 100 µm² degenerated
        by 2 MΩ of res_xhigh_po (0.1 V).
-     - ``offset``, 30 fixed-seed samples a corner
-     - see ``signoff/pending`` and the closing run
+     - ``offset``, 30 fixed-seed samples
+     - met: sigma 2.25% at tt
    * - R3
      - DC at S rails integrator A at the 100 Hz setting in 7% to 27% of
        parts.
@@ -43,7 +43,8 @@ unless the entry says otherwise.
        centred on 1 so that A carries about 25 nA at the 100 Hz setting.
      - ``offset`` prints ``dc_margin_na`` (project row ``dc_margin``);
        ``highpass`` applies a 2 nA step
-     - step rejection 72 to 90 dB; ``dc_margin`` see ``signoff/pending``
+     - met: ``dc_margin`` 14.6 to 21.9 nA over 30 samples at tt; the
+       2 nA step is rejected by 72 to 90 dB
    * - R4
      - Cutoff at 70 °C is 11% to 12% above the simulation, since ngspice
        drops the resistor's temperature coefficient.
@@ -51,8 +52,8 @@ unless the entry says otherwise.
      - Typical cutoff centred at 0.88 of target, tuning range centred on
        n = 1, the model applies the coefficient.
      - ``tuning`` at every corner; the model's temperature sweep
-     - ``tuning`` met at every corner (70.6 to 1173 Hz, ratio 9.66 to
-       10.09); the model's temperature sweep is not built yet
+     - ``tuning`` met at every corner (69.7 to 1171 Hz, ratio 9.63 to
+       10.07); the model's temperature sweep is not built yet
    * - R5
      - NMOS headroom at the fast corner shrinks full scale by 3.5 dB.
      - serious
@@ -61,14 +62,15 @@ unless the entry says otherwise.
        gate.
      - ``dynamic`` at the fast corner; ``loop``
      - met: full scale 75.9 nA and dynamic range 57.0 dB at fast, phase
-       margin 70.4° at fast
+       margin 67.9° at fast
    * - R6
      - The offset bench alone takes twice the CPU budget.
      - serious
      - One staircase transient a sample gives the idle output and the full
        scale.
      - the CI run time
-     - see the closing run
+     - the whole ``signoff run`` took 116 s on 8 cores; the CI run time
+       is given in the README
    * - R7
      - 2 pF capacitor units cannot be drawn by the generator.
      - minor
@@ -81,23 +83,24 @@ unless the entry says otherwise.
      - Two factors budgeted separately.
      - ``tuning``; block benches of the model
      - the slope factor reads about 1.59, and the settings moved to
-       -47.4 and +48.3 mV; the model's block benches are not built yet
+       -46.9, +0.5 and +48.8 mV; the model's block benches are not built
+       yet
    * - R9
      - Phase margin taken at rest reads high against the loaded loop.
      - minor
      - ``loop`` measures at rest and with E forced to both ends of its
        full-scale swing (±0.135 V).
      - ``loop`` at every corner
-     - met: worst 70.4° (fast) to 74.2° (slow)
+     - met: worst 67.9° (fast), 69.5° (tt), 71.1° (slow)
    * - R10
      - Noise of shared bias lines and of I1 under-weighted.
      - minor
      - Noise table restated.
      - ``dynamic``
-     - met: 57.0 to 57.9 dB, with poly resistor noise added by twins
+     - met: 57.0 to 58.0 dB, with poly resistor noise added by twins
    * - R11
      - Tone amplitude of the main-function bench unbounded.
      - minor
      - 10 nA per tone and a 2 nA step.
      - ``highpass``
-     - met: rejection 37.7 to 46.8 dB
+     - met: rejection 37.4 to 46.8 dB

@@ -57,49 +57,63 @@ The blocks and their files are listed below.
 
 ## 2. Results
 
-The figures below come from `signoff sim` runs of each bench on the
-schematic (no block is drawn, so none is extracted), on 2026-12-22, with
-the sign-off configuration of this release. Offset and DC margin are
-30-sample fixed-seed mismatch runs; every other figure is a single run
-without mismatch.
+The figures below come from one whole `signoff run signoff/highpass.toml`
+on 2026-12-22, on the schematic with estimated wire loads (no block is
+drawn, so none is extracted). Offset and DC margin come from 30 fixed-seed
+mismatch samples at tt; every other figure is one run without mismatch at
+each corner. The project's own rows, `dc_margin` and `peaking`, are marked.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| fc at the 100 Hz setting | 60 to 140 Hz | 89.1 | 70.6 | 116.2 |
-| fc at the 320 Hz setting | 192 to 448 Hz | 283.7 | 222.6 | 372.0 |
-| fc at the 1000 Hz setting | 600 to 1400 Hz | 882.6 | 682.0 | 1173 |
-| tuning ratio | 7.5 to 12.5 | 9.90 | 9.66 | 10.09 |
+| fc at the 100 Hz setting | 60 to 140 Hz | 88.6 | 69.7 | 116.4 |
+| fc at the 320 Hz setting | 192 to 448 Hz | 281.5 | 219.4 | 371.8 |
+| fc at the 1000 Hz setting | 600 to 1400 Hz | 875.3 | 670.9 | 1171.1 |
+| tuning ratio | 7.5 to 12.5 | 9.88 | 9.63 | 10.07 |
 | gain at 10 fc | -1 to +0.5 dB | +0.06 | +0.03 | +0.10 |
 | attenuation at fc/4 | at least 22 dB | 24.0 | 23.9 | 24.0 |
-| dynamic range | at least 50 dB (53 stretch) | 57.7 | 57.9 | 57.0 |
-| ripple at 1 kHz | at least 40 dB | 70.2 | 70.3 | 69.3 |
-| ripple at 100 kHz | at least 40 dB | 59.7 | 59.6 | 59.9 |
-| supply current, 1000 Hz setting | at most 8 µA (tt) | 1.81 | 1.82 | 1.85 |
-| drift and step rejection | at least 30 dB | 42.0 | 37.7 | 46.8 |
-| follower phase margin | at least 45° | 72.5 | 74.2 | 70.4 |
-| start-up settling | at most 20 ms | 8.7 | 11.2 | 6.4 |
+| peaking (project row) | at most 0.5 dB | 0.005 | 0.001 | 0.014 |
+| full scale, 1 kHz at 1% THD | (about 60 nA planned) | 79.5 nA | 81.1 nA | 75.9 nA |
+| output noise, 20 Hz to 10 kHz | | 74.1 pA | 72.5 pA | 76.4 pA |
+| dynamic range | at least 50 dB (53 stretch) | 57.6 | 58.0 | 57.0 |
+| ripple at 1 kHz | at least 40 dB | 70.3 | 70.4 | 69.3 |
+| ripple at 100 kHz | at least 40 dB | 65.8 | 71.0 | 64.4 |
+| offset, sigma of 30 samples | at most 4% | 2.25% | | |
+| DC margin of integrator A, 100 Hz setting (project row) | above 0 nA in every sample | 14.6 to 21.9 nA | | |
+| supply current, 1000 Hz setting | at most 8 µA (tt) | 1.83 µA | | |
+| drift and step rejection | at least 30 dB | 41.9 | 37.4 | 46.8 |
+| follower phase margin | at least 45° | 69.5 | 71.1 | 67.9 |
+| start-up settling | at most 20 ms | 8.8 | 11.2 | 6.4 |
 
-The offset and DC-margin rows, the corners of the last design changes and
-the rows that are not met yet are listed in `signoff/pending` and printed by
-every CI run. The Verilog-A model's agreement with the transistors has no
-bench yet.
+The model's agreement with the transistors has no bench yet, so the sign-off
+ends in SIGNOFF OPEN with that row in `signoff/pending`, which every CI run
+prints. The planted fault (the 1/2 copy of the output mirror drawn as a full
+copy) is caught by the peaking row at all three corners (0.90 to 1.37 dB).
+The whole sign-off took 116 s on 8 cores.
 
 ## 3. Design values that moved
 
 The design values of the plan stand except for those below, and the budget
 reasoning is restated for each.
 
-- The tuning settings are PTAT voltages of -47.4, 0 and +48.3 mV at 300 K,
-  not ±42 mV. The slope factor of M4 and M5 reads about 1.59 at their
-  current, so `ln 3.16` needs 47 mV. Rf is 0.35 µm by 182 µm, and the
-  tuning current stays within about ±40 nA at 300 K.
+- The tuning settings are PTAT voltages of -46.9, +0.5 and +48.8 mV at
+  300 K, not -42, 0 and +42 mV. The slope factor of M4 and M5 reads about
+  1.59 at their current, so `ln 3.16` needs 47 mV, and the 0.5 mV offset
+  makes up for the 1 GΩ load of the itune pin in the bench. Rf is 0.35 µm
+  by 182 µm, and the tuning current stays within about ±40 nA at 300 K.
 - Each drawn half of the degeneration is 4.2 MΩ (one device of 1142 µm for
   both halves), which puts the 320 Hz setting at 0.886 of its target at tt,
   as the plan's centring at 0.88 asks.
 - Full scale reads 76 to 81 nA peak across the corners, above the plan's
   60 nA, so the signal share of integrator A at the 100 Hz setting grows
-  to about 8 nA.
-- The supply current at the 1000 Hz setting is 1.81 µA at tt against the
+  to 7 to 8.4 nA at tt. A still keeps 14.6 nA or more of DC margin in every
+  sample.
+- Every node between a poly resistor and a PMOS source has a 1 µm² n+
+  diode to `vss`. It is reverse-biased in operation and keeps the node out
+  of a false solution of the kit's resistor model (see the design failure
+  record).
+- The nb bias line is the iref pin itself, and the reference diode has no
+  gate resistor.
+- The supply current at the 1000 Hz setting is 1.83 µA at tt against the
   plan's 1.46 µA. Each follower half has a level shifter of 50 nA (0.2 µA
   over four halves), and the tuning block needs replica branches for the
   reference level and the `va` buffer (0.16 µA against 0.05 µA). The limit
