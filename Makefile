@@ -20,7 +20,7 @@ signoff:
 		log=build/signoff-$$(basename $$config .toml).log; \
 		signoff run $$config > $$log 2>&1; \
 		cat $$log; \
-		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || status=1; \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; \
 	exit $$status
 
