@@ -46,7 +46,7 @@ gtw12  xdut.xcore.xinta.ecap  xdut.xcore.xinta.eref  xdut.xcore.xinta.ecap  xdut
 rtw13  xdut.xcore.xintb.ecap  xdut.xcore.xintb.eref  {rdeg}
 gtw13  xdut.xcore.xintb.ecap  xdut.xcore.xintb.eref  xdut.xcore.xintb.ecap  xdut.xcore.xintb.eref  {-1/rdeg}
 
-* tuning block: T level and Rf. The link of a few hundred ohms, the heads
+* tuning block: T level and Rf. The resistor heads (about 110 Ohm each)
 * and the bench's own tuning resistor are left out.
 rtw14  xdut.xcore.xtune.tr  0             {rxhp(0.35,447)}
 gtw14  xdut.xcore.xtune.tr  0             xdut.xcore.xtune.tr  0             {-1/rxhp(0.35,447)}

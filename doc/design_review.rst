@@ -69,8 +69,8 @@ unless the entry says otherwise.
      - One staircase transient a sample gives the idle output and the full
        scale.
      - the CI run time
-     - the whole ``signoff run`` took 116 s on 8 cores; the CI run time
-       is given in the README
+     - met: the whole CI run from a fresh clone took 136 s on 8 cores,
+       against the 15-minute budget
    * - R7
      - 2 pF capacitor units cannot be drawn by the generator.
      - minor

@@ -88,7 +88,8 @@ The model's agreement with the transistors has no bench yet, so the sign-off
 ends in SIGNOFF OPEN with that row in `signoff/pending`, which every CI run
 prints. The planted fault (the 1/2 copy of the output mirror drawn as a full
 copy) is caught by the peaking row at all three corners (0.90 to 1.37 dB).
-The whole sign-off took 116 s on 8 cores.
+The whole sign-off took 116 s on 8 cores, and the whole CI run (`.ci/run`)
+from a fresh clone with an empty HOME took 136 s and gave the same figures.
 
 ## 3. Design values that moved
 
