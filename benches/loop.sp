@@ -22,15 +22,8 @@ vsup    vdd     0       {vdd}
 iref    0       nb      {iref}
 xbias   vdd  0  nb  nc  pb  pc  pbd  pcl  bias_tree
 
-* The tuning current and the itune pin's load are those of the filter's
-* bench fixture.
-vunit    unit     0      1
-bptat   ptat    0       v = {vtune} * (temper + 273.15) / 300.15 * v(unit)
-xrbench ptat    pm      0       sky130_fd_pr__res_xhigh_po  w={rf_w}  l={rf_l}
-vpm     pm      0       0
-ftune   0       itune   vpm     1
-ritunepad itune  0       1g
-citunepad itune  0       1.5p
+* tuning current and the itune pin's load, as around the filter
+.include tuning_source.spice
 
 xtune   vdd  0  va  itune  ref  pb  pc  nb  nc  tuning
 

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from leapfrog.bench import load, report
+from leapfrog.bench import load, passband_sign, report
 from leapfrog.measure import tone_phasor
 from leapfrog.staircase import analyse
 
@@ -68,8 +68,7 @@ FIT_START = 18e-3
 
 t, output = load("offset_tone.txt", "i(vprobe)")
 gain = tone_phasor(t, output, 1e3, FIT_START, t[-1]) / (-1j * TONE_A)
-if gain.real < 0:
-    gain = -gain
+gain *= passband_sign([gain])
 share = abs(gain - 1.0) * stairs.fullscale
 report("gain_1k_100", abs(gain))
 report("signal_share_na", share * 1e9)

@@ -6,11 +6,11 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from leapfrog.bench import load, report
-import numpy as np
-
 from leapfrog.measure import cutoff_hz, db, gain_db_at
 
 f, h = load("response.txt", "i(vprobe)")
