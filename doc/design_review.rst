@@ -69,7 +69,7 @@ unless the entry says otherwise.
      - One staircase transient a sample gives the idle output and the full
        scale.
      - the CI run time
-     - met: the whole CI run from a fresh clone took 136 s on 8 cores,
+     - met: the whole CI run from a fresh clone took 132 to 147 s on 8 cores,
        against the 15-minute budget
    * - R7
      - 2 pF capacitor units cannot be drawn by the generator.

@@ -89,7 +89,8 @@ ends in SIGNOFF OPEN with that row in `signoff/pending`, which every CI run
 prints. The planted fault (the 1/2 copy of the output mirror drawn as a full
 copy) is caught by the peaking row at all three corners (0.90 to 1.37 dB).
 The whole sign-off took 116 s on 8 cores, and the whole CI run (`.ci/run`)
-from a fresh clone with an empty HOME took 136 s and gave the same figures.
+from a fresh clone with an empty HOME took 132 to 147 s over three runs and
+gave the same figures.
 
 ## 3. Design values that moved
 
