@@ -45,6 +45,9 @@ xnu    g2    nb    vss   vss  sky130_fd_pr__nfet_01v8  w=2    l=20  ad=0.58   as
 * shunt
 xm2    t     g2    vss   vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; weak inversion up to 230 nA, saturates at T
 
+* E clamp, the drain junction of an off PMOS
+xme    vdd   vdd   e     vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1   ad=0.12   as=0.12   pd=1.42   ps=1.42    ; keeps E below vdd + 0.6 V, out of the resistor model's false solution
+
 * steering pair
 xm4    shunt va    t     vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; weak inversion up to 170 nA, matched to M5
 xm5    d5    vb    t     vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; weak inversion up to 170 nA, matched to M4
