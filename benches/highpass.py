@@ -11,7 +11,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from leapfrog.bench import load, report
+from leapfrog.bench import check_operating_point, load, report
+
+check_operating_point()
 
 TONE_IN = 10e-9
 STEP_IN = 2e-9

@@ -16,6 +16,8 @@ option numdgt=7
 * op first, since the transient's own operating-point search can settle
 * on a false solution of the kit's poly resistor, and it starts from this
 op
+set filetype=ascii
+write op_320.raw
 tran 5u 82m 0 10u
 wrdata highpass_tran.txt i(vprobe)
 .endc

@@ -10,9 +10,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from leapfrog.bench import load, passband_sign, report
+from leapfrog.bench import check_operating_point, load, passband_sign, report
 from leapfrog.measure import tone_phasor
 from leapfrog.staircase import analyse
+
+check_operating_point()
 
 # Integrator A is railed once the output DC has moved by this much.
 RAILED_A = 1e-9

@@ -19,6 +19,8 @@ option numdgt=7
 * op first, since the transient's own operating-point search can settle
 * on a false solution of the kit's poly resistor, and it starts from this
 op
+set filetype=ascii
+write op_320.raw
 tran 2u 33m 0 5u
 wrdata offset_tran.txt i(vprobe) v(env)
 

@@ -10,8 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from leapfrog.bench import load, report
+from leapfrog.bench import check_operating_point, load, report
 from leapfrog.measure import cutoff_hz, db, gain_db_at
+
+check_operating_point()
 
 f, h = load("response.txt", "i(vprobe)")
 fc = cutoff_hz(f, h)

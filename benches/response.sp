@@ -5,9 +5,16 @@ vsup   vsupply  0    {vdd}
 isig   0        iin  dc 0  ac 1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+
+* operating point, checked against the rails by the post
+op
+set filetype=ascii
+write op_320.raw
+
 ac dec 80 5 50k
 wrdata response.txt i(vprobe)
 .endc

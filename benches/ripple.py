@@ -11,8 +11,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from leapfrog.bench import load, report
+from leapfrog.bench import check_operating_point, load, report
 from leapfrog.staircase import analyse
+
+check_operating_point()
 
 t, output, envelope = load("ripple_tran.txt", "i(vprobe)", "v(env)")
 stairs = analyse(t, output, envelope)

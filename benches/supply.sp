@@ -11,6 +11,8 @@ option numdgt=7
 * op first, since the transient's own operating-point search can settle
 * on a false solution of the kit's poly resistor, and it starts from this
 op
+set filetype=ascii
+write op_1000.raw
 tran 5u 3m 0 20u
 meas tran idd avg i(vsup) from=2m to=3m
 let idd_ua = -idd * 1e6

@@ -8,8 +8,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from leapfrog.bench import load, report
+from leapfrog.bench import check_operating_point, load, report
 from leapfrog.measure import cutoff_hz
+
+check_operating_point()
 
 cutoff = {}
 for setting in (100, 320, 1000):

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from leapfrog.operating_point import check_run
 from leapfrog.wrdata import read_wrdata
 
 
@@ -37,3 +38,11 @@ def report(name, value):
 def passband_sign(h):
     """+1 or -1, so that the response at the highest frequency is near +1."""
     return 1.0 if np.real(h[-1]) >= 0 else -1.0
+
+
+def check_operating_point():
+    """Stop the run when an operating point the deck wrote is false."""
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        raise SystemExit("SIGNOFF_VDD is not set")
+    check_run(run_dir(), float(vdd))
