@@ -1,23 +1,33 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# startup.py    time from the supply ramp to a settled output
+# startup.py    time from the supply ramp to a working filter
 # ----------------------------------------------------------------------------
 
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from leapfrog.bench import load, report
-from leapfrog.measure import settle_time
+from leapfrog.startup import judge_start
 
-SETTLED = 1e-9
-FINAL_S = 2e-3
+TONE_START_S = 20e-3
+TONE_HZ = 4e3
+TONE_A = 10e-9
+RUN_S = 24e-3
 
-t, output = load("startup_tran.txt", "i(vprobe)")
-tail = t >= t[-1] - FINAL_S
-final = np.trapezoid(output[tail], t[tail]) / (t[tail][-1] - t[tail][0])
-report("final_na", final * 1e9)
-report("settle_ms", settle_time(t, output, SETTLED, final) * 1e3)
+# A start that fails is reported as the whole run, which the row refuses.
+worst = 0.0
+for setting in (100, 320, 1000):
+    t, output = load(f"startup_{setting}.txt", "i(vprobe)")
+    start = judge_start(t, output, TONE_START_S, TONE_HZ, TONE_A)
+    report(f"idle_{setting}_na", start.idle * 1e9)
+    report(f"tone_{setting}_db", start.tone_db)
+    report(f"started_{setting}", int(start.started))
+    if not start.started:
+        print(f"setting {setting} Hz not started: {start.reason}", file=sys.stderr)
+    settle = start.settle_s if start.started else RUN_S
+    report(f"settle_{setting}_ms", settle * 1e3)
+    worst = max(worst, settle)
+
+report("settle_ms", worst * 1e3)
