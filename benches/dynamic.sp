@@ -17,8 +17,10 @@ option numdgt=7
 * op first, since the transient's own operating-point search can settle
 * on a false solution of the kit's poly resistor, and it starts from this
 op
+set filetype=ascii
+write op_320.raw
 tran 2u 33m 0 5u
-wrdata dynamic_tran.txt i(vprobe) v(env)
+wrdata dynamic_tran.txt i(vprobe) v(env) v(xdut.xcore.xinta.ecap)
 
 * output noise, resistor thermal noise added by its twins
 noise v(nout) isig dec 40 20 20k

@@ -1,6 +1,6 @@
-follower loop phase margin
+follower and va buffer loop phase margins
 * ----------------------------------------------------------------------------
-* loop.sp    follower loop phase margin of one integrator
+* loop.sp    phase margins of the follower and va buffer loops
 * ----------------------------------------------------------------------------
 
 * The bias lines come from the bias tree, fed from iref as in the filter.
@@ -10,6 +10,9 @@ follower loop phase margin
 * returned by M4 over a test current injected into E. A whole integrator,
 * its loop closed, sits beside the copies with the same bias, and its E
 * level is the check that the opened copies sit at the same operating point.
+* The va buffer of the tuning block is opened the same way at its shunt
+* drain, in a copy of its own beside the closed tuning block, and the va
+* and xa levels of the closed block are its operating-point check.
 
 .include settings.spice
 .param offset = 0
@@ -35,7 +38,10 @@ vcapc   capc    ref     {offset}
 xclosed vdd  0  capc  outc  ref  va  itune  pb  pc  nb  nc  integrator
 voutc   outc    0       1.0
 
-* E is moved across its full-scale swing by offsetting cap against ref
+* E is moved across its full-scale swing by offsetting cap against ref.
+* The dynamic testbench reads a peak E swing of integrator A at full scale
+* of 0.135 V at tt, 0.122 V at slow and 0.146 V at fast, so the offset is
+* the largest of these with 20% added, rounded up to 0.18 V.
 vcap    cap     ref     {offset}
 
 * ----------------------------------------------------------------------------
@@ -68,6 +74,31 @@ copen2  open2   ret2    1
 vret2   ret2    0       0
 iinj2   0       eref2   dc 0  ac 1
 
+* ----------------------------------------------------------------------------
+* Copy 3, va buffer loop opened
+* ----------------------------------------------------------------------------
+
+* The opened buffer takes its gate from the closed block's gate level
+* (node xtune.vg) and drives a va line of its own, loaded as in the core by
+* the M4 gates of two integrators and by Rf into an itune line of its own.
+* That line takes a copy of the tuning current, so the buffer carries the
+* closed block's load current, which reverses between the 100 Hz and the
+* 1000 Hz settings.
+xbuffer3  vdd  0  xtune.vg  va3  open3  pb  pc  tuning_buffer
+xrf3      va3     itune3  0  sky130_fd_pr__res_xhigh_po  w={rf_w}  l={rf_l}
+ftune3    0       itune3  vpm  1
+ritune3   itune3  0       1g
+citune3   itune3  0       1.5p
+xloada3   vdd  0  ref  outa3  ref  va3  itune3  pb  pc  nb  nc  integrator
+xloadb3   vdd  0  ref  outb3  ref  va3  itune3  pb  pc  nb  nc  integrator
+vouta3    outa3   0       1.0
+voutb3    outb3   0       1.0
+
+lopen3  open3   va3     1e9
+copen3  open3   ret3    1
+vret3   ret3    0       0
+iinj3   0       va3     dc 0  ac 1
+
 * The operating-point search can land on a false solution with E below
 * vss, so the E nodes and the follower drains get a starting guess.
 .nodeset v(ecap1)=0.45 v(eref1)=0.45 v(ecap2)=0.45 v(eref2)=0.45
@@ -78,35 +109,58 @@ set num_threads=1
 set worst = 180
 
 foreach setting 100 320 1000
-  foreach shift -0.135 0 0.135
+  foreach shift -0.18 0 0.18
     alterparam setting = $setting
     alterparam offset = $shift
     reset
 
-    * E levels, checked against a false operating point
+    * levels of the opened copies and of the closed blocks, and the
+    * operating point for the post's rail check
     op
-    let edc = v(ecap1)
-    set edc1 = "$&edc"
-    let edc = v(eref2)
-    set edc2 = "$&edc"
-    let edc = v(xclosed.ecap)
-    set eclosed1 = "$&edc"
-    let edc = v(xclosed.eref)
-    set eclosed2 = "$&edc"
+    set filetype=ascii
+    write op_{$setting}_{$shift}.raw
+    let probe = v(ecap1)
+    set level1 = "$&probe"
+    let probe = v(eref2)
+    set level2 = "$&probe"
+    let probe = v(va3)
+    set level3 = "$&probe"
+    let probe = v(xclosed.ecap)
+    set closed1 = "$&probe"
+    let probe = v(xclosed.eref)
+    set closed2 = "$&probe"
+    let probe = v(va)
+    set closed3 = "$&probe"
+    let probe = abs(v(xbuffer3.xa) - v(xtune.xbuffer.xa))
+    set gapxa = "$&probe"
     ac dec 20 10 1e9
 
-    * both copies, crossing found by a scan so that no stale value survives
-    foreach copy 1 2
+    * every copy, crossing found by a scan so that no stale value survives
+    foreach copy 1 2 3
       if $copy = 1
         let loopgain = -i(vret1)
-        set edc = $edc1
-        set eclosed = $eclosed1
-      else
-        let loopgain = -i(vret2)
-        set edc = $edc2
-        set eclosed = $eclosed2
+        set loopname = "signal half"
+        set level = $level1
+        set closed = $closed1
+        set gapx = 0
       end
-      let magnitude = db(loopgain)
+      if $copy = 2
+        let loopgain = -i(vret2)
+        set loopname = "reference half"
+        set level = $level2
+        set closed = $closed2
+        set gapx = 0
+      end
+      if $copy = 3
+        let loopgain = -i(vret3)
+        set loopname = "va buffer"
+        set level = $level3
+        set closed = $closed3
+        set gapx = $gapxa
+      end
+      * Above a few MHz the returned current is rounding noise and can
+      * come out exactly zero, so the magnitude gets a floor of -240 dB.
+      let magnitude = db(mag(loopgain) + 1e-12)
       let phase = 180 / pi * cph(loopgain)
       let margin = 0
       let k = 0
@@ -120,14 +174,19 @@ foreach setting 100 320 1000
         end
         let k = k + 1
       end
-      * an opened copy away from the closed integrator's E sits on a
+
+      * an opened copy away from the closed block's levels sits on a
       * false operating point, and its margin counts as zero
-      let gap = abs($edc - $eclosed)
+      let gap = abs($level - $closed)
       if gap > 0.02
-        echo "opened copy $copy at E $edc V, closed integrator at $eclosed V"
+        echo "opened copy $copy at $level V, closed block at $closed V"
         let margin = 0
       end
-      echo "setting $setting Hz, offset $shift V, half $copy, E $edc V, margin $&margin deg"
+      if $gapx > 0.02
+        echo "opened buffer xa $gapx V away from the closed block"
+        let margin = 0
+      end
+      echo "setting $setting Hz, offset $shift V, $loopname, level $level V, margin $&margin deg"
       if margin < $worst
         set worst = "$&margin"
       end

@@ -12,8 +12,10 @@ xreference  vdd  vss  ref  eref  eref  mirror  ref  va  vb  pb  pc  nb  integrat
 xdegen      ecap  eref  vss  integrator_degeneration
 
 * output mirror, reference-half current into out
-xmpd   mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58   ; 100 um2 for mirror matching
-xmpo   out     mirror  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=10  ad=2.9  as=2.9  pd=20.58  ps=20.58   ; 100 um2 for mirror matching
+xmpda  mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58   ; one of two diode fingers, ABBA with dummies, 100 um2 in all
+xmpdb  mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58   ; one of two diode fingers, ABBA with dummies, 100 um2 in all
+xmpoa  out     mirror  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58   ; one of two output fingers, ABBA with dummies, 100 um2 in all
+xmpob  out     mirror  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58   ; one of two output fingers, ABBA with dummies, 100 um2 in all
 
 .ends integrator
 
@@ -36,7 +38,8 @@ xpc2   x     pc    pu2   vdd  sky130_fd_pr__pfet_01v8  w=1    l=2   ad=0.29   as
 xcx    x     vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22   ; about 1 pF, phase margin over 60 degrees
 
 * follower
-xm1    x     gate  e     vss  sky130_fd_pr__nfet_01v8  w=4    l=2   ad=1.16   as=1.16   pd=8.58   ps=8.58    ; pair matching sets the output offset
+xm1a   x     gate  e     vss  sky130_fd_pr__nfet_01v8  w=2    l=2   ad=0.58   as=0.58   pd=4.58   ps=4.58    ; one of two fingers, ABBA across the halves, pair matching sets the output offset
+xm1b   x     gate  e     vss  sky130_fd_pr__nfet_01v8  w=2    l=2   ad=0.58   as=0.58   pd=4.58   ps=4.58    ; one of two fingers, ABBA across the halves, pair matching sets the output offset
 
 * level shift, so that X clears the E window with the shunt in weak inversion
 xmf    vdd   x     g2    vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; weak inversion, about 0.4 V shift
@@ -49,8 +52,10 @@ xm2    t     g2    vss   vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as
 xme    vdd   vdd   e     vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1   ad=0.12   as=0.12   pd=1.42   ps=1.42    ; keeps E below vdd + 0.6 V, out of the resistor model's false solution
 
 * steering pair
-xm4    shunt va    t     vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; weak inversion up to 170 nA, matched to M5
-xm5    d5    vb    t     vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; weak inversion up to 170 nA, matched to M4
+xm4a   shunt va    t     vss  sky130_fd_pr__nfet_01v8  w=5    l=4   ad=1.45   as=1.45   pd=10.58  ps=10.58   ; one of two fingers, common-centroid quad across the halves, weak inversion up to 170 nA
+xm4b   shunt va    t     vss  sky130_fd_pr__nfet_01v8  w=5    l=4   ad=1.45   as=1.45   pd=10.58  ps=10.58   ; one of two fingers, common-centroid quad across the halves, weak inversion up to 170 nA
+xm5a   d5    vb    t     vss  sky130_fd_pr__nfet_01v8  w=5    l=4   ad=1.45   as=1.45   pd=10.58  ps=10.58   ; one of two fingers, common-centroid quad across the halves, weak inversion up to 170 nA
+xm5b   d5    vb    t     vss  sky130_fd_pr__nfet_01v8  w=5    l=4   ad=1.45   as=1.45   pd=10.58  ps=10.58   ; one of two fingers, common-centroid quad across the halves, weak inversion up to 170 nA
 
 * M5 cascode on ref, so both halves see the same M5 drain voltage
 xm6    drain casc  d5    vss  sky130_fd_pr__nfet_01v8  w=4    l=2   ad=1.16   as=1.16   pd=8.58   ps=8.58    ; low DIBL, source near 0.5 V

@@ -33,9 +33,29 @@ xmar   vg    vg    var   vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as
 xm4r   var   var   tr    vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; replica of M4 at rest, 40 nA
 xrt    tr    vss   vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=447   ; 3.3 MOhm, T near 0.13 V at 40 nA
 
+* T clamp, the drain junction of an off PMOS
+xmt    vdd   vdd   tr    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1   ad=0.12   as=0.12   pd=1.42   ps=1.42    ; keeps T below vdd + 0.6 V, out of the resistor model's false solution
+
+* ----------------------------------------------------------------------------
+* Buffer and tuning resistor
+* ----------------------------------------------------------------------------
+
+xbuffer  vdd  vss  vg  va  va  pb  pc  tuning_buffer
+
+xrf    va    itune vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=182   ; Rf, matched to the resistor that makes itune
+
+* The steering gate line vb is the itune pin itself, since it drives gates only.
+
+.ends tuning
+
 * ----------------------------------------------------------------------------
 * Buffer, flipped-voltage follower on va
 * ----------------------------------------------------------------------------
+
+* The shunt drain is a port of its own, so the loop testbench can open the
+* buffer loop there. The tuning block ties it to va.
+
+.subckt tuning_buffer vdd vss vg va shunt pb pc
 
 * follower current, two pb units
 xpb1   pb1   pb    vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=20  ad=0.29   as=0.29   pd=2.58   ps=2.58    ; bias unit, 20 nA
@@ -53,7 +73,7 @@ xpcs2  va    pc    ps2   vdd  sky130_fd_pr__pfet_01v8  w=1    l=2   ad=0.29   as
 xma    xa    vg    va    vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; matches its replica, va tracks var
 
 * shunt, four in series
-xmba   va    xa    mba   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0.145  as=0.145  pd=1.58   ps=1.58    ; long stack keeps xa above va
+xmba   shunt xa    mba   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0.145  as=0.145  pd=1.58   ps=1.58    ; long stack keeps xa above va
 xmbb   mba   xa    mbb   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0.145  as=0.145  pd=1.58   ps=1.58    ; long stack keeps xa above va
 xmbc   mbb   xa    mbc   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0.145  as=0.145  pd=1.58   ps=1.58    ; long stack keeps xa above va
 xmbd   mbc   xa    vss   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0.145  as=0.145  pd=1.58   ps=1.58    ; long stack keeps xa above va
@@ -61,12 +81,4 @@ xmbd   mbc   xa    vss   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=20  ad=0.145  as
 * dominant pole of the buffer loop
 xcxa   xa    vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22   ; about 1 pF
 
-* ----------------------------------------------------------------------------
-* Tuning resistor
-* ----------------------------------------------------------------------------
-
-xrf    va    itune vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=182   ; Rf, matched to the resistor that makes itune
-
-* The steering gate line vb is the itune pin itself, since it drives gates only.
-
-.ends tuning
+.ends tuning_buffer

@@ -233,3 +233,68 @@ Fix: the project's own row ``peaking`` bounds the largest gain of the
 response above its gain at ten times the cutoff to 0.5 dB. Butterworth is
 maximally flat and reads 0.005 dB at tt. With the fault it reads 1.25 dB, so
 the fault is aimed at ``peaking``.
+
+15. False operating point of the degeneration in an AC bench
+------------------------------------------------------------
+
+The ``tuning`` bench with 30 fixed-seed mismatch samples at tt put sample 8
+on a false solution at the 1000 Hz setting. Integrator A's E node sat at
+7775 V and its reference E at -3.1 V, and the cutoff read 33.4 kHz. The same
+sample started normally from a supply ramp. Under the simulator's default
+settings the same deck found the working point, so the sign-off tool's
+``ngbehavior=hsa`` is needed to see it.
+
+Cause: the kit's res_xhigh_po body conductance falls to zero near 7.7 kV
+across the 1142 µm degeneration, and nothing on the E node bounds it above
+``vdd``, so the operating-point search can settle there.
+
+Attempts, in order:
+
+- A p+ to n-well diode (sky130_fd_pr__diode_pd2nw_05v5, 1 µm²) from each E
+  node to ``vdd``. Its DC current is zero and its capacitance 0.8 fF, yet the
+  cutoff at the 320 Hz setting fell from 281.5 Hz to 240.6 Hz with 7% of
+  peaking. A plain 0.8 fF capacitor or a diode to ``vss`` in its place left
+  the response unchanged. The kit's model carries a series resistance of
+  600 pΩ, which is the likely cause; it was not traced further.
+
+Fix: each follower half has an off pfet_01v8 (0.42/1, gate and source on
+``vdd``) whose drain junction sits on E and keeps it below ``vdd`` + 0.6 V.
+The cutoffs are unchanged at tt, and all 90 samples at tt, slow and fast
+then gave cutoffs within their limits. Every bench that starts from an
+operating point now writes it and its post refuses the run when any node
+lies more than 0.1 V outside the rails. On the old netlist this check named
+the 7784 V node of sample 8.
+
+16. Start-up figure from a dead filter
+--------------------------------------
+
+The start-up figure was the time to settle to whatever final value the
+output reached. A start into a dead state read a few ms and met the row.
+With the bias-tree slip of record 3 planted, the idle output stayed at
+-0.04 nA at every setting, which the old figure would have counted as
+settled.
+
+Fix: after the supply ramp, a 4 kHz tone of 10 nA is applied at 20 ms at
+each setting. The filter counts as started only when the tone passes within
+1 dB of unity gain and the idle output lies within 2.4 nA of zero (4% of the
+planned 60 nA full scale). A run that does not start reports the whole run,
+24 ms, against the row's 20 ms. The slip fails the row at tt and slow. At
+fast, leakage at 70 °C starts the tree and the filter passes the tone at
+15.9 ms.
+
+17. Trapezoidal ringing in the idle output
+------------------------------------------
+
+With the tone check added, the idle output at the 1000 Hz setting rang by
+±1.8 nA at half the step rate (50 kHz at 10 µs steps, 125 kHz at 4 µs), so
+it never settled within 1 nA. The ringing followed the step size, so it was
+numerical.
+
+Attempts, in order:
+
+- Gear integration removed the ringing, but the start into the dead state of
+  the planted fault then stopped on a too small time step at the tone's
+  onset, and a crash does not count as a caught fault.
+
+Fix: damped trapezoidal integration (``.option xmu=0.3``) with steps of at
+most 4 µs in the ``startup`` bench.

@@ -78,3 +78,38 @@ def analyse(t, output, envelope):
     fullscale = measure.level_at_thd(levels, thd_values, FULL_SCALE_THD)
     gain = np.interp(np.log(fullscale), np.log(levels), amplitudes / levels)
     return Staircase(levels, thd_values, amplitudes, idle, fullscale, fullscale * gain)
+
+
+def swing_at(t, signal, envelope, level):
+    """Peak deviation of a node from its idle level at one input level.
+
+    The idle level is the mean over the end of the quiet lead-in. The peak
+    is taken over the measured window of every tone step and interpolated
+    against the logarithm of the step level, as the full-scale gain is.
+    """
+    t = np.asarray(t, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if signal.size != t.size:
+        raise ValueError("time and signal: unequal lengths")
+    if not np.all(np.isfinite(signal)):
+        raise ValueError("signal: contains NaN or infinity")
+    flat = plateaus(t, envelope)
+
+    if not flat or flat[0][0] != 0.0:
+        raise ValueError("staircase: no quiet lead-in at the start")
+    _, _, end = flat[0]
+    quiet = (t >= end - WINDOW_S) & (t <= end)
+    idle = float(np.trapezoid(signal[quiet], t[quiet]) / (t[quiet][-1] - t[quiet][0]))
+
+    levels, peaks = [], []
+    for step_level, _, end in flat[1:]:
+        window = (t >= end - WINDOW_S - 1e-9) & (t <= end + 1e-9)
+        levels.append(step_level)
+        peaks.append(float(np.max(np.abs(signal[window] - idle))))
+
+    order = np.argsort(levels)
+    levels = np.array(levels)[order]
+    peaks = np.array(peaks)[order]
+    if not levels[0] <= level <= levels[-1]:
+        raise ValueError(f"level {level:g} outside the steps, {levels[0]:g} to {levels[-1]:g}")
+    return float(np.interp(np.log(level), np.log(levels), peaks))

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from leapfrog.staircase import analyse, plateaus
+from leapfrog.staircase import analyse, plateaus, swing_at
 
 LEVELS = [15e-9, 30e-9, 50e-9, 75e-9, 100e-9, 140e-9]
 FULLSCALE = 60e-9
@@ -67,3 +67,18 @@ def test_garbled_lengths_fail():
     t, output, envelope = staircase()
     with pytest.raises(ValueError):
         analyse(t, output[:-5], envelope)
+
+
+def test_swing_at_step_and_between():
+    t, _, envelope = staircase()
+    node = 0.45 + 2e6 * envelope * np.sin(2 * np.pi * 1e3 * t)
+    assert swing_at(t, node, envelope, 50e-9) == pytest.approx(0.1, rel=1e-3)
+    between = swing_at(t, node, envelope, 60e-9)
+    assert 0.1 < between < 0.15
+
+
+def test_swing_outside_steps_fails():
+    t, _, envelope = staircase()
+    node = 0.45 + 2e6 * envelope * np.sin(2 * np.pi * 1e3 * t)
+    with pytest.raises(ValueError):
+        swing_at(t, node, envelope, 200e-9)
