@@ -7,13 +7,15 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := tuning response dynamic ripple offset supply highpass loop startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSING_BENCHES := tuning response dynamic loop startup supply highpass
+CROSSINGS := fast_hot_low slow_cold_high ss_low_rc ff_high_rc
 
-.PHONY: all signoff test model $(BENCHES)
+.PHONY: all signoff test model layout layout-png extract crossings mismatch $(BENCHES)
 
 all: test
 
 # every configuration, whole; only SIGNOFF PASS is signed off, OPEN lists pending rows
-signoff:
+signoff: layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -24,14 +26,59 @@ signoff:
 	done; \
 	exit $$status
 
-test:
+# the tests read the extracted core's nets and wiring
+test: extract
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 model: build/model/highpass.osdi
 
+# drawn core, .mag files and core.gds in build/layout
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl < /dev/null
+	test -s build/layout/core.gds
+
+# flat extracted core, build/extracted/core.spice
+extract: layout
+	signoff extract $(CONFIG) core
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/core.gds doc/core_layout.png
+
 build/model/highpass.osdi: model/highpass.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded in the documents
+# ----------------------------------------------------------------------------
+
+# shortest bench of each block at the crossings of the ranges; one worker a
+# bench, since runs of one bench share their folder
+crossings: layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		( for corner in $(CROSSINGS); do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+				> build/crossings/$$bench-$$corner.log 2>&1; \
+			echo "$$bench $$corner: exit $$?"; \
+		done ) & \
+	done; wait
+	@cat build/crossings/*.log | grep -E '^(row|[a-z]+ [a-z_]+:)'
+
+# fixed-seed mismatch of the offset and the cutoffs at slow and fast
+mismatch: layout
+	@mkdir -p build/mismatch
+	@for corner in slow fast; do \
+		for bench in offset tuning; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 30 \
+				> build/mismatch/$$bench-$$corner.log 2>&1; \
+			echo "$$bench $$corner: exit $$?"; \
+		done; \
+	done
+	@cat build/mismatch/*.log | grep -E 'mismatch|^row'
 
 # one bench at one corner while designing
 $(BENCHES):

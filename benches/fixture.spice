@@ -3,7 +3,6 @@
 * ----------------------------------------------------------------------------
 
 .include ../cells/highpass.spice
-.include ../cells/core.spice
 .include ../cells/wire_loads.spice
 .include settings.spice
 

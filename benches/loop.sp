@@ -99,6 +99,33 @@ copen3  open3   ret3    1
 vret3   ret3    0       0
 iinj3   0       va3     dc 0  ac 1
 
+* ----------------------------------------------------------------------------
+* Extracted wiring of the drawn core
+* ----------------------------------------------------------------------------
+
+* The drawn core ties M4's drain to E, so its loops cannot be opened in the
+* extracted netlist, and this bench's figure is from the schematic copies.
+* Each copy carries the wiring capacitance that the extraction of the drawn
+* core gives its E, X, va and xa nets, summed over every capacitor on the
+* net and taken to ground. A test holds these values to the extraction.
+.param c_ecap = 57.1f
+.param c_eref = 62.3f
+.param c_xsig = 96.4f
+.param c_xref = 97.5f
+.param c_va   = 192.4f
+.param c_xa   = 104.6f
+
+cw1e    ecap1      0  {c_ecap}
+cw1r    eref1      0  {c_eref}
+cw1xs   xsig1.x    0  {c_xsig}
+cw1xr   xref1.x    0  {c_xref}
+cw2e    ecap2      0  {c_ecap}
+cw2r    eref2      0  {c_eref}
+cw2xs   xsig2.x    0  {c_xsig}
+cw2xr   xref2.x    0  {c_xref}
+cw3v    va3        0  {c_va}
+cw3x    xbuffer3.xa  0  {c_xa}
+
 * The operating-point search can land on a false solution with E below
 * vss, so the E nodes and the follower drains get a starting guess.
 .nodeset v(ecap1)=0.45 v(eref1)=0.45 v(ecap2)=0.45 v(eref2)=0.45

@@ -39,16 +39,20 @@ gtw10  vdd  xdut.xoutput.xa2.a  vdd  xdut.xoutput.xa2.a  {-1/rxhp(0.35,270)}
 rtw11  vdd  xdut.xoutput.xb1.a  {rxhp(0.35,270)}
 gtw11  vdd  xdut.xoutput.xb1.a  vdd  xdut.xoutput.xb1.a  {-1/rxhp(0.35,270)}
 
+* The core is drawn, so its nets are named as in its flat extracted netlist
+* (xinta_ecap for xinta.ecap). A twin on a name that the netlist lacks would
+* hang on a floating node of its own, and its noise would be lost.
+
 * integrator degeneration, A and B, of the same length as in the integrator
-.param rdeg = {rxhp(0.35,1142)}
-rtw12  xdut.xcore.xinta.ecap  xdut.xcore.xinta.eref  {rdeg}
-gtw12  xdut.xcore.xinta.ecap  xdut.xcore.xinta.eref  xdut.xcore.xinta.ecap  xdut.xcore.xinta.eref  {-1/rdeg}
-rtw13  xdut.xcore.xintb.ecap  xdut.xcore.xintb.eref  {rdeg}
-gtw13  xdut.xcore.xintb.ecap  xdut.xcore.xintb.eref  xdut.xcore.xintb.ecap  xdut.xcore.xintb.eref  {-1/rdeg}
+.param rdeg = {rxhp(0.35,1068)}
+rtw12  xdut.xcore.xinta_ecap  xdut.xcore.xinta_eref  {rdeg}
+gtw12  xdut.xcore.xinta_ecap  xdut.xcore.xinta_eref  xdut.xcore.xinta_ecap  xdut.xcore.xinta_eref  {-1/rdeg}
+rtw13  xdut.xcore.xintb_ecap  xdut.xcore.xintb_eref  {rdeg}
+gtw13  xdut.xcore.xintb_ecap  xdut.xcore.xintb_eref  xdut.xcore.xintb_ecap  xdut.xcore.xintb_eref  {-1/rdeg}
 
 * tuning block: T level and Rf. The resistor heads (about 110 Ohm each)
 * and the bench's own tuning resistor are left out.
-rtw14  xdut.xcore.xtune.tr  0             {rxhp(0.35,447)}
-gtw14  xdut.xcore.xtune.tr  0             xdut.xcore.xtune.tr  0             {-1/rxhp(0.35,447)}
+rtw14  xdut.xcore.xtune_tr  0             {rxhp(0.35,447)}
+gtw14  xdut.xcore.xtune_tr  0             xdut.xcore.xtune_tr  0             {-1/rxhp(0.35,447)}
 rtw15  xdut.xcore.va        itune         {rxhp(0.35,182)}
 gtw15  xdut.xcore.va        itune         xdut.xcore.va        itune         {-1/rxhp(0.35,182)}

@@ -11,6 +11,4 @@ xintb   vdd vss cb ca ref va itune pb pc nb nc  integrator
 xcaps   ca cb vss  capacitors
 xtune   vdd vss va itune ref pb pc nb nc  tuning
 
-xwires  vss ca cb va itune ref  wire_loads_core
-
 .ends core

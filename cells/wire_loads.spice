@@ -2,22 +2,8 @@
 * wire_loads.spice    estimated wire loads of the schematic blocks
 * ----------------------------------------------------------------------------
 
-* These loads stand in for wiring until a block is drawn. The drawn core
-* replaces its own include, and the top-level loads stay.
-
-* ----------------------------------------------------------------------------
-* Core
-* ----------------------------------------------------------------------------
-
-.subckt wire_loads_core vss ca cb va itune ref
-
-cwca   ca   vss  60f    ; array bus, 44 units around the centroid
-cwcb   cb   vss  60f    ; array bus, 44 units around the centroid
-cwva   va   vss  10f    ; gate line to four steering pairs
-cwvb   itune  vss  10f    ; gate line to four steering pairs
-cwref  ref  vss  10f    ; gate line to two reference followers
-
-.ends wire_loads_core
+* These loads stand in for the wiring of the blocks that are not drawn.
+* The drawn core is simulated with its extracted wiring instead.
 
 * ----------------------------------------------------------------------------
 * Top level

@@ -231,7 +231,7 @@ proc integrator::channel {bottom} {
 # The snake's two ends sit at its bottom. Each end is brought out on local
 # interconnect below its contact, where no bend is near.
 proc integrator::degeneration {xc yc} {
-    set segment 57.1
+    set segment 53.22
     set count   20
     device sky130_fd_pr__res_xhigh_po_0p35 \
         [list w 0.35 l $segment nx $count snake 1 guard 0] $xc $yc

@@ -220,6 +220,20 @@ def cutoff_hz(f, h):
     return math.exp(log_f)
 
 
+def falling_crossing(f, y, level):
+    """First frequency at which the magnitude y falls through level,
+    interpolated in log-log."""
+    f, y = _scale("frequency", f, np.abs(np.asarray(y)))
+    if not level > 0 or np.any(y <= 0):
+        raise ValueError("falling_crossing: level and magnitudes must be positive")
+    above = y >= level
+    for k in range(len(y) - 1):
+        if above[k] and not above[k + 1]:
+            share = np.log(level / y[k]) / np.log(y[k + 1] / y[k])
+            return float(np.exp(np.log(f[k]) + share * np.log(f[k + 1] / f[k])))
+    raise ValueError(f"the magnitude does not fall through {level:g} in the sweep")
+
+
 def gain_db_at(f, h, f_target):
     """Gain in dB at f_target, interpolated in dB against log frequency."""
     f, h = _frequency(f, h)

@@ -306,3 +306,30 @@ def test_tone_phasor_refuses_a_short_window():
         measure.tone_phasor(t, x[:-1], 1e3, 0, 10e-3)
     with pytest.raises(ValueError):
         measure.tone_phasor(t, np.where(t > 5e-3, np.nan, x), 1e3, 0, 10e-3)
+
+
+# ----------------------------------------------------------------------------
+# Falling crossing
+# ----------------------------------------------------------------------------
+
+def test_falling_crossing_of_an_integrator():
+    f = np.logspace(1, 5, 161)
+    unity = 398.0
+    assert measure.falling_crossing(f, unity / f, 1.0) == pytest.approx(unity, rel=1e-9)
+    assert measure.falling_crossing(f, 2 * unity / f, 1.0) == pytest.approx(2 * unity, rel=1e-9)
+
+
+def test_falling_crossing_takes_the_first_fall():
+    f = np.logspace(1, 4, 61)
+    magnitude = np.where(f < 1e3, 100 / f, 10 * (f / 1e3) ** 2 / 10 * 0.5)
+    assert measure.falling_crossing(f, magnitude, 1.0) == pytest.approx(100.0, rel=1e-6)
+
+
+def test_falling_crossing_rejects_bad_input():
+    f = np.logspace(1, 3, 21)
+    with pytest.raises(ValueError):
+        measure.falling_crossing(f, 1e6 / f, 1.0)
+    with pytest.raises(ValueError):
+        measure.falling_crossing(f, 100 / f[:-1], 1.0)
+    with pytest.raises(ValueError):
+        measure.falling_crossing(f, np.full(f.size, np.nan), 1.0)

@@ -1,0 +1,243 @@
+# ----------------------------------------------------------------------------
+# capacitors.tcl    MIM arrays CA and CB with dummy ring
+# ----------------------------------------------------------------------------
+
+# Sourced by Magic. Draws cell capacitors with its lower-left corner at the
+# origin and its pins on the top edge, and sets pins(capacitors,*) and
+# size(capacitors) in microns. The caller saves.
+
+# ----------------------------------------------------------------------------
+# Dimensions
+# ----------------------------------------------------------------------------
+
+array set capacitors_dim {
+    columns     11
+    rows        8
+    pitch_x     32.0
+    pitch_y     31.0
+    plate_dx    -0.73
+    plate_half  14.8
+    strap_w     2.0
+    strap_off   5.0
+    via4_w      1.6
+    via4_h      24.0
+    bus_w       4.0
+    bus_ca_y    312.0
+    bus_cb_y    318.0
+    pin_w       2.0
+    pin_off     40.0
+    top         326.0
+}
+
+# The x pitch lets the metal4 of each unit's plate contact clear the next
+# top plate by 0.55 um. The y pitch leaves 1.0 um between MIM plates, where
+# capm.2a asks 0.84 um. plate_dx is the unit origin to the centre of its
+# top plate, which the generator draws off centre.
+
+proc capacitors_box {x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+}
+
+proc capacitors_fresh {name} {
+    load $name -silent
+    box values -5000um -5000um 5000um 5000um
+    select area
+    delete
+    select clear
+}
+
+# ----------------------------------------------------------------------------
+# Assignment
+# ----------------------------------------------------------------------------
+
+# Checkerboard over the active units. Alone it leaves the CA centroid 1/22
+# of a row below the middle, so the units at rows 4 and 5 of both edge
+# columns are swapped. Both centroids then sit on the centre of the array,
+# each net keeps 17 of the 34 edge units, and the pattern stays mirrored
+# about the vertical axis.
+proc capacitors_assign {} {
+    global capacitors_dim capacitors_net
+    set columns $capacitors_dim(columns)
+    set rows    $capacitors_dim(rows)
+
+    for {set c 0} {$c < $columns} {incr c} {
+        for {set r 0} {$r < $rows} {incr r} {
+            set capacitors_net($c,$r) [expr {($r + $c) % 2 == 0 ? "ca" : "cb"}]
+        }
+    }
+    foreach c [list 0 [expr {$columns - 1}]] {
+        set capacitors_net($c,4) cb
+        set capacitors_net($c,5) ca
+    }
+
+    foreach n {ca cb} {
+        set count($n) 0
+        set sum_c($n) 0
+        set sum_r($n) 0
+        set edge($n) 0
+    }
+    foreach key [array names capacitors_net] {
+        lassign [split $key ,] c r
+        set n $capacitors_net($key)
+        incr count($n)
+        incr sum_c($n) $c
+        incr sum_r($n) $r
+        if {$c == 0 || $r == 0 || $c == $columns - 1 || $r == $rows - 1} {
+            incr edge($n)
+        }
+    }
+    foreach n {ca cb} {
+        puts [format "capacitors: %s, %d units, centroid (%.3f, %.3f), %d edge units" $n $count($n) \
+            [expr {double($sum_c($n)) / $count($n)}] [expr {double($sum_r($n)) / $count($n)}] $edge($n)]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Units
+# ----------------------------------------------------------------------------
+
+# The generator draws at the origin of the edit cell, so the unit is drawn
+# in a cell of its own, placed on the grid in a scratch cell and flattened
+# into the array. Metal and vias drawn over instances would be checked as
+# overlaps between cells.
+proc capacitors_units {} {
+    global capacitors_dim
+    set grid_x [expr {$capacitors_dim(columns) + 2}]
+    set grid_y [expr {$capacitors_dim(rows) + 2}]
+
+    capacitors_fresh capacitors_unit
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+        [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 30 l 30}]   ;# generator's largest unit, 1.82 pF
+
+    capacitors_fresh capacitors_grid
+    for {set i 0} {$i < $grid_x} {incr i} {
+        for {set j 0} {$j < $grid_y} {incr j} {
+            set x [expr {($i + 0.5) * $capacitors_dim(pitch_x)}]
+            set y [expr {($j + 0.5) * $capacitors_dim(pitch_y)}]
+            box values 0 0 0 0
+            getcell capacitors_unit child 0 0 parent ${x}um ${y}um
+            select clear
+        }
+    }
+    flatten capacitors
+
+    load capacitors -silent
+    cellname delete capacitors_grid
+    cellname delete capacitors_unit
+
+    # dummy ring, top plate tied to its own bottom-plate contact
+    for {set i 0} {$i < $grid_x} {incr i} {
+        for {set j 0} {$j < $grid_y} {incr j} {
+            if {$i == 0 || $j == 0 || $i == $grid_x - 1 || $j == $grid_y - 1} {
+                set x [expr {($i + 0.5) * $capacitors_dim(pitch_x)}]
+                set y [expr {($j + 0.5) * $capacitors_dim(pitch_y)}]
+                capacitors_box [expr {$x + 13.9}] [expr {$y - 14.0}] [expr {$x + 15.6}] [expr {$y + 14.0}]
+                paint m4
+            }
+        }
+    }
+
+    # bottom plates, one sheet on vss
+    capacitors_box 0 0 [expr {$grid_x * $capacitors_dim(pitch_x)}] [expr {$grid_y * $capacitors_dim(pitch_y)}]
+    paint m3
+}
+
+# ----------------------------------------------------------------------------
+# Top plates
+# ----------------------------------------------------------------------------
+
+# Two metal5 straps run up each column, one for each net, and each unit has
+# a via4 to the strap of its own net. The CA straps end on the lower metal4
+# bus and the CB straps cross it to the upper one. Every strap crosses the
+# other net's plates, so the straps are kept near the metal5 minimum width
+# to hold the coupling between CA and CB under 1 pF.
+proc capacitors_plates {} {
+    global capacitors_dim capacitors_net
+    set columns $capacitors_dim(columns)
+    set pitch_x $capacitors_dim(pitch_x)
+    set pitch_y $capacitors_dim(pitch_y)
+    set off     $capacitors_dim(strap_off)
+    set hw      [expr {$capacitors_dim(strap_w) / 2.0}]
+    set vw      [expr {$capacitors_dim(via4_w) / 2.0}]
+    set vh      [expr {$capacitors_dim(via4_h) / 2.0}]
+    set bus_w   $capacitors_dim(bus_w)
+    set bus_y(ca) $capacitors_dim(bus_ca_y)
+    set bus_y(cb) $capacitors_dim(bus_cb_y)
+    set strap_y0 [expr {1.5 * $pitch_y - $capacitors_dim(plate_half)}]
+
+    for {set c 0} {$c < $columns} {incr c} {
+        set xc [expr {($c + 1.5) * $pitch_x + $capacitors_dim(plate_dx)}]
+        set strap_x(ca) [expr {$xc - $off}]
+        set strap_x(cb) [expr {$xc + $off}]
+
+        foreach n {ca cb} {
+            set sx $strap_x($n)
+            capacitors_box [expr {$sx - $hw}] $strap_y0 [expr {$sx + $hw}] [expr {$bus_y($n) + $bus_w}]
+            paint m5
+            capacitors_box [expr {$sx - $vw}] [expr {$bus_y($n) + 0.4}] [expr {$sx + $vw}] [expr {$bus_y($n) + $bus_w - 0.4}]
+            paint via4
+        }
+
+        for {set r 0} {$r < $capacitors_dim(rows)} {incr r} {
+            set sx $strap_x($capacitors_net($c,$r))
+            set yc [expr {($r + 1.5) * $pitch_y}]
+            capacitors_box [expr {$sx - $vw}] [expr {$yc - $vh}] [expr {$sx + $vw}] [expr {$yc + $vh}]
+            paint via4
+        }
+    }
+
+    # buses on metal4 above the dummy row
+    set x0 [expr {1.5 * $pitch_x + $capacitors_dim(plate_dx) - $off - $hw}]
+    set x1 [expr {($columns + 0.5) * $pitch_x + $capacitors_dim(plate_dx) + $off + $hw}]
+    foreach n {ca cb} {
+        capacitors_box $x0 $bus_y($n) $x1 [expr {$bus_y($n) + $bus_w}]
+        paint m4
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------------
+
+# CA sits left of the centre and CB right of it by the same distance, so
+# that integrator A on the left and the mirrored B on the right reach their
+# own capacitor over equal wires. The vss pin rises from the plate sheet.
+proc capacitors_pins {} {
+    global capacitors_dim pins size
+    set width  [expr {($capacitors_dim(columns) + 2) * $capacitors_dim(pitch_x)}]
+    set height [expr {($capacitors_dim(rows) + 2) * $capacitors_dim(pitch_y)}]
+    set top    $capacitors_dim(top)
+    set hw     [expr {$capacitors_dim(pin_w) / 2.0}]
+    set pin_x(ca)  [expr {$width / 2.0 - $capacitors_dim(pin_off)}]
+    set pin_x(vss) [expr {$width / 2.0}]
+    set pin_x(cb)  [expr {$width / 2.0 + $capacitors_dim(pin_off)}]
+
+    foreach n {ca cb} {
+        set px $pin_x($n)
+        set by $capacitors_dim(bus_${n}_y)
+        capacitors_box [expr {$px - $hw}] $by [expr {$px + $hw}] $top
+        paint m3
+        capacitors_box [expr {$px - 0.6}] [expr {$by + 1.4}] [expr {$px + 0.6}] [expr {$by + 2.6}]
+        paint via3
+    }
+    capacitors_box [expr {$pin_x(vss) - $hw}] $height [expr {$pin_x(vss) + $hw}] $top
+    paint m3
+
+    set index 1
+    foreach n {ca cb vss} {
+        set px $pin_x($n)
+        capacitors_box [expr {$px - $hw}] [expr {$top - 2 * $hw}] [expr {$px + $hw}] $top
+        label $n n metal3
+        port make $index
+        incr index
+        set pins(capacitors,$n) [list $px [expr {$top - $hw}] metal3]
+    }
+
+    set size(capacitors) [list $width $top]
+    select clear
+}
+
+capacitors_assign
+capacitors_units
+capacitors_plates
+capacitors_pins
