@@ -298,3 +298,31 @@ Attempts, in order:
 
 Fix: damped trapezoidal integration (``.option xmu=0.3``) with steps of at
 most 4 µs in the ``startup`` bench.
+
+18. Planted start-up fault not caught on the drawn core
+-------------------------------------------------------
+
+The bias-tree slip of record 3 fails the start-up row on the schematic at tt
+and slow. With the drawn core extracted, the same slip starts at every
+corner (9.4 ms at tt, 12.2 ms at slow, 6.9 ms at fast) and passes the tone,
+so the planted fault is not caught.
+
+Cause: in the slip the tree's off state is held by leakage alone. The
+extracted wiring capacitance of the bias lines drags them with the supply
+ramp and starts the tree. This says that the slip would likely start in
+silicon too, not that the start-up check is weak.
+
+Attempts, in order:
+
+- A supply ramp of 1 ms in place of 10 µs. The slip still started, at
+  9.5 ms at tt.
+- A second start at the 100 Hz setting from the tree's off state with the
+  supply already up: the operating point taken with pb held at ``vdd`` and
+  nc at ``vss`` by ``.ic``, and both let go at the start. This caught the
+  slip (the tone came through 102 dB down), but the working filter's
+  transient stopped 1.3 µs after the release on a too small time step,
+  with trapezoidal, damped trapezoidal and Gear integration alike, so it
+  was not kept.
+
+The fault stays planted and is listed as a miss in the pending list. The
+start-up bench is the ramp bench of record 16.

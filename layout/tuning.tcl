@@ -250,9 +250,17 @@ proc tuning_layout::draw {} {
     rect metal1 [expr {$clamp - 0.76}] [expr {$y - 0.1}] [expr {$clamp + 0.2}] [expr {$y + 1.81}]
     drop tr [expr {$clamp + 0.645}] [expr {$y - 0.18}]
 
+    # itune clamp beside it, its drain taken to itune below the resistors
+    set clamp_itune [expr {$clamp + 2.2}]
+    device sky130_fd_pr__pfet_01v8 {w 0.42 l 1 guard 0 topc 1 botc 0} $clamp_itune $y
+    rect metal1 [expr {$clamp_itune - 0.76}] [expr {$y - 0.1}] [expr {$clamp_itune + 0.2}] [expr {$y + 1.81}]
+    set itune_drain_x [expr {$clamp_itune + 0.645}]
+    set itune_drain_y [expr {$y - 0.18}]
+    via1 $itune_drain_x $itune_drain_y
+
     # well and vdd tap rail
     set well_left  [expr {$first_unit - 10.29 - 0.6}]
-    set well_right [expr {$clamp + 0.79 + 0.6}]
+    set well_right [expr {$clamp_itune + 0.79 + 0.6}]
     rect nwell $well_left [expr {$y - 1.35}] $well_right [expr {$y + 2.0}]
     rect nsubdiff [expr {$well_left + 0.3}] [expr {$y + 1.4}] [expr {$well_right - 0.3}] [expr {$y + 1.81}]
     rect nsubdiffcont [expr {$well_left + 0.42}] [expr {$y + 1.52}] [expr {$well_right - 0.42}] [expr {$y + 1.69}]
@@ -341,6 +349,14 @@ proc tuning_layout::draw {} {
     set end [snake_end $rf_length $itune_x $rf_y]
     via1 $itune_x $end
     column itune $itune_x 0 $end
+
+    # itune clamp drain on metal3 above the channel, into the itune column
+    set itune_join [expr {$end - 0.2}]
+    column itune $itune_drain_x $itune_join $itune_drain_y
+    via2 $itune_drain_x $itune_join
+    via2 $itune_x $itune_join
+    rect metal3 [expr {$itune_x - 0.2}] [expr {$itune_join - 0.2}] [expr {$itune_drain_x + 0.2}] [expr {$itune_join + 0.2}]
+    puts "tuning: itune clamp joined at y $itune_join"
 
     # ------------------------------------------------------------------------
     # Substrate tap rail under the NMOS row
