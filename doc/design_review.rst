@@ -104,3 +104,141 @@ unless the entry says otherwise.
      - 10 nA per tone and a 2 nA step.
      - ``highpass``
      - met: rejection 37.4 to 46.8 dB
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists, benches and waveforms and run again at
+the crossings of the ranges. The layout and model plan was then reviewed
+against the as-built circuit. The findings are kept in the table below in
+the same form. Results are from the whole ``signoff run`` on the extracted
+core that the README's results table gives, unless the entry says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - R12
+     - The start-up figure was the time to settle to whatever final value
+       the output reached, so a start into a dead or railed state met the
+       row.
+     - serious
+     - After the supply ramp, a 4 kHz tone of 10 nA at 20 ms at each
+       setting. Started means the tone passes within 1 dB and the idle
+       output lies within 2.4 nA of zero. The bias-tree slip of failure
+       record 3 is planted as a fault.
+     - ``startup`` at every corner, and its fault
+     - RESULT_R12
+   * - R13
+     - The ``va`` buffer is a feedback amplifier whose load current
+       reverses between the 100 Hz and 1000 Hz settings, and no bench
+       showed its stability.
+     - serious
+     - ``loop`` opens the buffer's loop at its shunt drain too, at the
+       three settings, with the opened copy loaded as in the core.
+     - ``loop``
+     - RESULT_R13
+   * - R14
+     - ``loop`` forced E by ±0.135 V, derived for 60 nA of full scale,
+       where 76 to 81 nA was measured.
+     - minor
+     - ``dynamic`` prints the E swing at full scale, and ``loop`` forces
+       the largest of the three corners with 20% added.
+     - ``loop``
+     - RESULT_R14
+   * - R15
+     - Two instances of ``input_mirror`` shared the name ``xdc``, and two
+       decks did not set one thread.
+     - minor
+     - Unique names, and one thread in every deck.
+     - LVS of the core; reading
+     - fixed, the clamp diode is ``xclamp`` and the cascode ``xdcas``;
+       every deck now sets ``num_threads=1``
+   * - R16
+     - Helper benches with ideal bias stand-ins and an absolute kit path
+       stood outside CI.
+     - minor
+     - Deleted. The model's block benches come with the model.
+     - reading
+     - deleted
+   * - R17
+     - The model fault "Rf at half its width" can be neither drawn nor
+       caught.
+     - serious
+     - Rf at twice its length (364 µm) in schematic and layout alike.
+     - the model fault
+     - not built yet
+   * - R18
+     - The model applied the resistor coefficient that ngspice drops, so
+       its cutoff would read 12% to 25% high at the extreme corners.
+     - serious
+     - The agreement run uses the temperature behaviour that ngspice
+       simulates, and the coefficient enters only the silicon estimate.
+     - ``model``; the temperature sweep
+     - not built yet
+   * - R19
+     - The follower loops cannot be opened in the extracted core, whose
+       layout ties M4's drain to E.
+     - serious
+     - ``loop`` keeps opened schematic copies of the integrator halves and
+       the ``va`` buffer, with the extracted wiring capacitance of E, X,
+       ``va`` and ``xa`` added, and its figure is from the schematic.
+     - ``loop``; a test that holds the added values to the extraction
+     - RESULT_R19
+   * - R20
+     - Noise twins named hierarchical nets inside the core, which the flat
+       extracted netlist lacks, so a twin would hang on a floating node.
+     - serious
+     - The twins name the extracted nets (``xinta_ecap``).
+     - ``dynamic``; a test that every twin net is in the extraction and a
+       test that each twin adds its 4kT/R
+     - RESULT_R20
+   * - R21
+     - With the core listed, its children's subcircuits and the ideal wire
+       loads of ``core.spice`` stood in the way of LVS.
+     - serious
+     - The core's entry lists its children's files, and its wire loads
+       left ``core.spice``.
+     - ``signoff extract``; LVS of the core
+     - RESULT_R21
+   * - R22
+     - The input DC that the filter strips is stated nowhere, and is
+       asymmetric at the 100 Hz setting.
+     - minor
+     - The datasheet states it at each setting from the model, checked by
+       one transistor run.
+     - the long sweeps; the datasheet
+     - not built yet
+   * - R23
+     - The upper band edge near 48 kHz is stated nowhere.
+     - minor
+     - The datasheet states it at each corner.
+     - the long sweeps; the datasheet
+     - not built yet
+   * - R24
+     - An AC bench took a false operating point (integrator A's E at
+       7.8 kV) in one mismatch sample and reported a dead filter.
+     - serious
+     - An off PMOS on every E node, on the T level and on ``itune``, whose
+       drain junction keeps the node below ``vdd`` + 0.6 V. Every bench
+       that starts from an operating point writes it, and its post refuses
+       the run when a node lies more than 0.1 V outside the rails. Project
+       rows hold the three cutoffs in each of 30 samples at tt.
+     - ``tuning`` with 30 samples; every AC, noise and transient bench
+       that starts from an operating point
+     - RESULT_R24
+   * - R25
+     - Supply ripple above 1 MHz reaches the output through junction and
+       overlap capacitance, about 16 dB below full scale at 10 MHz.
+     - minor
+     - The datasheet states the rejection from 10 Hz to 10 MHz. A circuit
+       cure is weighed after the specification is built.
+     - the long sweeps; the datasheet
+     - not built yet

@@ -326,3 +326,20 @@ Attempts, in order:
 
 The fault stays planted and is listed as a miss in the pending list. The
 start-up bench is the ramp bench of record 16.
+
+19. Supply ripple through the core's channel
+--------------------------------------------
+
+With the core first drawn, ripple at 100 kHz read 47.2 to 48.5 dB below
+full scale against 64.4 to 71.0 dB on the schematic. The row still held,
+but most of the margin was gone.
+
+Cause: the core's routing channel ran the ``vdd`` track between the CB and
+nb tracks, which put 31.5 fF from ``vdd`` on CB and 32.2 fF on nb. nb is
+the gate line of every NMOS sink, so the ripple reached the output through
+the sinks.
+
+Fix: ``vdd`` runs at the top of the channel beside the PMOS gate lines pb
+and pc, which follow it anyway. The coupling from ``vdd`` to CB and to nb
+left the extraction's list of large pairs, and ripple at 100 kHz reads
+65.1 dB at tt.
