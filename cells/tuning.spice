@@ -33,9 +33,11 @@ xmar   vg    vg    var   vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as
 xm4r   var   var   tr    vss  sky130_fd_pr__nfet_01v8  w=10   l=4   ad=2.9    as=2.9    pd=20.58  ps=20.58   ; replica of M4 at rest, 40 nA
 xrt    tr    vss   vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=447   ; 3.3 MOhm, T near 0.13 V at 40 nA
 
-* T and itune clamps, the drain junctions of off PMOS
+* T and itune clamps, the drain junctions of off PMOS, and an n+ diode
+* that keeps itune, which has only gates and Rf on it, above vss
 xmt    vdd   vdd   tr    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1   ad=0.12   as=0.12   pd=1.42   ps=1.42    ; keeps T below vdd + 0.6 V, out of the resistor model's false solution
 xmi    vdd   vdd   itune vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1   ad=0.12   as=0.12   pd=1.42   ps=1.42    ; keeps itune below vdd + 0.6 V, out of Rf's false solution
+xdn    vss   itune                sky130_fd_pr__diode_pw2nd_05v5  area=1  perim=4                     ; keeps itune above vss - 0.6 V, out of Rf's false solution
 
 * ----------------------------------------------------------------------------
 * Buffer and tuning resistor

@@ -343,3 +343,20 @@ Fix: ``vdd`` runs at the top of the channel beside the PMOS gate lines pb
 and pc, which follow it anyway. The coupling from ``vdd`` to CB and to nb
 left the extraction's list of large pairs, and ripple at 100 kHz reads
 65.1 dB at tt.
+
+20. itune at -11 kV after a supply ramp
+---------------------------------------
+
+``make mismatch`` read a DC margin of -5.8 nA in sample 10 at slow. Integrator
+A took only 0.2 nA of either input step, yet the 1 kHz tone passed at unity
+gain. A rerun of that sample, with the nodes saved, showed the tuning block
+on a false state after the supply ramp: ``itune`` at -11.3 kV and ``va`` at
+2.76 V, with integrator A's E node pulled to ``vss``.
+
+Cause: ``itune`` carries only the M5 gates, Rf and the pin, and the off PMOS
+added on it for record 15 bounds it above but not below, so Rf's body could
+sit across its false solution in a transient too.
+
+Fix: an n+ diode (sky130_fd_pr__diode_pw2nd_05v5, 1 µm²) from ``vss`` to
+``itune`` in the tuning block. The 30 samples at slow then gave a DC margin
+of 13.9 nA or more.

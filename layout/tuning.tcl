@@ -358,6 +358,13 @@ proc tuning_layout::draw {} {
     rect metal3 [expr {$itune_x - 0.2}] [expr {$itune_join - 0.2}] [expr {$itune_drain_x + 0.2}] [expr {$itune_join + 0.2}]
     puts "tuning: itune clamp joined at y $itune_join"
 
+    # itune clamp to vss, an n+ diode in the substrate beside the itune column
+    set diode_x [expr {$itune_x + 2.0}]
+    set diode_y 4.0
+    device sky130_fd_pr__diode_pw2nd_05v5 {w 1 l 1 area 1 peri 4} $diode_x $diode_y
+    rect metal1 [expr {$itune_x - 0.18}] [expr {$diode_y - 0.16}] [expr {$diode_x + 0.5}] [expr {$diode_y + 0.16}]
+    via1 $itune_x $diode_y
+
     # ------------------------------------------------------------------------
     # Substrate tap rail under the NMOS row
     # ------------------------------------------------------------------------
