@@ -5,9 +5,10 @@ The plan of the filter was reviewed before design work began. The reviewers
 worked concrete failing cases through the plan by hand from the kit's model
 files, and each finding was fixed in the plan or answered with a reason. The
 table below keeps each finding with its severity, its fix, the bench or run
-that covers it and its result in this release. Results are from the whole
-``signoff run`` on the schematic that the README's results table gives,
-unless the entry says otherwise.
+that covers it and its result in this release. Results of R1 to R11 are
+from the whole ``signoff run`` of the first cut on 2026-12-22, on the
+schematic with estimated wire loads, unless the entry says otherwise. The
+README's results table gives the figures of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +77,9 @@ unless the entry says otherwise.
      - minor
      - 44 units of 30 µm by 30 µm a capacitor.
      - LVS of the drawn core
-     - units in place in the schematic; the core is not drawn yet
+     - met: the drawn core holds 44 units of each capacitor in a
+       checkerboard and matches LVS; one unit of CA wired to CB (45 against
+       43) fails LVS as a planted fault
    * - R8
      - Body effect and slope factor treated as one factor.
      - minor
@@ -135,7 +138,10 @@ otherwise.
        output lies within 2.4 nA of zero. The bias-tree slip of failure
        record 3 is planted as a fault.
      - ``startup`` at every corner, and its fault
-     - RESULT_R12
+     - met: 8.8, 11.5 and 6.5 ms at tt, slow and fast, every setting
+       started with the tone within 0.3 dB. The planted slip fails the row
+       on the schematic at tt and slow, but starts at every corner with the
+       drawn core, and stands as a listed miss (failure record 18)
    * - R13
      - The ``va`` buffer is a feedback amplifier whose load current
        reverses between the 100 Hz and 1000 Hz settings, and no bench
@@ -144,7 +150,8 @@ otherwise.
      - ``loop`` opens the buffer's loop at its shunt drain too, at the
        three settings, with the opened copy loaded as in the core.
      - ``loop``
-     - RESULT_R13
+     - met: the ``va`` buffer is now the worst loop, 67.1°, 70.1° and
+       63.0° at tt, slow and fast, at the 1000 Hz setting
    * - R14
      - ``loop`` forced E by ±0.135 V, derived for 60 nA of full scale,
        where 76 to 81 nA was measured.
@@ -152,7 +159,9 @@ otherwise.
      - ``dynamic`` prints the E swing at full scale, and ``loop`` forces
        the largest of the three corners with 20% added.
      - ``loop``
-     - RESULT_R14
+     - met: the E swing at full scale reads 0.127, 0.116 and 0.137 V at
+       tt, slow and fast (0.150 V at the ss_low_rc crossing), and ``loop``
+       forces ±0.18 V
    * - R15
      - Two instances of ``input_mirror`` shared the name ``xdc``, and two
        decks did not set one thread.
@@ -191,7 +200,9 @@ otherwise.
        the ``va`` buffer, with the extracted wiring capacitance of E, X,
        ``va`` and ``xa`` added, and its figure is from the schematic.
      - ``loop``; a test that holds the added values to the extraction
-     - RESULT_R19
+     - met: the copies carry 57 and 62 fF on E, 96 and 98 fF on X,
+       192 fF on ``va`` and 105 fF on ``xa``; the figure is marked as from
+       the schematic copies
    * - R20
      - Noise twins named hierarchical nets inside the core, which the flat
        extracted netlist lacks, so a twin would hang on a floating node.
@@ -199,7 +210,8 @@ otherwise.
      - The twins name the extracted nets (``xinta_ecap``).
      - ``dynamic``; a test that every twin net is in the extraction and a
        test that each twin adds its 4kT/R
-     - RESULT_R20
+     - met: the twins name ``xinta_ecap`` and the like, both tests pass,
+       and the dynamic range reads 56.9 to 57.9 dB
    * - R21
      - With the core listed, its children's subcircuits and the ideal wire
        loads of ``core.spice`` stood in the way of LVS.
@@ -207,7 +219,8 @@ otherwise.
      - The core's entry lists its children's files, and its wire loads
        left ``core.spice``.
      - ``signoff extract``; LVS of the core
-     - RESULT_R21
+     - met: ``signoff extract`` and LVS of the core match, and
+       ``core.spice`` has no wire-load instance
    * - R22
      - The input DC that the filter strips is stated nowhere, and is
        asymmetric at the 100 Hz setting.
@@ -233,7 +246,12 @@ otherwise.
        rows hold the three cutoffs in each of 30 samples at tt.
      - ``tuning`` with 30 samples; every AC, noise and transient bench
        that starts from an operating point
-     - RESULT_R24
+     - met: all 30 samples at tt hold the three cutoffs (85.9 to
+       92.3, 272.6 to 287.8 and 847.2 to 911.2 Hz), and 30 samples each at
+       slow and fast also held them (``make mismatch``). The check named
+       the 7.8 kV node on the old netlist, and later found ``itune`` at
+       -11 kV after a supply ramp, which led to the n+ diode on ``itune``
+       (failure records 15 and 20)
    * - R25
      - Supply ripple above 1 MHz reaches the output through junction and
        overlap capacitance, about 16 dB below full scale at 10 MHz.

@@ -9,9 +9,11 @@ current at `itune`, and the bias comes from a 100 nA reference at `iref`. It
 runs from a 1.62 V to 1.98 V supply shared with logic, from 0 °C to 70 °C,
 and has no logic and no clock.
 
-This release is the first cut at transistor level. Every block is a
-hand-written SPICE subcircuit on the kit's devices, and no block is drawn
-yet.
+Every block is a hand-written SPICE subcircuit on the kit's devices. The
+core (both integrators, the capacitor arrays and the tuning block) is drawn
+in Magic from the kit's device generators and every bench simulates its
+extracted netlist. The bias tree and the two mirrors stay schematics with
+estimated wire loads.
 
 ## 1. Block diagram
 
@@ -53,44 +55,70 @@ The blocks and their files are listed below.
 | `capacitors` | `cells/capacitors.spice` | CA and CB, 44 cap_mim_m3_1 units of 30 µm by 30 µm each |
 | `tuning` | `cells/tuning.spice` | reference level, `va` buffer and Rf from `va` to `itune` (the `vb` line) |
 | `core` | `cells/core.spice` | integrators A and B, capacitors, tuning |
-| wire loads | `cells/wire_loads.spice` | estimated wire capacitance, dropped once a block is drawn |
+| wire loads | `cells/wire_loads.spice` | estimated wire capacitance of the blocks outside the core |
+
+The drawn core is made by `layout/core.tcl`, which places and wires the
+cells drawn by `layout/integrator.tcl`, `layout/capacitors.tcl` and
+`layout/tuning.tcl`. It measures 582 µm by 379 µm (0.220 mm²). The
+capacitor array is a checkerboard of 8 by 11 units with a common centroid
+and a ring of dummies, the integrators stand mirrored on its left and right
+edges, and the tuning block sits above the routing channel.
+
+![drawn core](doc/core_layout.png)
+
+The picture is made by `make layout-png` (`layout/png.py`) from the GDS
+that `make layout` writes.
 
 ## 2. Results
 
-The figures below come from one whole `signoff run signoff/highpass.toml`
-on 2026-12-22, on the schematic with estimated wire loads (no block is
-drawn, so none is extracted). Offset and DC margin come from 30 fixed-seed
-mismatch samples at tt; every other figure is one run without mismatch at
-each corner. The project's own rows, `dc_margin` and `peaking`, are marked.
+The figures below come from one whole `signoff run` of each configuration
+on 2026-12-23 (`make signoff`). Every figure of the filter is from the
+extracted core with the schematic bias tree and mirrors, except the phase
+margin, which comes from schematic copies of the integrator halves and the
+`va` buffer with the core's extracted wiring capacitance added. Offset, DC
+margin and the cutoffs over mismatch come from 30 fixed-seed samples at tt;
+every other figure is one run without mismatch at each corner. The
+project's own rows are marked.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| fc at the 100 Hz setting | 60 to 140 Hz | 88.6 | 69.7 | 116.4 |
-| fc at the 320 Hz setting | 192 to 448 Hz | 281.5 | 219.4 | 371.8 |
-| fc at the 1000 Hz setting | 600 to 1400 Hz | 875.3 | 670.9 | 1171.1 |
-| tuning ratio | 7.5 to 12.5 | 9.88 | 9.63 | 10.07 |
+| fc at the 100 Hz setting | 60 to 140 Hz | 88.9 | 70.4 | 115.8 |
+| fc at the 320 Hz setting | 192 to 448 Hz | 281.7 | 220.9 | 369.4 |
+| fc at the 1000 Hz setting | 600 to 1400 Hz | 873.2 | 672.7 | 1160.9 |
+| tuning ratio | 7.5 to 12.5 | 9.82 | 9.55 | 10.02 |
+| fc in each of 30 samples (project rows) | as above | 85.9 to 92.3, 272.6 to 287.8, 847.2 to 911.2 | | |
 | gain at 10 fc | -1 to +0.5 dB | +0.06 | +0.03 | +0.10 |
-| attenuation at fc/4 | at least 22 dB | 24.0 | 23.9 | 24.0 |
-| peaking (project row) | at most 0.5 dB | 0.005 | 0.001 | 0.014 |
-| full scale, 1 kHz at 1% THD | (about 60 nA planned) | 79.5 nA | 81.1 nA | 75.9 nA |
-| output noise, 20 Hz to 10 kHz | | 74.1 pA | 72.5 pA | 76.4 pA |
-| dynamic range | at least 50 dB (53 stretch) | 57.6 | 58.0 | 57.0 |
-| ripple at 1 kHz | at least 40 dB | 70.3 | 70.4 | 69.3 |
-| ripple at 100 kHz | at least 40 dB | 65.8 | 71.0 | 64.4 |
-| offset, sigma of 30 samples | at most 4% | 2.25% | | |
-| DC margin of integrator A, 100 Hz setting (project row) | above 0 nA in every sample | 14.6 to 21.9 nA | | |
+| attenuation at fc/4 | at least 22 dB | 24.1 | 24.0 | 24.1 |
+| peaking (project row) | at most 0.5 dB | 0.007 | 0.002 | 0.018 |
+| full scale, 1 kHz at 1% THD | | 79.3 nA | 80.9 nA | 75.7 nA |
+| output noise, 20 Hz to 10 kHz | | 74.3 pA | 72.7 pA | 76.7 pA |
+| dynamic range | at least 50 dB (53 stretch) | 57.6 | 57.9 | 56.9 |
+| ripple at 1 kHz | at least 40 dB | 69.8 | 70.0 | 68.7 |
+| ripple at 100 kHz | at least 40 dB | 65.1 | 60.6 | 65.3 |
+| offset, sigma of 30 samples | at most 4% | 2.38% | | |
+| DC margin of integrator A, 100 Hz setting (project row) | above 0 nA in every sample | 13.8 to 21.4 nA | | |
 | supply current, 1000 Hz setting | at most 8 µA (tt) | 1.83 µA | | |
-| drift and step rejection | at least 30 dB | 41.9 | 37.4 | 46.8 |
-| follower phase margin | at least 45° | 69.5 | 71.1 | 67.9 |
-| start-up settling | at most 20 ms | 8.8 | 11.2 | 6.4 |
+| drift and step rejection | at least 30 dB | 42.1 | 37.8 | 46.8 |
+| phase margin, worst follower or `va` buffer loop (schematic copies) | at least 45° | 67.1 | 70.1 | 63.0 |
+| start-up to a settled output that passes a tone | at most 20 ms | 8.8 | 11.5 | 6.5 |
+| unity-gain frequency of integrator A, core alone (project row) | 272 to 633 Hz | 397.3 | 310.8 | 521.2 |
 
-The model's agreement with the transistors has no bench yet, so the sign-off
-ends in SIGNOFF OPEN with that row in `signoff/pending`, which every CI run
-prints. The planted fault (the 1/2 copy of the output mirror drawn as a full
-copy) is caught by the peaking row at all three corners (0.90 to 1.37 dB).
-The whole sign-off took 116 s on 8 cores, and the whole CI run (`.ci/run`)
-from a fresh clone with an empty HOME took 132 to 147 s over three runs and
-gave the same figures.
+The core's own configuration passes DRC (the kit's KLayout deck and Magic's
+full rules), LVS and its row, and ends in SIGNOFF PASS. The filter's ends in
+SIGNOFF OPEN, with its open items in `signoff/pending`, which every CI run
+prints. They are the Verilog-A model's agreement, bench and fault, the
+datasheet, and one listed miss: the planted bias-tree slip of the design
+failure record (the pb diode cascoded by nc) fails the start-up row on the
+schematic, but starts at every corner with the drawn core, whose wiring
+capacitance drags the bias lines up with the supply. The other planted
+faults are caught: the 1/2 copy of the output mirror drawn as a full copy
+fails the peaking row, and one unit of CA wired to CB fails LVS of the core.
+
+The mismatch runs at slow and fast (`make mismatch`) gave an offset sigma
+of 2.45% and 2.33%, a DC margin of at least 13.9 nA and 11.6 nA, and cutoffs
+inside their limits in every sample. The crossings of the ranges are
+recorded in `doc/corners.rst`. The whole sign-off took 5 min on 8 cores;
+the CI time is in section 4.
 
 ## 3. Design values that moved
 
@@ -102,17 +130,31 @@ reasoning is restated for each.
   1.59 at their current, so `ln 3.16` needs 47 mV, and the 0.5 mV offset
   makes up for the 1 GΩ load of the itune pin in the bench. Rf is 0.35 µm
   by 182 µm, and the tuning current stays within about ±40 nA at 300 K.
-- Each drawn half of the degeneration is 4.2 MΩ (one device of 1142 µm for
-  both halves), which puts the 320 Hz setting at 0.886 of its target at tt,
-  as the plan's centring at 0.88 asks.
+- Each drawn half of the degeneration is 3.9 MΩ (one snake device of 1068 µm
+  for both halves), which puts the 320 Hz setting of the extracted core at
+  0.88 of its target at tt, as the plan's centring asks. It was 1142 µm on
+  the schematic. The extraction adds about 5 pF to each of CA and CB, of
+  which about 3.5 pF looks like the plate-to-plate capacitance of every MIM
+  unit counted a second time as metal4 over metal3 (79 fF a unit in a unit
+  extracted alone). The centring follows the extraction, so silicon may sit
+  up to about 4% above the simulated cutoffs.
 - Full scale reads 76 to 81 nA peak across the corners, above the plan's
   60 nA, so the signal share of integrator A at the 100 Hz setting grows
-  to 7 to 8.4 nA at tt. A still keeps 14.6 nA or more of DC margin in every
+  to 7 to 8.4 nA at tt. A still keeps 13.8 nA or more of DC margin in every
   sample.
 - Every node between a poly resistor and a PMOS source has a 1 µm² n+
   diode to `vss`. It is reverse-biased in operation and keeps the node out
   of a false solution of the kit's resistor model (see the design failure
   record).
+- Every node that a long poly resistor could carry to a false solution of
+  the kit's model is bounded by a junction: each integrator E node, the T
+  level and `itune` by the drain junction of an off pfet_01v8 (0.42/1) to
+  `vdd`, and `itune` also by a 1 µm² n+ diode to `vss`. Every bench that
+  starts from an operating point writes it, and its post refuses the run
+  when a node lies more than 0.1 V outside the rails.
+- M1, M4, M5 and the integrator's output mirror are split into two fingers
+  each for their matching patterns, and the schematic holds the same
+  parallel devices.
 - The nb bias line is the iref pin itself, and the reference diode has no
   gate resistor.
 - The supply current at the 1000 Hz setting is 1.83 µA at tt against the
@@ -123,8 +165,8 @@ reasoning is restated for each.
 
 ## 4. Tools and set-up
 
-The project needs ngspice, OpenVAF, Python 3 with the packages in
-`requirements.txt`, and `signoff`, the sign-off tool that judges every row
+The project needs ngspice, OpenVAF, Magic, KLayout, Python 3 with the
+packages in `requirements.txt`, and `signoff`, the sign-off tool that judges every row
 of the specification. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
@@ -132,16 +174,26 @@ failed is listed in `signoff/pending`.
 Two commands cover the set-up.
 
     make signoff    # signoff run, whole, on every configuration in signoff/
-    make test       # the Python tests of the measurements
+    make test       # the Python tests, after the core is drawn and extracted
 
-`make BENCH CORNER=slow` runs one bench at one corner through `signoff sim`
-(benches: tuning, response, dynamic, ripple, offset, supply, highpass, loop,
-startup), and `make model` compiles the Verilog-A model. `.ci/run` installs
-the Python packages, runs `make test`, compiles the model and runs
-`make signoff`.
+`make layout` draws the core into `build/layout`, and `make extract` writes
+its flat extracted netlist, which the tests of the noise twins and of the
+loop bench's wiring read. `make BENCH CORNER=slow` runs one bench at one
+corner through `signoff sim` (benches: tuning, response, dynamic, ripple,
+offset, supply, highpass, loop, startup), and `make model` compiles the
+Verilog-A model. Two runs outside CI are recorded in the documents:
+`make crossings` runs the shortest bench of each block at the crossings of
+the ranges, and `make mismatch` runs the offset and tuning benches with 30
+samples at slow and fast. `.ci/run` installs the Python packages, runs
+`make test`, compiles the model and runs `make signoff`.
+
+The configurations are `signoff/highpass.toml` (kind models, every row of
+the specification on the whole filter) and `signoff/core.toml` (kind
+analog, the drawn core alone with its DRC, LVS and unity-gain row).
 
 ## 5. Documents
 
 - `doc/design_review.rst` holds the findings of the plan's review with their
   fixes and the runs that cover them.
 - `doc/failures.rst` keeps each design failure with its cause and fix.
+- `doc/corners.rst` records the runs at the crossings of the ranges.
