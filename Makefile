@@ -37,7 +37,9 @@ layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl < /dev/null
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl \
+		< /dev/null > magic.log 2>&1 || { tail -n 40 magic.log; exit 1; }
+	@grep -E '^(capacitors|tuning|core):' build/layout/magic.log
 	test -s build/layout/core.gds
 
 # flat extracted core, build/extracted/core.spice

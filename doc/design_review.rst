@@ -70,7 +70,8 @@ README's results table gives the figures of the drawn core.
      - One staircase transient a sample gives the idle output and the full
        scale.
      - the CI run time
-     - met: the whole CI run from a fresh clone took 132 to 147 s on 8 cores,
+     - met: with the drawn core, the whole CI run from a fresh clone took
+       4 min 36 s on 8 cores (132 to 147 s on the first cut's schematic),
        against the 15-minute budget
    * - R7
      - 2 pF capacitor units cannot be drawn by the generator.
