@@ -186,8 +186,8 @@ Verilog-A model. Two runs outside CI are recorded in the documents:
 the ranges, and `make mismatch` runs the offset and tuning benches with 30
 samples at slow and fast. `.ci/run` installs the Python packages, runs
 `make test`, compiles the model and runs `make signoff`. On 2026-12-23 it
-took 4.6 min on 8 cores from a fresh clone with an empty HOME (4 min 36 s
-over one run), well inside the 20 minutes planned.
+took 276 s and 297 s on 8 cores in two runs from a fresh clone with an empty
+HOME, well inside the 20 minutes planned.
 
 The configurations are `signoff/highpass.toml` (kind models, every row of
 the specification on the whole filter) and `signoff/core.toml` (kind
