@@ -2,28 +2,61 @@
 # test_operating_point.py    rail check of operating points from ngspice
 # ----------------------------------------------------------------------------
 
+import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from leapfrog.operating_point import check_run, outside_rails, read_ascii_raw
 
-CASES = Path(__file__).resolve().parent / "cases"
-DIVIDER = CASES / "divider_op.raw"
-PUSHED = CASES / "pushed_op.raw"
+DECK = Path(__file__).resolve().parent / "cases" / "divider_op.sp"
 
 
-def test_divider_voltages():
-    voltages = read_ascii_raw(DIVIDER)
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """The deck's two operating points, written by ngspice into a fresh folder."""
+    folder = tmp_path_factory.mktemp("divider")
+    shutil.copy(DECK, folder)
+    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True,
+                            text=True, timeout=60, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
+@pytest.fixture
+def divider(written):
+    return written / "divider_op.raw"
+
+
+@pytest.fixture
+def pushed(written):
+    return written / "pushed_op.raw"
+
+
+@pytest.fixture
+def garbled(written, divider):
+    """The divider's file with its last value made non-numeric."""
+    lines = divider.read_text().rstrip("\n").split("\n")
+    while not lines[-1].strip():
+        lines.pop()
+    lines[-1] = "\t1.1992e-06x"
+    path = written / "divider_op_garbled.raw"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_divider_voltages(divider):
+    voltages = read_ascii_raw(divider)
     assert set(voltages) == {"v(vdd)", "v(hot)", "v(mid)", "v(tap)"}
     lower = 2e3 * 1e6 / (2e3 + 1e6)
     assert voltages["v(mid)"] == pytest.approx(1.8 * lower / (1e3 + lower), rel=1e-9)
     assert voltages["v(hot)"] == 0.0
 
 
-def test_node_above_the_rail_is_found():
-    outside = outside_rails(read_ascii_raw(PUSHED), vdd=1.8)
+def test_node_above_the_rail_is_found(pushed):
+    outside = outside_rails(read_ascii_raw(pushed), vdd=1.8)
     assert outside == [("v(hot)", 5.0)]
 
 
@@ -39,10 +72,10 @@ def test_worst_first_in_both_orders():
         assert [name for name, _ in outside_rails(voltages, vdd=1.8)] == ["v(b)", "v(c)", "v(a)"]
 
 
-def test_run_passes_and_fails(tmp_path):
-    shutil.copy(DIVIDER, tmp_path / "op_320.raw")
+def test_run_passes_and_fails(tmp_path, divider, pushed):
+    shutil.copy(divider, tmp_path / "op_320.raw")
     assert check_run(tmp_path, vdd=1.8) == 1
-    shutil.copy(PUSHED, tmp_path / "op_1000.raw")
+    shutil.copy(pushed, tmp_path / "op_1000.raw")
     with pytest.raises(SystemExit, match="v\\(hot\\) at 5 V"):
         check_run(tmp_path, vdd=1.8)
 
@@ -52,16 +85,16 @@ def test_missing_operating_point_fails(tmp_path):
         check_run(tmp_path, vdd=1.8)
 
 
-def test_garbled_file_fails(tmp_path):
+def test_garbled_file_fails(tmp_path, garbled):
     with pytest.raises(ValueError, match="non-numeric"):
-        read_ascii_raw(CASES / "divider_op_garbled.raw")
-    shutil.copy(CASES / "divider_op_garbled.raw", tmp_path / "op_320.raw")
+        read_ascii_raw(garbled)
+    shutil.copy(garbled, tmp_path / "op_320.raw")
     with pytest.raises(SystemExit):
         check_run(tmp_path, vdd=1.8)
 
 
-def test_truncated_file_fails(tmp_path):
-    lines = DIVIDER.read_text().splitlines()
+def test_truncated_file_fails(tmp_path, divider):
+    lines = divider.read_text().splitlines()
     truncated = tmp_path / "op_320.raw"
     truncated.write_text("\n".join(lines[:-2]) + "\n")
     with pytest.raises(ValueError, match="variables against"):

@@ -3,8 +3,8 @@ divider operating points written as ASCII rawfiles
 * divider_op.sp    source of the operating-point test inputs
 * ----------------------------------------------------------------------------
 
-* divider_op.raw and pushed_op.raw are written by this deck, and
-* divider_op_garbled.raw is divider_op.raw with its last value made non-numeric
+* The operating-point tests run this deck and read divider_op.raw and
+* pushed_op.raw, which it writes into their own folder
 vdd   vdd  0    1.8
 r1    vdd  mid  1k
 r2    mid  0    2k
