@@ -5,22 +5,6 @@
 .include ../cells/highpass.spice
 .include ../cells/wire_loads.spice
 .include settings.spice
-
-* supply source impedance
-rsup     vsupply  vdd    1
-
-* input and reference sources, pin and pad
-rinpad   iin      0      1g
-cinpad   iin      0      1.5p
-iref     0        iref   {iref}
-rrefpad  iref     0      1g
-crefpad  iref     0      1.5p
-
-* output into the fixed node through a probe
-vprobe   iout     vo     0
-vload    vo       0      {vout}
-
-.include tuning_source.spice
+.include pins.spice
 
 xdut     vdd  0  iin  iout  iref  itune  highpass
-

@@ -39,9 +39,11 @@ xclosed vdd  0  capc  outc  ref  va  itune  pb  pc  nb  nc  integrator
 voutc   outc    0       1.0
 
 * E is moved across its full-scale swing by offsetting cap against ref.
-* The dynamic testbench reads a peak E swing of integrator A at full scale
-* of 0.135 V at tt, 0.122 V at slow and 0.146 V at fast, so the offset is
-* the largest of these with 20% added, rounded up to 0.18 V.
+* The dynamic testbench read a peak E swing of integrator A at full scale
+* of 0.135 V at tt, 0.122 V at slow and 0.146 V at fast on the schematic,
+* so the offset is the largest of these with 20% added, rounded up to
+* 0.18 V. On the drawn core it reads 0.127, 0.116 and 0.137 V, and 0.150 V
+* at the ss_low_rc crossing, all inside the offset.
 vcap    cap     ref     {offset}
 
 * ----------------------------------------------------------------------------

@@ -6,11 +6,12 @@ unity-gain frequency of integrator A in the drawn core
 * The drawn core sits in the filter's own top level, with the schematic bias
 * tree, mirrors and tuning source as its fixture, so that S, CA and CB rest
 * at the levels that the filter gives them. Only the core is listed in the
-* configuration, so the fixture's blocks are included here. S and CB are held there at AC ground by large
-* capacitors, and CA is driven through one, none of which moves the
-* operating point. The integrator's current gain from CA to S is the
-* current out of the core's S port over the current into its CA port, and
-* it falls through 1 at the unity-gain frequency.
+* configuration, so the fixture's blocks are included here. S and CB are
+* held there at AC ground by large capacitors, and CA is driven through
+* one, none of which moves the operating point. The integrator's current
+* gain from CA to S is the current out of the core's S port over the
+* current into its CA port, and it falls through 1 at the unity-gain
+* frequency.
 
 .include ../cells/bias_tree.spice
 .include ../cells/input_mirror.spice
@@ -23,18 +24,7 @@ unity-gain frequency of integrator A in the drawn core
 * ----------------------------------------------------------------------------
 
 vsup     vsupply  0       {vdd}
-rsup     vsupply  vdd     1
-
-rinpad   iin      0       1g
-cinpad   iin      0       1.5p
-iref     0        iref    {iref}
-rrefpad  iref     0       1g
-crefpad  iref     0       1.5p
-
-vprobe   iout     vo      0
-vload    vo       0       {vout}
-
-.include tuning_source.spice
+.include pins.spice
 
 * ----------------------------------------------------------------------------
 * Filter around the core
