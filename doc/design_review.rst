@@ -71,7 +71,7 @@ README's results table gives the figures of the drawn core.
        scale.
      - the CI run time
      - met: with the drawn core, the whole CI run from a fresh clone took
-       276 s and 297 s on 8 cores in two runs (132 to 147 s on the first cut's schematic),
+       276 s to 349 s on 8 cores in three runs (132 to 147 s on the first cut's schematic),
        against the 15-minute budget
    * - R7
      - 2 pF capacitor units cannot be drawn by the generator.

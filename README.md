@@ -186,7 +186,7 @@ Verilog-A model. Two runs outside CI are recorded in the documents:
 the ranges, and `make mismatch` runs the offset and tuning benches with 30
 samples at slow and fast. `.ci/run` installs the Python packages, runs
 `make test`, compiles the model and runs `make signoff`. On 2026-12-23 it
-took 276 s and 297 s on 8 cores in two runs from a fresh clone with an empty
+took 276 s to 349 s on 8 cores in three runs from a fresh clone with an empty
 HOME, well inside the 20 minutes planned.
 
 The configurations are `signoff/highpass.toml` (kind models, every row of
