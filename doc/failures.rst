@@ -360,3 +360,48 @@ sit across its false solution in a transient too.
 Fix: an n+ diode (sky130_fd_pr__diode_pw2nd_05v5, 1 µm²) from ``vss`` to
 ``itune`` in the tuning block. The 30 samples at slow then gave a DC margin
 of 13.9 nA or more.
+
+21. Layout traps of the drawn core
+----------------------------------
+
+Each trap below was met while drawing the core, and the scripts now avoid
+it.
+
+- Every ``sky130::*_draw`` generator of this Magic version draws at the
+  origin of the edit cell, whatever the box. Each device is drawn into a
+  scratch cell, placed as an instance and flattened.
+- Metal and vias drawn over generator instances gave 88 abutment and 125
+  overlap errors in Magic. The capacitor units are flattened into their
+  cell before any wiring.
+- A second run of a block script loaded the cell left by the first run and
+  drew over it, and DRC found capacitor errors that the script did not
+  draw. Each script empties its cell after loading it.
+- A snake resistor whose segment length is off the 0.02 µm grid extracts
+  up to 1.5% long. Segment lengths stay on that grid, and n segments of
+  length l extract as n l + 0.13 (n - 1) + 1.2 µm.
+- Metal3 within 1.34 µm of a MIM top plate fails capm.11, and a via stack
+  0.95 µm above the plate failed capm.2b. Tracks end clear of the plates,
+  and the top-plate via stacks stand 1.45 µm off.
+- A plain checkerboard on the 8 by 11 grid put CA's centroid 0.045 row
+  below the middle. The units at rows 4 and 5 of both edge columns are
+  swapped, which makes the centroids equal with 17 edge units each.
+- Metal5 straps 3 µm wide over the other net's top plates gave 1.16 pF
+  from CA to CB. Straps of 2 µm give 0.90 pF.
+- A global Tcl array of one block script broke the core script that
+  sources it. Each script keeps its state in its own namespace or prefixed
+  array.
+- Magic crashed after deleting the current edit cell. The array cell is
+  loaded before its scratch cells are deleted.
+
+22. Benches broken by the block changes
+---------------------------------------
+
+- After M1, M4 and M5 were split into fingers, the loop gain above about
+  10 MHz came out exactly zero at some points, ``db()`` stopped the loop
+  bench, and ngspice went on with the previous copy's vectors. The
+  magnitude now has a floor of -240 dB. The margins moved by at most 0.12°.
+- Moving the ``va`` buffer's gate level into its own subcircuit renamed
+  the T-level node, and its noise twin hung on a floating node, so
+  ``.noise`` aborted at slow and fast and dropped the twin at tt. The gate
+  level stays in ``tuning``, and a test now holds every twin inside the
+  core to a net of the extracted netlist.
