@@ -10,12 +10,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES := tuning response dynamic loop startup supply highpass
 CROSSINGS := fast_hot_low slow_cold_high ss_low_rc ff_high_rc
 
-.PHONY: all signoff test model layout layout-png extract crossings mismatch $(BENCHES)
+.PHONY: all signoff test model layout layout-png extract crossings mismatch sweep-parameters $(BENCHES)
 
 all: test
 
 # every configuration, whole; only SIGNOFF PASS is signed off, OPEN lists pending rows
-signoff: layout
+signoff: layout model
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -81,6 +81,21 @@ mismatch: layout
 		done; \
 	done
 	@cat build/mismatch/*.log | grep -E 'mismatch|^row'
+
+# model parameters of each corner from the model bench's block testbenches,
+# with the transistors' noise spectrum beside them
+MODEL_RUNS := build/signoff/highpass.sim.model/spec/model
+
+sweep-parameters: layout model
+	@mkdir -p build/sweeps
+	signoff sim $(CONFIG) model --samples 0 > build/sweeps/model_bench.log 2>&1 || \
+		{ tail -n 20 build/sweeps/model_bench.log; exit 1; }
+	@for corner in tt slow fast; do \
+		cp $(MODEL_RUNS)/$$corner/model_parameters.spice build/sweeps/parameters_$$corner.spice && \
+		cp $(MODEL_RUNS)/$$corner/filter_noise.txt build/sweeps/noise_transistors_$$corner.txt || exit 1; \
+	done
+
+include sweeps/model.mk
 
 # one bench at one corner while designing
 $(BENCHES):

@@ -9,78 +9,85 @@ module highpass(vdd, vss, iin, iout, iref, itune);
 
     inout vdd, vss, iin, iout, iref, itune;
     electrical vdd, vss, iin, iout, iref, itune;
-    electrical ca, cb, tune;
+    electrical s, ca, cb, va;
 
     // ------------------------------------------------------------------------
-    // Parameters
+    // Parameters, from the block testbenches at one corner
     // ------------------------------------------------------------------------
 
-    parameter real cap           = 80e-12    from (0:inf);     // integrator capacitor (F)
-    parameter real rhalf         = 4.0e6     from (0:inf);     // transconductance resistor (ohm)
-    parameter real kf            = 0.81      from (0:inf);     // transconductance factor
-    parameter real ns            = 1.4       from (0:inf);     // subthreshold slope of the tuning pair
-    parameter real rf            = 1.04e6    from (0:inf);     // tuning resistor (ohm)
-    parameter real tc1           = -2.5e-3;                    // resistor temperature coefficient (1/K)
-    parameter real tnom          = 300.0     from (0:inf);     // resistor reference temperature (K)
+    parameter real cap_a         = 80e-12    from (0:inf);     // capacitor CA (F)
+    parameter real cap_b         = 80e-12    from (0:inf);     // capacitor CB (F)
+    parameter real rhalf         = 3.95e6    from (0:inf);     // degeneration half (ohm)
+    parameter real kf_a          = 0.81      from (0:inf);     // integrator A gain times rhalf at n = 1
+    parameter real kf_b          = 0.81      from (0:inf);     // integrator B gain times rhalf at n = 1
+    parameter real ns            = 1.4       from (0:inf);     // slope factor of the steering pairs at n = 1
+    parameter real tune_quad     = 0.0;                        // second-order term of ln n (1/V^2)
+    parameter real rf            = 1.04e6    from (0:inf);     // tuning resistor Rf (ohm)
+    parameter real tc1           = 0.0;                        // resistor temperature coefficient (1/K)
+    parameter real tnom          = 300.15    from (0:inf);     // reference temperature of rhalf and rf (K)
     parameter real vswing        = 0.12      from (0:inf);     // capacitor swing at 1% THD (V)
-    parameter real mirror_out    = 1.0;                        // output copy ratio
-    parameter real mirror_ca     = 1.0;                        // CA copy ratio
-    parameter real mirror_cb     = 1.0;                        // CB copy ratio
+    parameter real gain_in       = 1.0;                        // input mirror, iin to S
+    parameter real mirror_out    = 1.0;                        // output copy, S to iout
+    parameter real mirror_ca     = 1.0;                        // CA copy
+    parameter real mirror_cb     = 0.5;                        // CB copy
+    parameter real f_upper       = 50e3      from (0:inf);     // pole of the S node and mirrors (Hz)
     parameter real noise_white   = 0.0       from [0:inf);     // output white noise (A/sqrt(Hz))
     parameter real noise_flicker = 0.0       from [0:inf);     // output flicker noise at 1 Hz (A/sqrt(Hz))
     parameter real idd           = 0.0       from [0:inf);     // supply current (A)
-    parameter real vdiode        = 0.6       from [0:inf);     // input pin hold voltage (V)
-    parameter real gin           = 1e-5      from (0:inf);     // input pin conductance (S)
+    parameter real v_in          = 0.6;                        // input pin voltage (V)
+    parameter real r_in          = 360e3     from (0:inf);     // input pin resistance (ohm)
+    parameter real v_ref         = 0.9;                        // reference pin voltage (V)
+    parameter real r_ref         = 360e3     from (0:inf);     // reference pin resistance (ohm)
+    parameter real v_a           = 0.5;                        // steering gate line va (V)
+    parameter real r_a           = 1e3       from (0:inf);     // output resistance of the va buffer (ohm)
 
-    // ------------------------------------------------------------------------
-    // Variables
-    // ------------------------------------------------------------------------
-
-    real dtemp, rhalf_t, rf_t, vab, n, g, vlimit;
-    real x, a, b, y;
+    real rhalf_t, rf_t, vab, n, g_a, g_b, vlimit, x, a, b, y;
 
     analog begin
 
-        // resistor temperature
-        dtemp   = $temperature - tnom;
-        rhalf_t = rhalf * (1.0 + tc1 * dtemp);
-        rf_t    = rf * (1.0 + tc1 * dtemp);
+        // resistors at the die temperature
+        rhalf_t = rhalf * (1.0 + tc1 * ($temperature - tnom));
+        rf_t    = rf * (1.0 + tc1 * ($temperature - tnom));
 
-        // tuning pin through rf to its own node
-        I(itune, tune) <+ V(itune, tune) / rf_t;
-        I(tune, vss)   <+ gin * (V(tune, vss) - vdiode);
-        vab = -V(itune, tune);
+        // itune through Rf onto the va buffer, vb is the pin itself
+        I(itune, va) <+ V(itune, va) / rf_t;
+        I(va, vss)   <+ (V(va, vss) - v_a) / r_a;
 
-        // exponential tuning
-        n = exp(vab / (ns * $vt));
-        g = kf / (n * rhalf_t);
+        // exponential tuning, n = exp((va - vb) / (ns UT)); the steering
+        // pairs leave weak inversion at the ends, hence the square term
+        vab = -V(itune, va);
+        n   = exp(vab / (ns * $vt) + tune_quad * vab * vab);
+        g_a = kf_a / (n * rhalf_t);
+        g_b = kf_b / (n * rhalf_t);
 
-        // bias reference and input sinks
-        I(iref, vss) <+ gin * (V(iref, vss) - vdiode);
-        I(iin, vss)  <+ gin * (V(iin, vss) - vdiode);
-        x = gin * (V(iin, vss) - vdiode);
+        // input and reference pins
+        I(iref, vss) <+ (V(iref, vss) - v_ref) / r_ref;
+        I(iin, vss)  <+ (V(iin, vss) - v_in) / r_in;
+        x = (V(iin, vss) - v_in) / r_in;
 
         // A tanh limiter driven to an argument of 0.3517 gives 1% THD on its
         // own, which makes vswing the capacitor swing at full scale.
         vlimit = vswing / 0.3517;
+        a = g_a * vlimit * tanh(V(ca, vss) / vlimit);
+        b = g_b * vlimit * tanh(V(cb, vss) / vlimit);
 
-        // leapfrog loop
-        a = g * vlimit * tanh(V(ca, vss) / vlimit);
-        b = g * vlimit * tanh(V(cb, vss) / vlimit);
-        y = x + a;
+        // summing node S, one pole; V(s) is the S current in amperes
+        I(s, vss) <+ V(s, vss) + ddt(V(s, vss) / (`M_TWO_PI * f_upper));
+        I(s, vss) <+ -(gain_in * x + a);
+        y = V(s, vss);
 
-        // integrator capacitors
-        I(ca, vss) <+ ddt(cap * V(ca, vss));
-        I(ca, vss) <+ -mirror_ca * (-y + b);
-        I(cb, vss) <+ ddt(cap * V(cb, vss));
-        I(cb, vss) <+ -mirror_cb * (-y / 2.0);
+        // integrator capacitors, C dVa/dt = b - mca y and C dVb/dt = -mcb y
+        I(ca, vss) <+ ddt(cap_a * V(ca, vss));
+        I(ca, vss) <+ mirror_ca * y - b;
+        I(cb, vss) <+ ddt(cap_b * V(cb, vss));
+        I(cb, vss) <+ mirror_cb * y;
 
         // output copy and its noise
         I(iout, vss) <+ mirror_out * y;
         I(iout, vss) <+ white_noise(noise_white * noise_white, "white");
         I(iout, vss) <+ flicker_noise(noise_flicker * noise_flicker, 1.0, "flicker");
 
-        // supply current
+        // supply
         I(vdd, vss) <+ idd;
 
     end

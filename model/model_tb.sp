@@ -41,7 +41,7 @@ let fc_1000  = -1
 alter itune dc = $&itune_100
 ac dec 100 1 100k
 let gain  = mag(i(vout))
-let level = gain[length(gain) - 1] / sqrt(2)
+let level = vecmax(gain) / sqrt(2)
 let edge  = -1
 meas ac edge when gain = $&level > /dev/null
 let fc_100 = edge
@@ -50,7 +50,7 @@ let fc_100 = edge
 alter itune dc = $&itune_320
 ac dec 100 1 100k
 let gain  = mag(i(vout))
-let level = gain[length(gain) - 1] / sqrt(2)
+let level = vecmax(gain) / sqrt(2)
 let edge  = -1
 meas ac edge when gain = $&level > /dev/null
 let fc_320 = edge
@@ -59,7 +59,7 @@ let fc_320 = edge
 alter itune dc = $&itune_1000
 ac dec 100 1 100k
 let gain  = mag(i(vout))
-let level = gain[length(gain) - 1] / sqrt(2)
+let level = vecmax(gain) / sqrt(2)
 let edge  = -1
 meas ac edge when gain = $&level > /dev/null
 let fc_1000 = edge

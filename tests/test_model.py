@@ -17,7 +17,7 @@ DECK = ROOT / "model" / "model_tb.sp"
 
 # default parameters of the model
 CAPACITANCE = 80e-12
-RHALF = 4.0e6
+RHALF = 3.95e6
 KF = 0.81
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py    model parameters from block testbenches, then agreement
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from leapfrog.bench import report
+from leapfrog.measure import cutoff_hz, falling_crossing, integrated_noise
+from leapfrog.model import (fit_noise, fit_tuning, level_at_distortion, ratio,
+                            worst_error_pct)
+from leapfrog.operating_point import check_run, read_ascii_raw
+from leapfrog.wrdata import read_wrdata
+
+DECKS = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "model" / "highpass.osdi"
+SETTINGS = (100, 320, 1000)
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+NGSPICE_SECONDS = 1200
+
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set")
+    return value
+
+
+RUN = Path(environment("SIGNOFF_DIR"))
+HEADER = Path(environment("SIGNOFF_HEADER"))
+NETLIST = Path(environment("SIGNOFF_NETLIST"))
+VDD = float(environment("SIGNOFF_VDD"))
+TEMPERATURE = float(environment("SIGNOFF_TEMP"))
+CORNER = environment("SIGNOFF_CORNER")
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def compose(name, osdi=False):
+    """The run deck of one block testbench: its title, the corner's header
+    and netlist, then its body with every include made absolute."""
+    source = (DECKS / f"{name}.sp").read_text().splitlines()
+    lines = [source[0], f".include {HEADER}", f".include {NETLIST}"]
+    for line in source[1:]:
+        match = INCLUDE.match(line.strip())
+        if match:
+            target = match.group(1)
+            beside = (DECKS / target).resolve()
+            line = f".include {beside if beside.is_file() else RUN / target}"
+        lines.append(line)
+        if osdi and line.strip().lower() == ".control":
+            lines.append(f"pre_osdi {OSDI}")
+    deck = RUN / f"model_{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def simulate(name, osdi=False):
+    """Run one deck; stop the bench on any ngspice error."""
+    deck = compose(name, osdi)
+    log = RUN / f"model_{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, stdout=output,
+                              stderr=subprocess.STDOUT, timeout=NGSPICE_SECONDS,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = log.read_text()
+    errors = [line for line in text.splitlines()
+              if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)]
+    if done.returncode != 0 or errors:
+        raise SystemExit(f"{name}: ngspice failed (exit {done.returncode}): "
+                         + "; ".join(errors[:3]))
+    return text
+
+
+def load(name, *vectors):
+    data = read_wrdata(RUN / name, vectors)
+    return tuple(data.values())
+
+
+def at_one_frequency(name, *vectors):
+    """Complex values of a one-point AC analysis."""
+    values = load(name, *vectors)
+    if len(values[0]) != 1:
+        raise SystemExit(f"{name}: expected one frequency, found {len(values[0])}")
+    return (float(values[0][0]),) + tuple(complex(vector[0]) for vector in values[1:])
+
+
+# ----------------------------------------------------------------------------
+# Whole filter on transistors
+# ----------------------------------------------------------------------------
+
+simulate("filter")
+
+cutoff = {}
+for setting in SETTINGS:
+    f, h = load(f"filter_{setting}.txt", "i(vprobe)")
+    cutoff[setting] = cutoff_hz(f, h)
+
+f, h = load("filter_band.txt", "i(vprobe)")
+band_edge = falling_crossing(f, np.abs(h), np.abs(h[0]) / math.sqrt(2))
+
+f, density = load("filter_noise.txt", "onoise_spectrum")
+noise_white, noise_flicker = fit_noise(f, density, 4 * cutoff[320], f[-1])
+noise_filter = integrated_noise(f, density, 20.0, 10e3)
+
+t, supply = load("filter_supply.txt", "i(vsup)")
+idle = t >= t[-1] / 2
+idd = -float(np.mean(supply[idle]))
+
+levels = read_ascii_raw(RUN / "op_320.raw")
+(RUN / "levels.spice").write_text(
+    "* levels of the filter at the 320 Hz setting, written by model.py\n"
+    f".param level_s  = {levels['v(xdut.s)']:.6f}\n"
+    f".param level_ca = {levels['v(xdut.ca)']:.6f}\n"
+    f".param level_cb = {levels['v(xdut.cb)']:.6f}\n")
+
+
+# ----------------------------------------------------------------------------
+# Integrators, capacitors, tuning pair and resistors
+# ----------------------------------------------------------------------------
+
+log = simulate("blocks")
+resistor = {}
+tune_points = []
+for line in log.splitlines():
+    fields = line.split()
+    if len(fields) == 3 and fields[0] == "resistor":
+        resistor[fields[1]] = float(fields[2])
+    if len(fields) == 4 and fields[0] == "tune":
+        tune_points.append(fields[1:])
+if set(resistor) != {"rdeg", "rbench"} or len(tune_points) != 6:
+    raise SystemExit("blocks: resistor or tuning lines missing from the log")
+rhalf = resistor["rdeg"] / 2
+rbench = resistor["rbench"]
+
+frequency, s_current, ca_current = at_one_frequency("blocks_a_20.txt", "i(vhold_s)", "i(vhold_ca)")
+gain_a = abs(s_current.real)
+frequency, s_current, ca_current = at_one_frequency("blocks_a_1k.txt", "i(vhold_s)", "i(vhold_ca)")
+cap_a = abs(ca_current.imag) / (2 * math.pi * frequency)
+frequency, ca_current, cb_current = at_one_frequency("blocks_b_20.txt", "i(vhold_ca)", "i(vhold_cb)")
+gain_b = abs(ca_current.real)
+frequency, ca_current, cb_current = at_one_frequency("blocks_b_1k.txt", "i(vhold_ca)", "i(vhold_cb)")
+cap_b = abs(cb_current.imag) / (2 * math.pi * frequency)
+
+sweep, s_current = load("blocks_transfer.txt", "i(vhold_s)")
+vswing = level_at_distortion(sweep, s_current, 0.01)
+
+rest = read_ascii_raw(RUN / "op_blocks.raw")
+currents = [0.0]
+differences = [rest["v(xcore.va)"] - rest["v(itune)"]]
+gains = [gain_a]
+for current, va, vb in tune_points:
+    frequency, s_current = at_one_frequency(f"blocks_tune_{current}.txt", "i(vhold_s)")
+    currents.append(float(current.replace("n", "e-9")))
+    differences.append(float(va) - float(vb))
+    gains.append(abs(s_current.real))
+thermal_voltage = BOLTZMANN * (TEMPERATURE + 273.15) / CHARGE
+ns, tune_quad, rf, kf_scale = fit_tuning(currents, differences, gains, thermal_voltage)
+
+
+# ----------------------------------------------------------------------------
+# Mirrors
+# ----------------------------------------------------------------------------
+
+simulate("mirrors")
+frequency, out_in, ca_in, cb_in = at_one_frequency(
+    "mirrors_input.txt", "i(vprobe)", "i(vhold_ca)", "i(vhold_cb)")
+frequency, out_s, ca_s, cb_s = at_one_frequency(
+    "mirrors_s.txt", "i(vprobe)", "i(vhold_ca)", "i(vhold_cb)")
+mirror_out = abs(out_s)
+mirror_ca = abs(ca_s)
+mirror_cb = abs(cb_s)
+gain_in = ratio(abs(out_in), mirror_out)
+f, h = load("mirrors_band.txt", "i(vprobe)")
+f_upper = falling_crossing(f, np.abs(h), np.abs(h[0]) / math.sqrt(2))
+
+
+# ----------------------------------------------------------------------------
+# Model at the three settings
+# ----------------------------------------------------------------------------
+
+# The gain at rest carries n at zero tuning current, so kf is the gain at
+# n = 1 from the tuning fit, times the degeneration half.
+parameters = {
+    "cap_a": cap_a, "cap_b": cap_b,
+    "rhalf": rhalf, "kf_a": gain_a * kf_scale * rhalf, "kf_b": gain_b * kf_scale * rhalf,
+    "ns": ns, "tune_quad": tune_quad, "rf": rf, "rbench": rbench, "vswing": vswing,
+    "gain_in": gain_in, "mirror_out": mirror_out, "mirror_ca": mirror_ca, "mirror_cb": mirror_cb,
+    "f_upper": f_upper, "noise_white": noise_white, "noise_flicker": noise_flicker, "idd": idd,
+    "temp": TEMPERATURE, "vdd": VDD,
+}
+lines = [f"* model parameters at {CORNER}, written by benches/model.py from its block testbenches"]
+lines += [f".param hp_{name:<14} = {value:.6e}" for name, value in parameters.items()]
+(RUN / "model_parameters.spice").write_text("\n".join(lines) + "\n")
+
+if not OSDI.is_file():
+    raise SystemExit(f"{OSDI} is missing; make model builds it")
+simulate("check", osdi=True)
+model_cutoff = {}
+for setting in SETTINGS:
+    f, h = load(f"check_{setting}.txt", "i(vprobe)")
+    model_cutoff[setting] = cutoff_hz(f, h)
+
+check_run(RUN, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+for setting in SETTINGS:
+    report(f"fc_{setting}_hz", cutoff[setting])
+    report(f"model_fc_{setting}_hz", model_cutoff[setting])
+report("fc_error_pct", worst_error_pct(model_cutoff, cutoff))
+
+report("kf_a", parameters["kf_a"])
+report("kf_b", parameters["kf_b"])
+report("ns", ns)
+report("tune_quad", tune_quad)
+report("rhalf_mohm", rhalf / 1e6)
+report("rf_mohm", rf / 1e6)
+report("rbench_mohm", rbench / 1e6)
+report("cap_a_pf", cap_a * 1e12)
+report("cap_b_pf", cap_b * 1e12)
+report("vswing_v", vswing)
+report("gain_in", gain_in)
+report("mirror_out", mirror_out)
+report("mirror_ca", mirror_ca)
+report("mirror_cb", mirror_cb)
+report("f_upper_khz", f_upper / 1e3)
+report("band_edge_khz", band_edge / 1e3)
+report("noise_white_fa", noise_white * 1e15)
+report("noise_flicker_pa", noise_flicker * 1e12)
+report("noise_pa", noise_filter * 1e12)
+report("idd_ua", idd * 1e6)

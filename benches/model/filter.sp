@@ -1,0 +1,59 @@
+model bench, whole filter on transistors
+* ----------------------------------------------------------------------------
+* filter.sp    cutoffs, band edge, noise and supply current of the filter
+* ----------------------------------------------------------------------------
+
+.include ../fixture.spice
+.include ../noise_twins.spice
+
+vsup   vsupply  0     {vdd}
+isig   0        iin   dc 0  ac 1
+hnoise nout     0     vprobe  1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* cutoffs; each AC analysis follows an op that the script checks
+alterparam setting = 100
+reset
+op
+set filetype=ascii
+write op_100.raw
+ac dec 40 5 50k
+wrdata filter_100.txt i(vprobe)
+
+alterparam setting = 1000
+reset
+op
+set filetype=ascii
+write op_1000.raw
+ac dec 40 5 50k
+wrdata filter_1000.txt i(vprobe)
+
+* supply current, idle at the 1000 Hz setting, from a transient
+tran 5u 1m 0 20u
+wrdata filter_supply.txt i(vsup)
+
+* the 320 Hz setting last, so that its levels hold the block testbenches
+alterparam setting = 320
+reset
+op
+set filetype=ascii
+write op_320.raw
+ac dec 40 5 50k
+wrdata filter_320.txt i(vprobe)
+
+* band edge above the passband
+ac dec 10 1k 10meg
+wrdata filter_band.txt i(vprobe)
+
+* output noise, resistor thermal noise added by its twins
+noise v(nout) isig dec 20 20 20k
+* the spectrum plot comes just before the integrated one
+setplot previous
+wrdata filter_noise.txt onoise_spectrum
+.endc
+.end

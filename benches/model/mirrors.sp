@@ -1,0 +1,57 @@
+model bench, input and output mirrors around the drawn core
+* ----------------------------------------------------------------------------
+* mirrors.sp    current ratios and band edge of the mirrors
+* ----------------------------------------------------------------------------
+
+* The whole filter with CA and CB held by sources at the levels of its own
+* operating point at the 320 Hz setting (levels.spice, written by the bench
+* script). The loop is then open, S is free, and every copy of the S current
+* is read in the source that takes it.
+
+.include ../../cells/bias_tree.spice
+.include ../../cells/input_mirror.spice
+.include ../../cells/output_mirror.spice
+.include ../../cells/wire_loads.spice
+.include ../settings.spice
+.include levels.spice
+
+vsup     vsupply  0       {vdd}
+.include ../pins.spice
+
+xbias    vdd  0  iref  nc  pb  pc  pbd  pcl                  bias_tree
+xinput   vdd  0  iin  s  nc  pbd  pcl                        input_mirror
+xoutput  vdd  0  s  iout  ca  cb  iref  nc  pcl              output_mirror
+xcore    vdd  0  s  ca  cb  itune  pb  pc  iref  nc            core
+xwires   0  iin  iout  s  ca  cb  iref  nc  pb  pc           wire_loads_top
+
+* held capacitor nodes
+vhold_ca ca       0       dc {level_ca}
+vhold_cb cb       0       dc {level_cb}
+
+* signal into the input or straight into S
+isig     0        iin     dc 0  ac 1
+iinject  0        s       dc 0  ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+op
+set filetype=ascii
+write op_mirrors.raw
+
+* copies of the input current, and the band edge
+ac lin 1 100 100
+wrdata mirrors_input.txt i(vprobe) i(vhold_ca) i(vhold_cb)
+ac dec 10 1k 10meg
+wrdata mirrors_band.txt i(vprobe)
+
+* copies of a current into S
+alter isig ac = 0
+alter iinject ac = 1
+ac lin 1 100 100
+wrdata mirrors_s.txt i(vprobe) i(vhold_ca) i(vhold_cb)
+.endc
+.end

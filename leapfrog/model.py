@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------------
+# model.py    model parameters fitted from block testbench data
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq, nnls
+
+HARMONICS = 9
+SAMPLES = 512
+
+
+def _finite(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: not a finite, non-empty vector")
+    return values
+
+
+def ratio(numerator, denominator):
+    """numerator / denominator, refusing a zero or non-finite denominator."""
+    if not math.isfinite(numerator) or not math.isfinite(denominator) or denominator == 0:
+        raise ValueError(f"ratio {numerator} / {denominator} is undefined")
+    return numerator / denominator
+
+
+def worst_error_pct(model, reference):
+    """Largest |model / reference - 1| in percent over the same keys."""
+    if not model or set(model) != set(reference):
+        raise ValueError("model and reference figures differ in their keys")
+    errors = []
+    for key in model:
+        if not reference[key] > 0 or not model[key] > 0:
+            raise ValueError(f"{key}: figures must be positive")
+        errors.append(abs(model[key] / reference[key] - 1.0) * 100.0)
+    return max(errors)
+
+
+def distortion(sweep, current, amplitude):
+    """THD of the current that a static transfer gives for a sine of the
+    given amplitude about the sweep's zero."""
+    sweep = _finite("sweep", sweep)
+    current = _finite("current", current)
+    if sweep.size != current.size or np.any(np.diff(sweep) <= 0):
+        raise ValueError("sweep must rise and match the current")
+    if not (sweep[0] <= -amplitude and amplitude <= sweep[-1]):
+        raise ValueError(f"amplitude {amplitude:g} outside the sweep")
+    phase = 2 * math.pi * np.arange(SAMPLES) / SAMPLES
+    wave = np.interp(amplitude * np.sin(phase), sweep, current)
+    spectrum = np.abs(np.fft.rfft(wave - wave.mean()))
+    if spectrum[1] == 0:
+        raise ValueError("no fundamental")
+    return float(math.sqrt(np.sum(spectrum[2:HARMONICS + 1] ** 2)) / spectrum[1])
+
+
+def level_at_distortion(sweep, current, target):
+    """Amplitude at which the static transfer reaches the target THD."""
+    sweep = _finite("sweep", sweep)
+    largest = min(-sweep[0], sweep[-1])
+    smallest = largest / 400
+    if not largest > 0:
+        raise ValueError("sweep does not straddle zero")
+    low = distortion(sweep, current, smallest) - target
+    high = distortion(sweep, current, largest) - target
+    if low >= 0:
+        raise ValueError(f"THD above {target:g} at {smallest:g}")
+    if high <= 0:
+        raise ValueError(f"THD below {target:g} over the whole sweep")
+    return float(brentq(lambda a: distortion(sweep, current, a) - target, smallest, largest,
+                        xtol=1e-6))
+
+
+def fit_tuning(currents, differences, gains, thermal_voltage):
+    """Tuning law from a sweep of the tuning current.
+
+    differences are Va - Vb at each tuning current and gains the integrator
+    gains there. ln n = (Va - Vb)/(ns UT) + quad (Va - Vb)^2 is fitted to
+    ln(gain) falling by ln n, and Va - Vb = -I Rf. Returns ns, quad, Rf and
+    the fitted gain at Va = Vb over the gain at the first point.
+    """
+    currents = _finite("currents", currents)
+    differences = _finite("differences", differences)
+    gains = _finite("gains", gains)
+    if not currents.size == differences.size == gains.size or currents.size < 4:
+        raise ValueError("tuning sweep needs four or more matching points")
+    if np.any(gains <= 0):
+        raise ValueError("gains must be positive")
+    if np.ptp(currents) == 0 or np.ptp(differences) == 0:
+        raise ValueError("tuning sweep does not move")
+    slope, _ = np.polyfit(currents, differences, 1)
+    rf = -slope
+    quad, linear, intercept = np.polyfit(differences, np.log(gains), 2)
+    if not rf > 0 or not linear < 0:
+        raise ValueError(f"tuning runs the wrong way (Rf {rf:g}, slope {linear:g})")
+    ns = -1.0 / (linear * thermal_voltage)
+    return float(ns), float(-quad), float(rf), float(math.exp(intercept) / gains[0])
+
+
+def fit_noise(f, density, f_low, f_high):
+    """White level and flicker level at 1 Hz of an amplitude density,
+    density^2 = white^2 + flicker^2 / f, fitted over f_low to f_high."""
+    f = _finite("frequency", f)
+    density = _finite("density", density)
+    if f.size != density.size:
+        raise ValueError("frequency and density differ in length")
+    inside = (f >= f_low) & (f <= f_high)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"fewer than three points from {f_low:g} to {f_high:g} Hz")
+    power = density[inside] ** 2
+    weights = 1.0 / power
+    basis = np.column_stack((np.ones(power.size), 1.0 / f[inside])) * weights[:, None]
+    solution, _ = nnls(basis, power * weights)
+    if solution[0] <= 0:
+        raise ValueError("no white noise in the fit")
+    return float(math.sqrt(solution[0])), float(math.sqrt(solution[1]))

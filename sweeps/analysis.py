@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------
+# analysis.py    figures of the model sweeps
+# ----------------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from leapfrog.measure import HALF_POWER, falling_crossing
+
+# names that the model card and the sweep decks read
+PARAMETER_NAMES = (
+    "cap_a", "cap_b", "rhalf", "kf_a", "kf_b", "ns", "rf", "rbench", "vswing",
+    "gain_in", "mirror_out", "mirror_ca", "mirror_cb", "f_upper",
+    "noise_white", "noise_flicker", "idd", "temp", "vdd",
+)
+
+SUFFIXES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+    "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+}
+
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)$")
+PARAMETER = re.compile(r"^\.param\s+hp_(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+# ----------------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------------
+
+def parse_number(text):
+    """Value of a SPICE number such as 85e-12, 85p or 1.04meg.
+
+    A unit after the scale letter (85pF) is accepted as SPICE does, any
+    other text is refused.
+    """
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"'{text}' is not a number")
+    value = float(match.group(1))
+    letters = match.group(2).lower()
+    if letters:
+        for suffix in sorted(SUFFIXES, key=len, reverse=True):
+            if letters.startswith(suffix):
+                return value * SUFFIXES[suffix]
+        raise ValueError(f"'{text}' has an unknown scale '{letters}'")
+    return value
+
+
+def read_parameters(path):
+    """The hp_* values of a parameter file by name, without the prefix.
+
+    Every line must be blank, a comment or `.param hp_NAME = value`, every
+    name of PARAMETER_NAMES must be given exactly once, and every value
+    must be finite.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        match = PARAMETER.match(text)
+        if not match:
+            raise ValueError(f"{path}:{number}: not a .param hp_* line: '{text}'")
+        name = match.group(1).lower()
+        if name in values:
+            raise ValueError(f"{path}:{number}: hp_{name} given twice")
+        try:
+            values[name] = parse_number(match.group(2))
+        except ValueError as error:
+            raise ValueError(f"{path}:{number}: {error}") from None
+        if not math.isfinite(values[name]):
+            raise ValueError(f"{path}:{number}: hp_{name} is not finite")
+    missing = [name for name in PARAMETER_NAMES if name not in values]
+    if missing:
+        raise ValueError(f"{path}: missing " + ", ".join("hp_" + name for name in missing))
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Responses
+# ----------------------------------------------------------------------------
+
+def upper_edge_hz(f, h):
+    """Half-power frequency above the passband of a band-pass response.
+
+    The passband gain is the largest gain of the sweep, and the first
+    frequency above it at which the gain falls through its half-power
+    level is returned, interpolated in log-log.
+    """
+    f = np.asarray(f, dtype=float)
+    gain = np.abs(np.asarray(h))
+    if f.shape != gain.shape or f.ndim != 1 or f.size < 3:
+        raise ValueError("upper_edge_hz: frequency and response differ or are too short")
+    if not np.all(np.isfinite(gain)):
+        raise ValueError("upper_edge_hz: NaN or infinite response")
+    peak = int(np.argmax(gain))
+    if peak == f.size - 1:
+        raise ValueError("upper_edge_hz: the gain still rises at the top of the sweep")
+    return falling_crossing(f[peak:], gain[peak:], gain[peak] * HALF_POWER)
+
+
+def log_resample(f, y, targets):
+    """Positive values y(f) at the target frequencies, interpolated in log-log.
+
+    Every target must lie inside the sweep.
+    """
+    f = np.asarray(f, dtype=float)
+    y = np.asarray(y, dtype=float)
+    targets = np.asarray(targets, dtype=float)
+    if f.shape != y.shape or f.ndim != 1 or f.size < 2:
+        raise ValueError("log_resample: frequency and values differ or are too short")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError("log_resample: frequencies must be positive and increasing")
+    if np.any(y <= 0) or not np.all(np.isfinite(y)):
+        raise ValueError("log_resample: values must be positive and finite")
+    tolerance = 1e-9 * f[-1]
+    if np.any(targets < f[0] * (1 - 1e-9)) or np.any(targets > f[-1] + tolerance):
+        raise ValueError(f"log_resample: targets outside the sweep {f[0]:g} to {f[-1]:g} Hz")
+    return np.exp(np.interp(np.log(targets), np.log(f), np.log(y)))
+
+
+# ----------------------------------------------------------------------------
+# Stripped input DC
+# ----------------------------------------------------------------------------
+
+def strip_limit(x, y, tolerance):
+    """Input at which the output first leaves its idle value by tolerance.
+
+    x is a slow ramp of the input from its idle value and y the output at
+    the same points. The idle output is y at the first point. The input is
+    interpolated linearly between the last point inside the band and the
+    first point outside it, and keeps the sign of the ramp.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or x.size < 3:
+        raise ValueError("strip_limit: input and output differ or are too short")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("strip_limit: NaN or infinite sample")
+    if not tolerance > 0:
+        raise ValueError("strip_limit: tolerance must be positive")
+    magnitude = np.abs(x - x[0])
+    if np.any(np.diff(magnitude) < 0) or magnitude[-1] == 0:
+        raise ValueError("strip_limit: the input is not a ramp away from its start")
+
+    deviation = np.abs(y - y[0])
+    outside = np.flatnonzero(deviation > tolerance)
+    if outside.size == 0:
+        raise ValueError(
+            f"output stays within {tolerance:g} of idle up to the end of the ramp at {x[-1]:g}")
+    first = outside[0]
+    share = (tolerance - deviation[first - 1]) / (deviation[first] - deviation[first - 1])
+    return float(x[first - 1] + share * (x[first] - x[first - 1]))
+
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+
+def relative_error(value, target):
+    """(value - target) / target, refusing a target of zero or a non-finite value."""
+    if not target or not math.isfinite(target) or not math.isfinite(value):
+        raise ValueError(f"relative_error: value {value!r} against target {target!r}")
+    return (value - target) / target

@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------------
+# common.py    corners, run folders and ngspice runs of the sweeps
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from leapfrog.wrdata import read_wrdata
+from sweeps.analysis import read_parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+SWEEPS = ROOT / "sweeps"
+BUILD = ROOT / "build" / "sweeps"
+TABLES = ROOT / "doc" / "sweeps"
+OSDI = ROOT / "build" / "model" / "highpass.osdi"
+CARD = ROOT / "model" / "highpass_model.spice"
+
+CORNERS = ("tt", "slow", "fast")
+SETTINGS = {100: -0.0469, 320: 0.0005, 1000: 0.0488}    # PTAT voltage at 300.15 K (V)
+TC1_KIT = -2.5e-3                                        # res_xhigh_po, 1/K
+TC1_NONE = 0.0
+RUN_DEFAULT = "block-bench parameters"
+TIMEOUT = 900
+
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+
+
+class SweepError(Exception):
+    """A point of a sweep that could not be simulated or measured."""
+
+
+# ----------------------------------------------------------------------------
+# Command line and headers
+# ----------------------------------------------------------------------------
+
+def arguments(description):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--parameters", type=Path, default=BUILD,
+                        help="folder of parameters_<corner>.spice")
+    parser.add_argument("--run", default=RUN_DEFAULT,
+                        help="name of the parameter set in the tables and plots")
+    return parser.parse_args()
+
+
+def generator_line(script, run, scope="each corner"):
+    return f"sweeps/{script} (make sweeps) from the Verilog-A model with the {run} of {scope}"
+
+
+def run_line(run, corners=CORNERS):
+    return f"model, {run} of {'/'.join(corners)}"
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+def corner_parameters(folder, corner):
+    """Path and values of one corner's parameter file."""
+    path = Path(folder).resolve() / f"parameters_{corner}.spice"
+    try:
+        return path, read_parameters(path)
+    except ValueError as error:
+        raise SweepError(str(error)) from None
+
+
+def each_corner(work, corners=CORNERS):
+    """Results of work(corner) for every corner, at most three at a time.
+
+    work runs the points of one corner one after another, so that no more
+    than three ngspice processes run at once.
+    """
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        return dict(zip(corners, pool.map(work, corners)))
+
+
+def sweep_folder(name):
+    folder = BUILD / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+def run_point(deck, folder, parameters, tc1, temperature, values, output, names):
+    """Run one deck in its own folder and read the wrdata file it writes.
+
+    The folder receives run.spice (the corner's parameters, hp_tc1, the
+    model card, the temperature and the point's values) and a link to the
+    compiled model. Any error line in the log, a non-zero exit or an
+    unreadable output fails the point.
+    """
+    if not OSDI.is_file():
+        raise SweepError(f"{OSDI.relative_to(ROOT)} missing, run make model")
+    folder = Path(folder)
+    folder.mkdir(parents=True)
+    lines = [
+        f"* run.spice    {folder.relative_to(BUILD)}",
+        f".include {Path(parameters).resolve()}",
+        f".param hp_tc1 = {tc1:g}",
+        f".include {CARD}",
+        f".temp {temperature:g}",
+    ]
+    lines += [f".param {name} = {value:.9g}" for name, value in values.items()]
+    (folder / "run.spice").write_text("\n".join(lines) + "\n")
+    (folder / "highpass.osdi").symlink_to(OSDI)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", str(SWEEPS / deck)], cwd=folder, env=environment,
+            capture_output=True, text=True, timeout=TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SweepError(f"ngspice did not run: {error}") from None
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise SweepError(f"ngspice exit {result.returncode} in {folder.relative_to(ROOT)}")
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if errors:
+        raise SweepError(f"ngspice: {errors[0]}")
+    try:
+        return read_wrdata(folder / output, names)
+    except ValueError as error:
+        raise SweepError(str(error)) from None
+
+
+def response(folder, parameters, tc1, temperature, vtune):
+    """Frequency and response iin to iout of the model from 1 Hz to 10 MHz."""
+    data = run_point("ac.sp", folder, parameters, tc1, temperature, {"vtune": vtune},
+                     "ac.dat", ["i(vprobe)"])
+    return data["frequency"], data["i(vprobe)"]
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def finish(failures):
+    """Print the failures and leave with a non-zero status if there are any."""
+    for failure in failures:
+        print(f"failed: {failure}")
+    sys.exit(1 if failures else 0)

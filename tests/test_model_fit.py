@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------------
+# test_model_fit.py    model parameter fits on signals with known answers
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from leapfrog.model import (distortion, fit_noise, fit_tuning, level_at_distortion, ratio,
+                            worst_error_pct)
+
+THERMAL_VOLTAGE = 0.025852
+
+
+# ----------------------------------------------------------------------------
+# Ratios and the worst error
+# ----------------------------------------------------------------------------
+
+def test_ratio():
+    assert ratio(6.0, 3.0) == 2.0
+    assert ratio(3.0, 6.0) == 0.5
+    with pytest.raises(ValueError):
+        ratio(1.0, 0.0)
+    with pytest.raises(ValueError):
+        ratio(float("nan"), 1.0)
+
+
+def test_worst_error_in_both_orders():
+    reference = {100: 100.0, 320: 300.0}
+    assert worst_error_pct({100: 105.0, 320: 297.0}, reference) == pytest.approx(5.0)
+    assert worst_error_pct({100: 99.0, 320: 315.0}, reference) == pytest.approx(5.0)
+    assert worst_error_pct({100: 90.0, 320: 300.0}, reference) == pytest.approx(10.0)
+
+
+def test_worst_error_refuses_bad_figures():
+    with pytest.raises(ValueError):
+        worst_error_pct({100: 1.0}, {100: 1.0, 320: 1.0})
+    with pytest.raises(ValueError):
+        worst_error_pct({100: -1.0}, {100: 1.0})
+    with pytest.raises(ValueError):
+        worst_error_pct({}, {})
+
+
+# ----------------------------------------------------------------------------
+# Swing at 1% THD
+# ----------------------------------------------------------------------------
+
+SWEEP = np.linspace(-0.4, 0.4, 401)
+
+
+def test_tanh_limiter_reaches_one_percent_at_its_swing():
+    # the model's own limiter: 1% THD at an argument of 0.3517
+    limit = 0.12 / 0.3517
+    current = 2e-7 * limit * np.tanh(SWEEP / limit)
+    assert distortion(SWEEP, current, 0.12) == pytest.approx(0.01, rel=0.02)
+    assert level_at_distortion(SWEEP, current, 0.01) == pytest.approx(0.12, rel=0.01)
+
+
+def test_cubic_transfer_swing():
+    # y = v - c v^3 gives HD3 of c A^2 / (4 - 3 c A^2)
+    c = 2.0
+    expected = math.sqrt(4 * 0.01 / (c * (1 + 3 * 0.01)))
+    assert level_at_distortion(SWEEP, SWEEP - c * SWEEP ** 3, 0.01) == pytest.approx(expected, rel=0.01)
+
+
+def test_swing_refuses_bad_transfers():
+    with pytest.raises(ValueError):
+        level_at_distortion(SWEEP, 3e-7 * SWEEP, 0.01)
+    with pytest.raises(ValueError):
+        level_at_distortion(SWEEP[::-1], np.tanh(SWEEP), 0.01)
+    garbled = np.tanh(SWEEP)
+    garbled[10] = np.nan
+    with pytest.raises(ValueError):
+        level_at_distortion(SWEEP, garbled, 0.01)
+    with pytest.raises(ValueError):
+        distortion(SWEEP, np.tanh(SWEEP), 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Tuning law
+# ----------------------------------------------------------------------------
+
+def tuning_points(rf, ns, gain_unit, offset=0.0, quad=0.0):
+    currents = np.array([0.0, -60e-9, -40e-9, -20e-9, 20e-9, 40e-9, 60e-9])
+    differences = -currents * rf + offset
+    gains = gain_unit * np.exp(-differences / (ns * THERMAL_VOLTAGE) - quad * differences ** 2)
+    return currents, differences, gains
+
+
+def test_tuning_fit_recovers_slope_and_resistor():
+    currents, differences, gains = tuning_points(1.34e6, 1.6, 2e-7, offset=0.001)
+    ns, quad, rf, scale = fit_tuning(currents, differences, gains, THERMAL_VOLTAGE)
+    assert ns == pytest.approx(1.6, rel=1e-6)
+    assert quad == pytest.approx(0.0, abs=1e-6)
+    assert rf == pytest.approx(1.34e6, rel=1e-6)
+    assert scale == pytest.approx(math.exp(0.001 / (1.6 * THERMAL_VOLTAGE)), rel=1e-6)
+
+
+def test_tuning_fit_recovers_the_square_term_with_its_sign():
+    for quad in (11.0, -11.0):
+        currents, differences, gains = tuning_points(1.34e6, 1.6, 2e-7, quad=quad)
+        ns, fitted, rf, scale = fit_tuning(currents, differences, gains, THERMAL_VOLTAGE)
+        assert ns == pytest.approx(1.6, rel=1e-6)
+        assert fitted == pytest.approx(quad, rel=1e-4)
+        assert scale == pytest.approx(1.0, rel=1e-6)
+
+
+def test_tuning_fit_refuses_a_reversed_law():
+    currents, differences, gains = tuning_points(1.04e6, 1.4, 2e-7)
+    with pytest.raises(ValueError):
+        fit_tuning(currents, differences, gains[::-1], THERMAL_VOLTAGE)
+    with pytest.raises(ValueError):
+        fit_tuning(currents, -differences, gains, THERMAL_VOLTAGE)
+    with pytest.raises(ValueError):
+        fit_tuning(currents[:2], differences[:2], gains[:2], THERMAL_VOLTAGE)
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+def test_noise_fit_recovers_white_and_flicker():
+    f = np.logspace(1, 4.5, 60)
+    density = np.sqrt((1.5e-12) ** 2 + (3e-11) ** 2 / f)
+    white, flicker = fit_noise(f, density, 20, 20e3)
+    assert white == pytest.approx(1.5e-12, rel=1e-3)
+    assert flicker == pytest.approx(3e-11, rel=1e-3)
+
+
+def test_noise_fit_refuses_short_or_garbled_input():
+    f = np.logspace(1, 4.5, 60)
+    density = np.full(f.size, 1e-12)
+    with pytest.raises(ValueError):
+        fit_noise(f, density, 30e3, 40e3)
+    density[5] = np.inf
+    with pytest.raises(ValueError):
+        fit_noise(f, density, 20, 20e3)

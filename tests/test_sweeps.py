@@ -1,0 +1,236 @@
+# ----------------------------------------------------------------------------
+# test_sweeps.py    known-answer tests of the model sweep analysis
+# ----------------------------------------------------------------------------
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from sweeps import analysis, common
+from sweeps.table import number, read_table, write_table
+
+
+def write_parameters(path, skip=(), extra=()):
+    lines = ["* parameters of a test corner"]
+    lines += [f".param hp_{name} = {k + 1}.5" for k, name in enumerate(analysis.PARAMETER_NAMES)
+              if name not in skip]
+    path.write_text("\n".join(lines + list(extra)) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------------
+
+def test_spice_numbers():
+    assert analysis.parse_number("85p") == pytest.approx(85e-12)
+    assert analysis.parse_number("85pF") == pytest.approx(85e-12)
+    assert analysis.parse_number("1.04meg") == pytest.approx(1.04e6)
+    assert analysis.parse_number("1.04M") == pytest.approx(1.04e-3)
+    assert analysis.parse_number("-2.5e-3") == pytest.approx(-2.5e-3)
+    assert analysis.parse_number(".5u") == pytest.approx(0.5e-6)
+    for text in ("", "abc", "1.2.3", "{hp_rf}", "1x", "1e"):
+        with pytest.raises(ValueError):
+            analysis.parse_number(text)
+
+
+def test_parameters_read(tmp_path):
+    path = write_parameters(tmp_path / "p.spice")
+    values = analysis.read_parameters(path)
+    assert set(values) == set(analysis.PARAMETER_NAMES)
+    assert values["cap_a"] == 1.5
+    assert values["vdd"] == len(analysis.PARAMETER_NAMES) + 0.5
+
+
+def test_parameters_refused(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        analysis.read_parameters(tmp_path / "absent.spice")
+    with pytest.raises(ValueError, match="missing hp_temp"):
+        analysis.read_parameters(write_parameters(tmp_path / "a.spice", skip=("temp",)))
+    with pytest.raises(ValueError, match="twice"):
+        analysis.read_parameters(write_parameters(tmp_path / "b.spice", extra=[".param hp_rf = 1"]))
+    with pytest.raises(ValueError, match="not a .param"):
+        analysis.read_parameters(write_parameters(tmp_path / "c.spice", extra=["rf 1 2 3"]))
+    with pytest.raises(ValueError, match="not a number"):
+        analysis.read_parameters(
+            write_parameters(tmp_path / "d.spice", skip=("rf",), extra=[".param hp_rf = abc"]))
+
+
+# ----------------------------------------------------------------------------
+# Responses
+# ----------------------------------------------------------------------------
+
+def band(f, f_low, f_high):
+    s = 1j * f / f_low
+    return s**2 / (s**2 + math.sqrt(2) * s + 1) / (1 + 1j * f / f_high)
+
+
+def test_upper_edge_of_a_band():
+    f = np.logspace(0, 7, 701)
+    edge = analysis.upper_edge_hz(f, band(f, 10.0, 48e3))
+    assert edge == pytest.approx(48e3, rel=2e-3)
+    assert analysis.upper_edge_hz(f, -3 * band(f, 10.0, 5e3)) == pytest.approx(5e3, rel=2e-3)
+
+
+def test_upper_edge_refused():
+    f = np.logspace(0, 3, 301)
+    with pytest.raises(ValueError, match="still rises"):
+        analysis.upper_edge_hz(f, band(f, 1e4, 1e6))
+    with pytest.raises(ValueError):
+        analysis.upper_edge_hz(f, np.full(f.size, np.nan))
+    with pytest.raises(ValueError):
+        analysis.upper_edge_hz(f[:-1], band(f, 10.0, 100.0))
+
+
+def test_log_resample_power_law():
+    f = np.logspace(1, 5, 41)
+    targets = [20.0, 317.0, 1e4, 1e5]
+    values = analysis.log_resample(f, 3e-12 / np.sqrt(f), targets)
+    assert values == pytest.approx(3e-12 / np.sqrt(targets), rel=1e-9)
+    with pytest.raises(ValueError, match="outside"):
+        analysis.log_resample(f, 1 / f, [5.0])
+    with pytest.raises(ValueError):
+        analysis.log_resample(f, -1 / f, [20.0])
+
+
+# ----------------------------------------------------------------------------
+# Stripped input DC
+# ----------------------------------------------------------------------------
+
+def clipped(x, limit, idle):
+    """Output of an integrator that absorbs the input up to limit."""
+    return idle + np.sign(x) * np.maximum(np.abs(x) - limit, 0.0)
+
+
+def test_strip_limit_both_signs():
+    x = np.linspace(0, 1e-6, 20001)
+    assert analysis.strip_limit(x, clipped(x, 70e-9, 3e-9), 1e-9) == pytest.approx(71e-9, rel=1e-4)
+    assert analysis.strip_limit(-x, clipped(-x, 70e-9, 3e-9), 1e-9) == pytest.approx(-71e-9, rel=1e-4)
+    assert analysis.strip_limit(x, -clipped(x, 20e-9, 0.0), 1e-9) == pytest.approx(21e-9, rel=1e-4)
+
+
+def test_strip_limit_refused():
+    x = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError, match="stays within"):
+        analysis.strip_limit(x, clipped(x, 2e-6, 0.0), 1e-9)
+    with pytest.raises(ValueError, match="not a ramp"):
+        analysis.strip_limit(np.sin(10 * x / 1e-6), x, 1e-9)
+    with pytest.raises(ValueError):
+        analysis.strip_limit(x, np.full(x.size, np.nan), 1e-9)
+    with pytest.raises(ValueError):
+        analysis.strip_limit(x, x, 0.0)
+
+
+def test_relative_error_sign():
+    assert analysis.relative_error(60.0, 100.0) == pytest.approx(-0.4)
+    assert analysis.relative_error(1400.0, 1000.0) == pytest.approx(0.4)
+    with pytest.raises(ValueError):
+        analysis.relative_error(1.0, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "t.txt"
+    columns = [("corner", "s"), ("setting_hz", "d"), ("fc_hz", ".5g")]
+    rows = [["tt", 320, 276.151, ""], ["slow", 100, None, "ngspice exit 1"]]
+    write_table(path, "sweeps/x.py (make sweeps)", "model, test of tt", ["a note"], columns, rows)
+    assert path.read_text().splitlines()[0] == "# generated by sweeps/x.py (make sweeps)"
+
+    run, names, read = read_table(path)
+    assert run == "model, test of tt"
+    assert names == ["corner", "setting_hz", "fc_hz", "note"]
+    assert number(read[0]["fc_hz"]) == pytest.approx(276.15)
+    assert read[0]["note"] == ""
+    assert math.isnan(number(read[1]["fc_hz"]))
+    assert read[1]["note"] == "ngspice exit 1"
+
+
+def test_table_refused(tmp_path):
+    columns = [("fc_hz", "g")]
+    with pytest.raises(ValueError):
+        write_table(tmp_path / "a.txt", "g", "r", [], columns, [[math.nan, ""]])
+    with pytest.raises(ValueError):
+        write_table(tmp_path / "a.txt", "g", "r", [], columns, [["two words", ""]])
+    with pytest.raises(ValueError):
+        write_table(tmp_path / "a.txt", "g", "r", [], columns, [[1.0]])
+
+    with pytest.raises(ValueError, match="no such table"):
+        read_table(tmp_path / "absent.txt")
+    garbled = tmp_path / "b.txt"
+    garbled.write_text("corner fc_hz note\ntt 1\n")
+    with pytest.raises(ValueError, match="generator"):
+        read_table(garbled)
+    garbled.write_text("# generated by x\n# run: y\ncorner setting fc_hz note\ntt 1\n")
+    with pytest.raises(ValueError, match="columns"):
+        read_table(garbled)
+    with pytest.raises(ValueError):
+        number("abc")
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+
+DECK = """divider of the run values
+.include run.spice
+v1 a 0 {hp_vdd}
+r1 a b {hp_rf}
+r2 b 0 {hp_rbench}
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let ratio = v(b) / v(a)
+wrdata out.dat ratio
+%s
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def tiny(tmp_path, monkeypatch):
+    """A sweeps folder holding divider decks, with an empty model card."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice not found on PATH")
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "good.sp").write_text(DECK % "")
+    (decks / "broken.sp").write_text(DECK % "wrdata other.dat ratio\nlet x = undefined_vector")
+    (tmp_path / "card.spice").write_text("* empty card\n")
+    (tmp_path / "model.osdi").write_text("")
+    build = tmp_path / "build"
+    monkeypatch.setattr(common, "SWEEPS", decks)
+    monkeypatch.setattr(common, "CARD", tmp_path / "card.spice")
+    monkeypatch.setattr(common, "OSDI", tmp_path / "model.osdi")
+    monkeypatch.setattr(common, "BUILD", build)
+    monkeypatch.setattr(common, "ROOT", tmp_path)
+    parameters = write_parameters(tmp_path / "parameters.spice")
+    return build, parameters
+
+
+def test_run_point_reads_its_output(tiny):
+    build, parameters = tiny
+    data = common.run_point("good.sp", build / "one", parameters, -2.5e-3, 27, {"level": 1e-9},
+                            "out.dat", ["ratio"])
+    values = analysis.read_parameters(parameters)
+    expected = values["rbench"] / (values["rf"] + values["rbench"])
+    assert data["ratio"][0] == pytest.approx(expected, rel=1e-9)
+    run_spice = (build / "one" / "run.spice").read_text()
+    assert ".param hp_tc1 = -0.0025" in run_spice
+    assert ".temp 27" in run_spice
+
+
+def test_run_point_fails_loudly(tiny):
+    build, parameters = tiny
+    with pytest.raises(common.SweepError, match="ngspice: Error"):
+        common.run_point("broken.sp", build / "two", parameters, 0.0, 27, {}, "out.dat", ["ratio"])
+    with pytest.raises(common.SweepError, match="absent"):
+        common.run_point("good.sp", build / "three", parameters, 0.0, 27, {}, "out.dat", ["other"])
+    with pytest.raises(common.SweepError, match="no such file"):
+        common.run_point("good.sp", build / "four", parameters, 0.0, 27, {}, "none.dat", ["ratio"])
