@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES := tuning response dynamic loop startup supply highpass
 CROSSINGS := fast_hot_low slow_cold_high ss_low_rc ff_high_rc
 
-.PHONY: all signoff test model layout layout-png extract crossings mismatch sweep-parameters $(BENCHES)
+.PHONY: all signoff test model layout layout-png extract crossings mismatch sweep-parameters results $(BENCHES)
 
 all: test
 
@@ -96,6 +96,11 @@ sweep-parameters: layout model
 	done
 
 include sweeps/model.mk
+include sweeps/transistors.mk
+
+# results table of the datasheet from the last whole sign-off run
+results:
+	$(PYTHON) doc/results.py
 
 # one bench at one corner while designing
 $(BENCHES):

@@ -17,8 +17,8 @@ sys.path.insert(0, str(ROOT))
 
 from leapfrog.bench import report
 from leapfrog.measure import cutoff_hz, falling_crossing, integrated_noise
-from leapfrog.model import (fit_noise, fit_tuning, level_at_distortion, ratio,
-                            worst_error_pct)
+from leapfrog.model import (fit_noise, fit_tuning, level_at_distortion, limit_order,
+                            output_limit, diode_bias, ratio, worst_error_pct)
 from leapfrog.operating_point import check_run, read_ascii_raw
 from leapfrog.wrdata import read_wrdata
 
@@ -28,6 +28,8 @@ SETTINGS = (100, 320, 1000)
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 NGSPICE_SECONDS = 1200
+SHIFT = 30e-9
+PAD_CAPACITANCE = 1.5e-12
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -158,7 +160,9 @@ frequency, ca_current, cb_current = at_one_frequency("blocks_b_1k.txt", "i(vhold
 cap_b = abs(cb_current.imag) / (2 * math.pi * frequency)
 
 sweep, s_current = load("blocks_transfer.txt", "i(vhold_s)")
-vswing = level_at_distortion(sweep, s_current, 0.01)
+near = np.abs(sweep) <= 0.4
+vswing = level_at_distortion(sweep[near], s_current[near], 0.01)
+limit, limit_positive, limit_negative = output_limit(sweep, s_current)
 
 rest = read_ascii_raw(RUN / "op_blocks.raw")
 currents = [0.0]
@@ -178,8 +182,8 @@ ns, tune_quad, rf, kf_scale = fit_tuning(currents, differences, gains, thermal_v
 # ----------------------------------------------------------------------------
 
 simulate("mirrors")
-frequency, out_in, ca_in, cb_in = at_one_frequency(
-    "mirrors_input.txt", "i(vprobe)", "i(vhold_ca)", "i(vhold_cb)")
+frequency, out_in, ca_in, cb_in, pin = at_one_frequency(
+    "mirrors_input.txt", "i(vprobe)", "i(vhold_ca)", "i(vhold_cb)", "v(iin)")
 frequency, out_s, ca_s, cb_s = at_one_frequency(
     "mirrors_s.txt", "i(vprobe)", "i(vhold_ca)", "i(vhold_cb)")
 mirror_out = abs(out_s)
@@ -189,19 +193,40 @@ gain_in = ratio(abs(out_in), mirror_out)
 f, h = load("mirrors_band.txt", "i(vprobe)")
 f_upper = falling_crossing(f, np.abs(h), np.abs(h[0]) / math.sqrt(2))
 
+# input diode: its law from the conductance at rest and shifted, its own
+# capacitance from the admittance at 10 kHz less the bench's pad
+conductance = {"rest": (1 / pin).real}
+for shift in ("30n", "-30n"):
+    frequency, shifted = at_one_frequency(f"mirrors_pin_{shift}.txt", "v(iin)")
+    conductance[shift] = (1 / shifted).real
+in_bias = diode_bias(SHIFT, conductance["rest"], conductance["30n"], conductance["-30n"])
+in_slope = in_bias / conductance["rest"]
+frequency, pin = at_one_frequency("mirrors_pin.txt", "v(iin)")
+c_in = (1 / pin).imag / (2 * math.pi * frequency) - PAD_CAPACITANCE
+if not c_in > 0:
+    raise SystemExit(f"input pin capacitance {c_in:g} F is not positive")
+v_in = read_ascii_raw(RUN / "op_mirrors.raw")["v(iin)"]
+
 
 # ----------------------------------------------------------------------------
 # Model at the three settings
 # ----------------------------------------------------------------------------
 
 # The gain at rest carries n at zero tuning current, so kf is the gain at
-# n = 1 from the tuning fit, times the degeneration half.
+# n = 1 from the tuning fit, times the degeneration half. The model's limit
+# is symmetric, at the side where the integrator rails (a follower's M4 cuts
+# off), taken to n = 1. The other side keeps rising, so the model is the
+# more cautious of the two there.
+gain_unit = gain_a * kf_scale
+i_sat = limit * kf_scale
+clip_order = limit_order(vswing * gain_unit / i_sat)
 parameters = {
     "cap_a": cap_a, "cap_b": cap_b,
     "rhalf": rhalf, "kf_a": gain_a * kf_scale * rhalf, "kf_b": gain_b * kf_scale * rhalf,
-    "ns": ns, "tune_quad": tune_quad, "rf": rf, "rbench": rbench, "vswing": vswing,
+    "ns": ns, "tune_quad": tune_quad, "rf": rf, "rbench": rbench, "i_sat": i_sat, "clip_order": clip_order,
     "gain_in": gain_in, "mirror_out": mirror_out, "mirror_ca": mirror_ca, "mirror_cb": mirror_cb,
-    "f_upper": f_upper, "noise_white": noise_white, "noise_flicker": noise_flicker, "idd": idd,
+    "f_upper": f_upper, "in_bias": in_bias, "in_slope": in_slope, "c_in": c_in, "v_in": v_in,
+    "noise_white": noise_white, "noise_flicker": noise_flicker, "idd": idd,
     "temp": TEMPERATURE, "vdd": VDD,
 }
 lines = [f"* model parameters at {CORNER}, written by benches/model.py from its block testbenches"]
@@ -238,11 +263,17 @@ report("rbench_mohm", rbench / 1e6)
 report("cap_a_pf", cap_a * 1e12)
 report("cap_b_pf", cap_b * 1e12)
 report("vswing_v", vswing)
+report("limit_positive_na", limit_positive * 1e9)
+report("limit_negative_na", limit_negative * 1e9)
+report("clip_order", clip_order)
 report("gain_in", gain_in)
 report("mirror_out", mirror_out)
 report("mirror_ca", mirror_ca)
 report("mirror_cb", mirror_cb)
 report("f_upper_khz", f_upper / 1e3)
+report("in_bias_na", in_bias * 1e9)
+report("in_slope_mv", in_slope * 1e3)
+report("c_in_pf", c_in * 1e12)
 report("band_edge_khz", band_edge / 1e3)
 report("noise_white_fa", noise_white * 1e15)
 report("noise_flicker_pa", noise_flicker * 1e12)

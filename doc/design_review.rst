@@ -53,8 +53,9 @@ README's results table gives the figures of the drawn core.
      - Typical cutoff centred at 0.88 of target, tuning range centred on
        n = 1, the model applies the coefficient.
      - ``tuning`` at every corner; the model's temperature sweep
-     - ``tuning`` met at every corner (69.7 to 1171 Hz, ratio 9.63 to
-       10.07); the model's temperature sweep is not built yet
+     - ``tuning`` met at every corner; the model's temperature sweep
+       (``make sweeps``) puts the silicon estimate at each corner's own
+       temperature inside ±40% (table ``corner_cutoff`` of the long sweeps)
    * - R5
      - NMOS headroom at the fast corner shrinks full scale by 3.5 dB.
      - serious
@@ -86,9 +87,10 @@ README's results table gives the figures of the drawn core.
      - minor
      - Two factors budgeted separately.
      - ``tuning``; block benches of the model
-     - the slope factor reads about 1.59, and the settings moved to
-       -46.9, +0.5 and +48.8 mV; the model's block benches are not built
-       yet
+     - the settings moved to -46.9, +0.5 and +48.8 mV; the model bench
+       measures the follower gain times the half degeneration (0.83 to
+       0.85) and the slope factor (1.60 to 1.63) at each corner from
+       block testbenches of the drawn core
    * - R9
      - Phase margin taken at rest reads high against the loaded loop.
      - minor
@@ -183,8 +185,11 @@ otherwise.
        caught.
      - serious
      - Rf at twice its length (364 µm) in schematic and layout alike.
-     - the model fault
-     - not built yet
+     - the model fault, planted as two entries on one patch
+     - met: the patch draws Rf as a 48-segment snake that extracts at
+       364.4 µm, and fails ``fc_100`` (26.6 Hz at tt) and the project row
+       ``model_fc_100`` (the model's own cutoff, from the Rf that the
+       model bench measures); both entries are caught
    * - R18
      - The model applied the resistor coefficient that ngspice drops, so
        its cutoff would read 12% to 25% high at the extreme corners.
@@ -192,7 +197,10 @@ otherwise.
      - The agreement run uses the temperature behaviour that ngspice
        simulates, and the coefficient enters only the silicon estimate.
      - ``model``; the temperature sweep
-     - not built yet
+     - met: the model bench sets the coefficient to zero and agrees with
+       the transistors within 0.42% to 0.54% at the three corners; the
+       temperature sweep applies -2.5e-3/K to the degeneration and to Rf
+       and the bench resistor together
    * - R19
      - The follower loops cannot be opened in the extracted core, whose
        layout ties M4's drain to E.

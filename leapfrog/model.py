@@ -71,6 +71,69 @@ def level_at_distortion(sweep, current, target):
                         xtol=1e-6))
 
 
+def output_limit(sweep, current, flat=0.05):
+    """Smallest output limit of a static transfer, about its value at zero.
+
+    An end of the sweep counts as a limit where its slope has fallen below
+    flat times the slope at zero. Returns the smaller limit that flattened,
+    and the extremes reached on the positive and negative side.
+    """
+    sweep = _finite("sweep", sweep)
+    current = _finite("current", current)
+    if sweep.size != current.size or sweep.size < 5 or np.any(np.diff(sweep) <= 0):
+        raise ValueError("sweep must rise and match the current")
+    if not sweep[0] < 0 < sweep[-1]:
+        raise ValueError("sweep does not straddle zero")
+    output = current - np.interp(0.0, sweep, current)
+    slope = np.gradient(output, sweep)
+    middle = np.interp(0.0, sweep, slope)
+    if middle == 0:
+        raise ValueError("no gain at zero")
+    output = output * np.sign(middle)
+    positive, negative = float(output.max()), float(-output.min())
+    flattened = [extreme for extreme, end in ((positive, slope[-1]), (negative, slope[0]))
+                 if abs(end) <= flat * abs(middle)]
+    if not flattened:
+        raise ValueError("the sweep reaches no limit at either end")
+    return min(flattened), positive, negative
+
+
+def soft_limit(u, order):
+    """u / (1 + |u|^order)^(1/order), unit slope at zero and limit 1."""
+    u = np.asarray(u, dtype=float)
+    return u / (1.0 + np.abs(u) ** order) ** (1.0 / order)
+
+
+def limit_order(swing, target=0.01):
+    """Order of soft_limit that reaches the target THD at the given swing,
+    the swing taken in units of the input at which the line meets the
+    limit."""
+    if not 0 < swing < 1:
+        raise ValueError(f"swing {swing:g} must lie between 0 and 1 of the limit")
+    sweep = np.linspace(-1.2, 1.2, 2401)
+
+    def error(order):
+        return distortion(sweep, soft_limit(sweep, order), swing) - target
+
+    low, high = 1.05, 40.0
+    if error(low) <= 0 or error(high) >= 0:
+        raise ValueError(f"no order between {low} and {high} gives {target:g} at {swing:g}")
+    return float(brentq(error, low, high, xtol=1e-4))
+
+
+def diode_bias(shift, rest, up, down):
+    """Standing current of a diode whose conductance is proportional to its
+    current, from the conductance at rest and with the current moved by
+    +shift and -shift, whichever way the shift moves it."""
+    for name, value in (("shift", shift), ("rest", rest), ("up", up), ("down", down)):
+        if not math.isfinite(value) or not value > 0:
+            raise ValueError(f"{name} must be positive, not {value}")
+    spread = abs(up - down)
+    if spread == 0 or not min(up, down) < rest < max(up, down):
+        raise ValueError(f"the conductance does not move through its rest value ({down:g}, {rest:g}, {up:g})")
+    return 2 * shift * rest / spread
+
+
 def fit_tuning(currents, differences, gains, thermal_voltage):
     """Tuning law from a sweep of the tuning current.
 

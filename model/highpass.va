@@ -20,28 +20,33 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     parameter real rhalf         = 3.95e6    from (0:inf);     // degeneration half (ohm)
     parameter real kf_a          = 0.81      from (0:inf);     // integrator A gain times rhalf at n = 1
     parameter real kf_b          = 0.81      from (0:inf);     // integrator B gain times rhalf at n = 1
+    parameter real g_ca          = 1e-12     from [0:inf);     // leak on CA (S)
+    parameter real g_cb          = 1e-12     from [0:inf);     // leak on CB (S)
     parameter real ns            = 1.4       from (0:inf);     // slope factor of the steering pairs at n = 1
     parameter real tune_quad     = 0.0;                        // second-order term of ln n (1/V^2)
     parameter real rf            = 1.04e6    from (0:inf);     // tuning resistor Rf (ohm)
     parameter real tc1           = 0.0;                        // resistor temperature coefficient (1/K)
     parameter real tnom          = 300.15    from (0:inf);     // reference temperature of rhalf and rf (K)
-    parameter real vswing        = 0.12      from (0:inf);     // capacitor swing at 1% THD (V)
+    parameter real i_sat         = 80e-9     from (0:inf);     // integrator output limit at n = 1 (A)
+    parameter real clip_order    = 3.0       from (1:inf);     // sharpness of the limit, sets the swing at 1% THD
     parameter real gain_in       = 1.0;                        // input mirror, iin to S
     parameter real mirror_out    = 1.0;                        // output copy, S to iout
     parameter real mirror_ca     = 1.0;                        // CA copy
     parameter real mirror_cb     = 0.5;                        // CB copy
-    parameter real f_upper       = 50e3      from (0:inf);     // pole of the S node and mirrors (Hz)
+    parameter real f_upper       = 50e3      from (0:inf);     // pole of the S node and mirrors at rest (Hz)
     parameter real noise_white   = 0.0       from [0:inf);     // output white noise (A/sqrt(Hz))
     parameter real noise_flicker = 0.0       from [0:inf);     // output flicker noise at 1 Hz (A/sqrt(Hz))
     parameter real idd           = 0.0       from [0:inf);     // supply current (A)
-    parameter real v_in          = 0.6;                        // input pin voltage (V)
-    parameter real r_in          = 360e3     from (0:inf);     // input pin resistance (ohm)
+    parameter real v_in          = 0.54;                       // input pin voltage at rest (V)
+    parameter real in_bias       = 100e-9    from (0:inf);     // standing current of the input diode (A)
+    parameter real in_slope      = 0.036     from (0:inf);     // input diode slope, n UT (V)
+    parameter real c_in          = 1e-12     from [0:inf);     // input pin capacitance (F)
     parameter real v_ref         = 0.9;                        // reference pin voltage (V)
     parameter real r_ref         = 360e3     from (0:inf);     // reference pin resistance (ohm)
     parameter real v_a           = 0.5;                        // steering gate line va (V)
     parameter real r_a           = 1e3       from (0:inf);     // output resistance of the va buffer (ohm)
 
-    real rhalf_t, rf_t, vab, n, g_a, g_b, vlimit, x, a, b, y;
+    real rhalf_t, rf_t, vab, n, u_a, u_b, x, a, b, y;
 
     analog begin
 
@@ -57,29 +62,38 @@ module highpass(vdd, vss, iin, iout, iref, itune);
         // pairs leave weak inversion at the ends, hence the square term
         vab = -V(itune, va);
         n   = exp(vab / (ns * $vt) + tune_quad * vab * vab);
-        g_a = kf_a / (n * rhalf_t);
-        g_b = kf_b / (n * rhalf_t);
 
         // input and reference pins
         I(iref, vss) <+ (V(iref, vss) - v_ref) / r_ref;
-        I(iin, vss)  <+ (V(iin, vss) - v_in) / r_in;
-        x = (V(iin, vss) - v_in) / r_in;
 
-        // A tanh limiter driven to an argument of 0.3517 gives 1% THD on its
-        // own, which makes vswing the capacitor swing at full scale.
-        vlimit = vswing / 0.3517;
-        a = g_a * vlimit * tanh(V(ca, vss) / vlimit);
-        b = g_b * vlimit * tanh(V(cb, vss) / vlimit);
+        // The input diode's log law and its capacitance distort a large
+        // tone, so the signal x is the diode current, not the pin current.
+        x = in_bias * (limexp((V(iin, vss) - v_in) / in_slope) - 1.0);
+        I(iin, vss) <+ x + ddt(c_in * V(iin, vss));
+
+        // Each integrator gives g v until its resistor current reaches the
+        // follower current, then i_sat / n. The limit u / (1 + |u|^p)^(1/p)
+        // is drawn with the order p that puts 1% THD at the measured swing.
+        u_a = kf_a * V(ca, vss) / (rhalf_t * i_sat);
+        u_b = kf_b * V(cb, vss) / (rhalf_t * i_sat);
+        // |u|^p is taken as (u^2 + 1e-24)^(p/2), whose derivative is
+        // defined at u = 0, where the operating-point search starts.
+        a = i_sat / n * u_a / pow(1.0 + pow(u_a * u_a + 1e-24, clip_order / 2.0), 1.0 / clip_order);
+        b = i_sat / n * u_b / pow(1.0 + pow(u_b * u_b + 1e-24, clip_order / 2.0), 1.0 / clip_order);
 
         // summing node S, one pole; V(s) is the S current in amperes
         I(s, vss) <+ V(s, vss) + ddt(V(s, vss) / (`M_TWO_PI * f_upper));
         I(s, vss) <+ -(gain_in * x + a);
         y = V(s, vss);
 
-        // integrator capacitors, C dVa/dt = b - mca y and C dVb/dt = -mcb y
-        I(ca, vss) <+ ddt(cap_a * V(ca, vss));
+        // Integrator capacitors, C dVa/dt = b - mca y and C dVb/dt = -mcb y.
+        // The 1 pS leaks only keep the operating point defined, since the
+        // limiters are flat far out. The block bench sees about 1.7 nS on CA,
+        // but the filter's stopband falls at 40 dB a decade down to 5 Hz,
+        // so that conductance is not applied.
+        I(ca, vss) <+ ddt(cap_a * V(ca, vss)) + g_ca * V(ca, vss);
         I(ca, vss) <+ mirror_ca * y - b;
-        I(cb, vss) <+ ddt(cap_b * V(cb, vss));
+        I(cb, vss) <+ ddt(cap_b * V(cb, vss)) + g_cb * V(cb, vss);
         I(cb, vss) <+ mirror_cb * y;
 
         // output copy and its noise

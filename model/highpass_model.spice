@@ -12,8 +12,10 @@
 + rhalf={hp_rhalf}            kf_a={hp_kf_a}            kf_b={hp_kf_b}
 + ns={hp_ns}                  tune_quad={hp_tune_quad}  rf={hp_rf}
 + tc1={hp_tc1}
-+ vswing={hp_vswing}          gain_in={hp_gain_in}
++ i_sat={hp_i_sat}            clip_order={hp_clip_order}
++ gain_in={hp_gain_in}
 + mirror_out={hp_mirror_out}  mirror_ca={hp_mirror_ca}  mirror_cb={hp_mirror_cb}
 + f_upper={hp_f_upper}
++ v_in={hp_v_in}              in_bias={hp_in_bias}      in_slope={hp_in_slope}     c_in={hp_c_in}
 + noise_white={hp_noise_white}  noise_flicker={hp_noise_flicker}
 + idd={hp_idd}

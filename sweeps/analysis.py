@@ -12,9 +12,9 @@ from leapfrog.measure import HALF_POWER, falling_crossing
 
 # names that the model card and the sweep decks read
 PARAMETER_NAMES = (
-    "cap_a", "cap_b", "rhalf", "kf_a", "kf_b", "ns", "rf", "rbench", "vswing",
-    "gain_in", "mirror_out", "mirror_ca", "mirror_cb", "f_upper",
-    "noise_white", "noise_flicker", "idd", "temp", "vdd",
+    "cap_a", "cap_b", "rhalf", "kf_a", "kf_b", "ns", "tune_quad", "rf", "rbench",
+    "i_sat", "clip_order", "gain_in", "mirror_out", "mirror_ca", "mirror_cb", "f_upper",
+    "v_in", "in_bias", "in_slope", "c_in", "noise_white", "noise_flicker", "idd", "temp", "vdd",
 )
 
 SUFFIXES = {

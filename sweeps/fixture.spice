@@ -9,6 +9,10 @@
 vdd      vdd      0      {hp_vdd}                     ; corner supply
 iref     0        iref   dc 100n                      ; reference current of the pin
 
+* input source, pin and pad, as the filter's own benches have them
+rinpad   iin      0      1g                           ; source resistance
+cinpad   iin      0      1.5p                         ; source and pad
+
 * output into the fixed node, i(vprobe) flows into iout
 vout     out      0      0.9                          ; output node of the specification
 vprobe   out      iout   0

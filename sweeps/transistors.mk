@@ -2,11 +2,11 @@
 # transistors.mk    transistor sweeps at the sign-off corners
 # ----------------------------------------------------------------------------
 
-PYTHON         ?= python3
-SWEEP_CONFIG   := benches/sweeps.toml
-SWEEP_CORNERS  := tt slow fast
-SWEEP_RUNS     := build/transistor-sweeps
-SWEEP_LANES    := input_dc compliance ripple_sweep,band_edge
+PYTHON             ?= python3
+TRANSISTOR_CONFIG  := benches/sweeps.toml
+TRANSISTOR_CORNERS := tt slow fast
+TRANSISTOR_RUNS    := build/transistor-sweeps
+TRANSISTOR_LANES   := input_dc compliance ripple_sweep,band_edge
 
 .PHONY: transistor-sweeps transistor-plots
 
@@ -14,24 +14,24 @@ SWEEP_LANES    := input_dc compliance ripple_sweep,band_edge
 # a bench clears the folders of its other corners. Each run folder is copied
 # out before the next corner starts.
 transistor-sweeps: layout
-	@mkdir -p $(SWEEP_RUNS)
-	@for lane in $(SWEEP_LANES); do \
+	@mkdir -p $(TRANSISTOR_RUNS)
+	@for lane in $(TRANSISTOR_LANES); do \
 		( for bench in $$(echo $$lane | tr , ' '); do \
-			for corner in $(SWEEP_CORNERS); do \
-				rm -rf $(SWEEP_RUNS)/$$bench/$$corner; \
-				mkdir -p $(SWEEP_RUNS)/$$bench; \
-				/usr/bin/time -f "%U %S %e" -o $(SWEEP_RUNS)/$$bench-$$corner.time \
-					signoff sim $(SWEEP_CONFIG) $$bench --corner $$corner --samples 0 \
-					> $(SWEEP_RUNS)/$$bench-$$corner.log 2>&1; \
+			for corner in $(TRANSISTOR_CORNERS); do \
+				rm -rf $(TRANSISTOR_RUNS)/$$bench/$$corner; \
+				mkdir -p $(TRANSISTOR_RUNS)/$$bench; \
+				/usr/bin/time -f "%U %S %e" -o $(TRANSISTOR_RUNS)/$$bench-$$corner.time \
+					signoff sim $(TRANSISTOR_CONFIG) $$bench --corner $$corner --samples 0 \
+					> $(TRANSISTOR_RUNS)/$$bench-$$corner.log 2>&1; \
 				status=$$?; \
-				echo "exit $$status" >> $(SWEEP_RUNS)/$$bench-$$corner.log; \
+				echo "exit $$status" >> $(TRANSISTOR_RUNS)/$$bench-$$corner.log; \
 				folder=build/signoff/highpass.sim.$$bench/spec/$$bench/$$corner; \
-				if [ -d $$folder ]; then cp -r $$folder $(SWEEP_RUNS)/$$bench/$$corner; fi; \
+				if [ -d $$folder ]; then cp -r $$folder $(TRANSISTOR_RUNS)/$$bench/$$corner; fi; \
 				echo "$$bench $$corner: exit $$status"; \
 			done; \
 		done ) & \
 	done; wait
-	$(PYTHON) benches/sweeps.py tables
+	$(PYTHON) benches/transistor_sweeps.py tables
 
 transistor-plots:
-	$(PYTHON) benches/sweeps.py plot
+	$(PYTHON) benches/transistor_sweeps.py plot

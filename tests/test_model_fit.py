@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from leapfrog.model import (distortion, fit_noise, fit_tuning, level_at_distortion, ratio,
-                            worst_error_pct)
+from leapfrog.model import (distortion, fit_noise, fit_tuning, level_at_distortion, limit_order,
+                            output_limit, diode_bias, ratio, soft_limit, worst_error_pct)
 
 THERMAL_VOLTAGE = 0.025852
 
@@ -136,3 +136,64 @@ def test_noise_fit_refuses_short_or_garbled_input():
     density[5] = np.inf
     with pytest.raises(ValueError):
         fit_noise(f, density, 20, 20e3)
+
+
+# ----------------------------------------------------------------------------
+# Input diode
+# ----------------------------------------------------------------------------
+
+def test_diode_bias_either_way():
+    # conductance in units proportional to the current, 100 nA moved by 30 nA
+    assert diode_bias(30e-9, 47e3, 61.1e3, 32.9e3) == pytest.approx(100e-9, rel=1e-6)
+    assert diode_bias(30e-9, 47e3, 32.9e3, 61.1e3) == pytest.approx(100e-9, rel=1e-6)
+    assert diode_bias(30e-9, 47e3, 54.05e3, 39.95e3) == pytest.approx(200e-9, rel=1e-6)
+
+
+def test_diode_bias_refuses_a_diode_that_does_not_move():
+    with pytest.raises(ValueError):
+        diode_bias(30e-9, 47e3, 47e3, 47e3)
+    with pytest.raises(ValueError):
+        diode_bias(30e-9, 47e3, 50e3, 52e3)
+    with pytest.raises(ValueError):
+        diode_bias(0.0, 47e3, 61.1e3, 32.9e3)
+
+
+# ----------------------------------------------------------------------------
+# Output limit
+# ----------------------------------------------------------------------------
+
+WIDE = np.linspace(-0.55, 0.55, 551)
+
+
+def test_limit_of_an_unequal_clip_in_both_signs():
+    current = 1e-6 + np.clip(2e-7 * WIDE, -60e-9, 80e-9)
+    assert output_limit(WIDE, current) == pytest.approx((60e-9, 80e-9, 60e-9), rel=1e-3)
+    current = 1e-6 + np.clip(2e-7 * WIDE, -80e-9, 60e-9)
+    assert output_limit(WIDE, current) == pytest.approx((60e-9, 60e-9, 80e-9), rel=1e-3)
+    inverted = 1e-6 - np.clip(2e-7 * WIDE, -60e-9, 80e-9)
+    assert output_limit(WIDE, inverted) == pytest.approx((60e-9, 80e-9, 60e-9), rel=1e-3)
+
+
+def test_limit_skips_a_side_that_keeps_rising():
+    # rails at +80 nA, still rising at the negative end
+    current = np.where(WIDE > 0, np.minimum(2e-7 * WIDE, 80e-9), 2e-7 * WIDE - 1e-6 * WIDE ** 2)
+    limit, positive, negative = output_limit(WIDE, current)
+    assert limit == pytest.approx(80e-9, rel=1e-3)
+    assert negative > 80e-9
+
+
+def test_limit_refuses_a_sweep_that_stays_linear():
+    with pytest.raises(ValueError):
+        output_limit(WIDE, 2e-7 * WIDE)
+    with pytest.raises(ValueError):
+        output_limit(WIDE[::-1], np.tanh(WIDE / 0.1))
+
+
+def test_limit_order_round_trip():
+    for order in (2.0, 3.5, 8.0):
+        sweep = np.linspace(-1.2, 1.2, 2401)
+        swing = level_at_distortion(sweep, soft_limit(sweep, order), 0.01)
+        assert limit_order(swing) == pytest.approx(order, rel=1e-3)
+    assert limit_order(0.5) < limit_order(0.8)
+    with pytest.raises(ValueError):
+        limit_order(1.5)

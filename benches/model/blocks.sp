@@ -61,8 +61,8 @@ wrdata blocks_b_1k.txt i(vhold_ca) i(vhold_cb)
 alter vhold_cb ac = 0
 alter vhold_ca ac = 1
 
-* static transfer of integrator A, CA swept about its level
-dc vsweep -0.4 0.4 0.002
+* static transfer of integrator A, CA swept about its level into the limit
+dc vsweep -0.55 0.55 0.002
 wrdata blocks_transfer.txt i(vhold_s)
 
 * tuning slope, integrator A gain against the tuning current

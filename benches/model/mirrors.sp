@@ -42,16 +42,30 @@ op
 set filetype=ascii
 write op_mirrors.raw
 
-* copies of the input current, and the band edge
+* copies of the input current, and the input pin
 ac lin 1 100 100
-wrdata mirrors_input.txt i(vprobe) i(vhold_ca) i(vhold_cb)
-ac dec 10 1k 10meg
-wrdata mirrors_band.txt i(vprobe)
+wrdata mirrors_input.txt i(vprobe) i(vhold_ca) i(vhold_cb) v(iin)
+ac lin 1 10k 10k
+wrdata mirrors_pin.txt v(iin)
 
-* copies of a current into S
+* input pin with its diode current moved either way, for the diode law
+foreach shift 30n -30n
+  alter isig dc = $shift
+  op
+  set filetype=ascii
+  write op_mirrors_{$shift}.raw
+  ac lin 1 100 100
+  wrdata mirrors_pin_{$shift}.txt v(iin)
+end
+alter isig dc = 0
+
+* copies of a current into S, and the band edge from S
 alter isig ac = 0
 alter iinject ac = 1
+op
 ac lin 1 100 100
 wrdata mirrors_s.txt i(vprobe) i(vhold_ca) i(vhold_cb)
+ac dec 10 1k 10meg
+wrdata mirrors_band.txt i(vprobe)
 .endc
 .end
