@@ -154,9 +154,9 @@ res_xhigh_po and the MIM capacitor.
 The table below is written by ``make results`` from the values that the
 last whole ``make signoff`` run recorded, and its first sentence gives the
 date of that run. A row is judged at every corner unless its
-configuration holds it to tt, and a cell reads not measured where that run
-has no value. Mismatch rows give the sigma or the
-worst of 30 fixed-seed samples at tt. The source column names the netlist
+configuration holds it to tt, where its other cells read not held here. A
+cell reads not measured where that run has no value. Mismatch rows give
+the sigma or the worst of 30 fixed-seed samples at tt. The source column names the netlist
 that the figure comes from. The cutoffs are untrimmed, and the settings
 put the typical cutoffs at about 0.88 of their nominal values. ngspice
 drops the temperature coefficient of res_xhigh_po, and the centring keeps
@@ -225,7 +225,10 @@ setting and corner, and then from the transistors at the 320 Hz setting.
 .. literalinclude:: sweeps/band_edge_transistors.csv
 
 The THD of a 1 kHz tone against its level at the 320 Hz setting is given
-below. Its last row is the full scale at 1% THD.
+below. Its last row is the full scale at 1% THD. The model reads about
+1.5 dB above the transistors, whose full scale the ``dynamic`` bench
+measures (row ``dynamic_range`` of section 4), because it leaves out the
+nonlinearity of the S node.
 
 .. literalinclude:: sweeps/thd.txt
 
@@ -252,20 +255,29 @@ window is flagged.
 The input DC that the filter strips is set by the DC that integrator A can
 absorb, which is smallest at the 100 Hz setting. The largest input DC after which the
 output returns to its idle value is given below from the model at each
-setting and corner.
+setting and corner. A negative DC beyond the input diode's standing
+current (about 110 nA) turns the input off, so at the 1000 Hz setting the
+output holds on the negative side over the whole ramp.
 
 .. literalinclude:: sweeps/dc_strip.txt
 
 The model's limit is symmetric, but that of the transistors is not. The
 transistor run below applies DC stairs of both signs at the 100 Hz setting,
 where the margin is smallest, and gives the largest DC stripped with the
-signal intact in each direction.
+signal intact in each direction. Positive DC rails integrator A at
++23.6 nA to +26.9 nA over the corners. Negative DC holds the output DC down
+to -96 nA, but from about -31 nA a 1 kHz tone loses more than 1 dB. The
+input DC at the 100 Hz setting must therefore stay between -31 nA and
++24 nA, and at the other settings within the model's figures.
 
 .. literalinclude:: sweeps/input_dc_transistors.csv
 
 Supply ripple of 20 mV reaches the output through junction and overlap
 capacitance, more so above 1 MHz. The rejection from 10 Hz to 10 MHz at
-the 320 Hz setting is given below, relative to full scale.
+the 320 Hz setting is given below, relative to full scale. It stays above
+49 dB up to 100 kHz and falls below 40 dB from about 1.2 MHz, to 15 dB to
+17 dB at 10 MHz, so the supply must be filtered above 1 MHz where logic
+clocks share it.
 
 .. literalinclude:: sweeps/ripple_sweep.csv
 
@@ -316,7 +328,7 @@ is listed below.
    * - ``hp_cap_a``, ``hp_cap_b``
      - CA and CB with their extracted wiring
      - ``blocks``, each integrator with its nodes held at the filter's
-       levels
+       levels, admittance at 1 kHz
    * - ``hp_rhalf``
      - one half of the degeneration
      - ``blocks``, the resistor alone
@@ -326,18 +338,23 @@ is listed below.
    * - ``hp_ns``, ``hp_tune_quad``, ``hp_rf``
      - slope factor of the steering pairs, square term of ln n, and Rf
      - ``blocks``, gain at six tuning currents
-   * - ``hp_vswing``
-     - capacitor swing at 1% THD
-     - ``blocks``, DC transfer of integrator A
+   * - ``hp_i_sat``, ``hp_clip_order``
+     - integrator output limit at n = 1, and the order of the limit that
+       puts 1% THD at the capacitor swing where integrator A's own static
+       transfer reaches it
+     - ``blocks``, DC transfer of integrator A over ±0.55 V
    * - ``hp_gain_in``, ``hp_mirror_out``, ``hp_mirror_ca``,
        ``hp_mirror_cb``
      - input mirror gain and the three copies of the S current
      - ``mirrors``, the whole filter with CA and CB held
-   * - ``hp_f_upper``, ``hp_s_bias``
-     - pole of the S node and the mirrors at rest, and the standing current
-       of the S diode, which moves the pole with the signal
-     - ``mirrors``, band edge at rest and with the S current moved both
-       ways
+   * - ``hp_f_upper``
+     - pole of the S node and the output mirror
+     - ``mirrors``, band edge from a current into S
+   * - ``hp_v_in``, ``hp_in_bias``, ``hp_in_slope``, ``hp_c_in``
+     - input pin voltage at rest, the input diode's standing current and
+       slope, and the pin capacitance without the source's 1.5 pF
+     - ``mirrors``, pin admittance at rest and with the input current
+       moved by ±30 nA
    * - ``hp_noise_white``, ``hp_noise_flicker``
      - output noise density, white and at 1 Hz
      - ``filter``, the whole filter on transistors
@@ -361,8 +378,13 @@ The model does not cover the following.
 - Output compliance. ``iout`` is an ideal current whatever its voltage.
 - Mismatch. The model has no offset and no spread between samples.
 - The asymmetric DC limit of the transistors. Its limiter is symmetric.
-- Pin voltages. ``iin``, ``iref`` and ``va`` sit at fixed default levels,
-  not at those of section 2.
+- The nonlinearity of the S node, so its full scale reads about 1.5 dB
+  high.
+- Pin voltages other than ``iin``. ``iref`` and ``va`` sit at fixed
+  default levels, not at those of section 2.
+- The output conductance of about 1.7 nS that the ``blocks`` testbench
+  sees on CA, which the filter's stopband does not show. The model holds
+  CA and CB by 1 pS leaks only.
 
 8. Layout
 ---------
@@ -432,6 +454,9 @@ The following is not covered by this release.
   opened in the extracted core.
 - The temperature behaviour of silicon is known only from the model's
   estimate in section 6.
-- Supply ripple rejection falls above 1 MHz, and no circuit cure has been
-  made.
-- Any row that reads not measured in section 4 is open.
+- Supply ripple rejection falls below 40 dB above about 1.2 MHz, and no
+  circuit cure has been made.
+- Negative input DC beyond about -31 nA at the 100 Hz setting moves the
+  response (section 6). No row holds the input DC range.
+- Any cell that reads not measured in section 4 is open. A cell that
+  reads not held here belongs to a row that is judged at tt only.

@@ -237,13 +237,19 @@ otherwise.
      - The datasheet states it at each setting from the model, checked by
        one transistor run.
      - the long sweeps; the datasheet
-     - not built yet
+     - met: the model strips +28.0 and -26.9 nA at the 100 Hz setting at
+       tt (``make sweeps``). The transistor run at the 100 Hz setting
+       (``make transistor-sweeps``) rails integrator A at +23.6 to +26.9 nA
+       over the corners, and on the negative side keeps the output DC
+       down to -96 nA but loses more than 1 dB of a 1 kHz tone from
+       about -31 nA. The datasheet gives both
    * - R23
      - The upper band edge near 48 kHz is stated nowhere.
      - minor
      - The datasheet states it at each corner.
      - the long sweeps; the datasheet
-     - not built yet
+     - met: 45.0 to 47.6 kHz at the 320 Hz setting on transistors, and
+       44.9 to 47.5 kHz from the model over the settings
    * - R24
      - An AC bench took a false operating point (integrator A's E at
        7.8 kV) in one mismatch sample and reported a dead filter.
@@ -268,4 +274,7 @@ otherwise.
      - The datasheet states the rejection from 10 Hz to 10 MHz. A circuit
        cure is weighed after the specification is built.
      - the long sweeps; the datasheet
-     - not built yet
+     - stated: on transistors the rejection stays above 49 dB up to
+       100 kHz and falls below 40 dB from about 1.2 MHz, to 15.1 to 17.3 dB
+       at 10 MHz. No circuit cure has been made, and the datasheet says
+       that the supply must be filtered above 1 MHz

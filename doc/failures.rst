@@ -405,3 +405,66 @@ it.
   ``.noise`` aborted at slow and fast and dropped the twin at tt. The gate
   level stays in ``tuning``, and a test now holds every twin inside the
   core to a net of the extracted netlist.
+
+23. Model against the transistors
+---------------------------------
+
+Figures here are from ``signoff sim signoff/highpass.toml model`` at the
+three corners, with the model compared with the whole filter on the
+extracted core.
+
+- A straight line of ln n against Va - Vb over ±80 mV put the model's
+  cutoff at the 320 Hz setting 2.8% low at tt. The slope of the steering
+  pairs differs by about 7% between the two ends of the sweep. The model
+  now carries a square term in its tuning law, and the worst error fell
+  to 0.8%.
+- A tanh limit sized by the integrator's static swing at 1% THD (0.26 V)
+  put the model's full scale near 210 nA against the transistors' 79 nA,
+  and its DC limit near twice theirs. A 1 kHz tone through the mirrors
+  with the loop held open gave 0.9% THD at 79 nA, while their static
+  transfer gave 0.07%, so the distortion at full scale is dynamic. The
+  input pin's diode law with the pin and pad capacitance makes most of
+  it. The model now carries the input diode and its capacitance, measured
+  at three currents, and a limit that rails at the integrator's measured
+  limit, with an order that keeps 1% THD at the measured swing. Its full
+  scale reads 92 to 96 nA against 76 to 81 nA on the transistors, since
+  the S node's own nonlinearity is left out.
+- Integrator A rails at about +83 nA at rest, but on the other side its
+  output keeps rising past 1.5 µA within the sweep, and the first limit
+  fit refused the sweep. The model's limit is symmetric and taken from
+  the side that rails.
+- The model's own testbench read fc_100 127 Hz. Its operating point had
+  CB at -1.8e36 V, because the limit's |u|^p had no derivative at u = 0
+  and the pure integrators had no DC path once a limit went flat. The
+  limit is now taken as (u² + 1e-24)^(p/2), and 1 pS leaks hold CA and CB.
+- The block testbench sees 1.7 nS on CA at tt. Applied to the model, it put
+  a zero near 3 Hz and the cutoffs 1.4% to 3.3% high, while the
+  transistors' stopband falls at 40 dB a decade down to 5 Hz. The
+  conductance is measured by the blocks testbench but not applied.
+- After earlier analyses in one deck, ngspice did not name the noise
+  spectrum plot ``noise1``. The deck sets the plot before the integrated
+  noise with ``setplot previous``. A vector named ``step`` was refused in
+  a control loop, and a counter made before an analysis was not found in
+  the plot after it, so each tuning point names its files by its current.
+
+24. Rf drawn at twice its length
+--------------------------------
+
+The planted model fault first drew the 48-segment Rf snake into the buffer
+capacitor. The ``itune`` via landed on the capacitor's bottom plate, and
+``signoff extract`` reported ``vss`` shorted to ``itune``. The patch places
+the capacitor after the ``itune`` diode, and the patched core passes DRC
+and LVS with Rf extracted at 364.4 µm.
+
+25. Negative input DC at the 100 Hz setting
+-------------------------------------------
+
+The transistor run of ``make transistor-sweeps`` steps the input DC in
+8 nA stairs under tones of 2 nA at 1 and 2 kHz. Positive DC rails
+integrator A at +23.6 to +26.9 nA over the corners. Negative DC keeps the
+output DC within 1 nA down to -96 nA, but from about -31 nA the 1 kHz tone
+falls by more than 1 dB (12 dB at -96 nA), more than the 2 kHz tone, and
+beyond -100 nA the input diode turns off. The cause was not traced.
+Integrator A's negative side keeps rising instead of railing (record 23),
+which fits a cutoff that moves up. The datasheet states the input DC range
+as -31 nA to +24 nA at the 100 Hz setting, and no row holds it.

@@ -21,6 +21,7 @@ CONFIGS = (
 CORNERS = ("tt", "slow", "fast")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 MISSING = "not measured"
+NOT_HELD = "not held here"
 UNITS = {"uA": "µA", "deg": "°"}
 
 FILTER = "extracted core, schematic bias tree and mirrors"
@@ -159,10 +160,11 @@ def margin(spec, value):
     return min(margins)
 
 
-def cell(spec, entries):
+def cell(spec, entries, corner):
     """Table cell of one row at one corner."""
     if not entries:
-        return MISSING
+        held = spec.get("corners")
+        return NOT_HELD if held and corner not in held else MISSING
     if len(entries) == 1:
         where, value = entries[0]
         match = STATISTIC.match(where)
@@ -212,7 +214,7 @@ def render(runs):
             if len(unit) == 1 and unit in string.punctuation:
                 unit = "\\" + unit
             table.append([f"{escape(about)} (``{spec['name']}``)", limit(spec)]
-                         + [cell(spec, values.get((spec["name"], corner), [])) for corner in CORNERS]
+                         + [cell(spec, values.get((spec["name"], corner), []), corner) for corner in CORNERS]
                          + [unit, SOURCES[bench]])
     for row in table:
         lines.append(f"   * - {row[0]}")

@@ -203,3 +203,10 @@ def test_garbled_values_refused(tmp_path, line, message):
     with pytest.raises(results.ResultsError, match=message):
         results.main(tmp_path)
     assert not (tmp_path / "doc" / "results.rst").exists()
+
+
+def test_row_held_at_tt_only():
+    spec = {"name": "supply_current", "max": 8, "corners": ["tt"]}
+    assert results.cell(spec, [("tt", 1.831)], "tt") == results.number(1.831)
+    assert results.cell(spec, [], "slow") == results.NOT_HELD
+    assert results.cell({"name": "fc_100", "min": 60}, [], "slow") == results.MISSING

@@ -102,17 +102,30 @@ project's own rows are marked.
 | phase margin, worst follower or `va` buffer loop (schematic copies) | at least 45° | 67.1 | 70.1 | 63.0 |
 | start-up to a settled output that passes a tone | at most 20 ms | 8.8 | 11.5 | 6.5 |
 | unity-gain frequency of integrator A, core alone (project row) | 272 to 633 Hz | 397.3 | 310.8 | 521.2 |
+| model cutoff against the transistors, worst of the three settings | at most 5% | 0.49% | 0.42% | 0.54% |
+| model cutoff at the 100 Hz setting (project row) | 60 to 140 Hz | 88.5 | 70.1 | 115.3 |
+
+The model rows compare the Verilog-A model, whose parameters the `model`
+bench measures at each corner from block testbenches of the drawn core and
+the schematic mirrors, with the whole filter on the extracted core.
 
 The core's own configuration passes DRC (the kit's KLayout deck and Magic's
 full rules), LVS and its row, and ends in SIGNOFF PASS. The filter's ends in
-SIGNOFF OPEN, with its open items in `signoff/pending`, which every CI run
-prints. They are the Verilog-A model's agreement, bench and fault, the
-datasheet, and one listed miss: the planted bias-tree slip of the design
+SIGNOFF OPEN, with one open item in `signoff/pending`, which every CI run
+prints. It is a listed miss: the planted bias-tree slip of the design
 failure record (the pb diode cascoded by nc) fails the start-up row on the
 schematic, but starts at every corner with the drawn core, whose wiring
 capacitance drags the bias lines up with the supply. The other planted
 faults are caught: the 1/2 copy of the output mirror drawn as a full copy
-fails the peaking row, and one unit of CA wired to CB fails LVS of the core.
+fails the peaking row, Rf drawn at twice its length (364 µm, in the
+schematic and the layout script) fails `fc_100` and moves the model's own
+cutoff out of the project row `model_fc_100`, and one unit of CA wired to
+CB fails LVS of the core.
+
+The datasheet, `doc/datasheet.rst`, states the IP for its users: pins,
+operating conditions, every row at every corner (`make results` writes
+that table from the last whole sign-off run), the curves and long sweeps,
+the model and how to use it, and what is not covered.
 
 The mismatch runs at slow and fast (`make mismatch`) gave an offset sigma
 of 2.45% and 2.33%, a DC margin of at least 13.9 nA and 11.6 nA, and cutoffs
@@ -184,7 +197,16 @@ offset, supply, highpass, loop, startup), and `make model` compiles the
 Verilog-A model. Two runs outside CI are recorded in the documents:
 `make crossings` runs the shortest bench of each block at the crossings of
 the ranges, and `make mismatch` runs the offset and tuning benches with 30
-samples at slow and fast. `.ci/run` installs the Python packages, runs
+samples at slow and fast. The long sweeps are outside CI too. `make sweeps`
+runs the `model` bench at the three corners, copies each corner's model
+parameters to `build/sweeps`, and runs the model's sweeps (THD against
+level, the tuning range, the cutoff over temperature with the resistor
+coefficient, the input DC stripped, noise, band edge and response).
+`make transistor-sweeps` runs the ripple rejection to 10 MHz, the output
+compliance, the input DC check and the band edge on transistors. Both
+write their tables to `doc/sweeps`, whose first lines name the generator,
+and `make plots` and `make transistor-plots` draw the datasheet's curves
+from those tables. `.ci/run` installs the Python packages, runs
 `make test`, compiles the model and runs `make signoff`. On 2026-12-23 it
 took 276 s to 349 s on 8 cores in three runs from a fresh clone with an empty
 HOME, well inside the 20 minutes planned.
@@ -199,3 +221,5 @@ analog, the drawn core alone with its DRC, LVS and unity-gain row).
   fixes and the runs that cover them.
 - `doc/failures.rst` keeps each design failure with its cause and fix.
 - `doc/corners.rst` records the runs at the crossings of the ranges.
+- `doc/datasheet.rst` is the datasheet, with `doc/results.rst` written by
+  `make results` and the long-sweep tables in `doc/sweeps`.
