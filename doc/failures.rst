@@ -323,6 +323,11 @@ Attempts, in order:
   transient stopped 1.3 µs after the release on a too small time step,
   with trapezoidal, damped trapezoidal and Gear integration alike, so it
   was not kept.
+- The off state held by two conductances on pb and nc that decay to
+  nothing after the supply is up, so that no ``.ic`` is needed. The
+  working filter's transient stopped 34 µs in on a too small time step at
+  the node between the pc diode's cascode and its nb unit, as in the
+  attempt before.
 
 The fault stays planted and is listed as a miss in the pending list. The
 start-up bench is the ramp bench of record 16.
