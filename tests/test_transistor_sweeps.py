@@ -13,18 +13,14 @@ from scipy.optimize import brentq
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 
-def bench_module(name):
-    spec = importlib.util.spec_from_file_location(f"sweep_{name}", BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+_spec = importlib.util.spec_from_file_location("sweep_collector", BENCHES / "transistor_sweeps.py")
+collector = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(collector)
 
-
-ripple_sweep = bench_module("ripple_sweep")
-compliance = bench_module("compliance")
-input_dc = bench_module("input_dc")
-band_edge = bench_module("band_edge")
-collector = bench_module("transistor_sweeps")
+ripple_sweep = collector.ripple_sweep
+compliance = collector.compliance
+input_dc = collector.input_dc
+band_edge = collector.band_edge
 
 
 # ----------------------------------------------------------------------------
