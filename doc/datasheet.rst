@@ -188,7 +188,7 @@ The curves below are plotted from the tables of section 6.
 
 .. figure:: noise_spectrum.png
 
-   Output noise density at the 320 Hz setting at each corner, Verilog-A model, ``make sweeps`` (parameter set in the title).
+   Output noise density at the 320 Hz setting at each corner, Verilog-A model (solid) and transistors with the extracted core (dashed), ``make sweeps`` (parameter set in the title).
 
 .. figure:: temperature.png
 
@@ -233,7 +233,11 @@ nonlinearity of the S node.
 .. literalinclude:: sweeps/thd.txt
 
 The output noise density at the 320 Hz setting is given below, with the rms
-from 20 Hz to 10 kHz in the last row.
+from 20 Hz to 10 kHz in the last row, from the model and from the whole
+filter on transistors. The model puts its white and flicker noise
+straight at the output, so below about 500 Hz it reads up to about twice
+the transistors' density, where the filter shapes much of its own noise.
+Over the band the two agree within 5%.
 
 .. literalinclude:: sweeps/noise.txt
 
@@ -380,6 +384,8 @@ The model does not cover the following.
 - The asymmetric DC limit of the transistors. Its limiter is symmetric.
 - The nonlinearity of the S node, so its full scale reads about 1.5 dB
   high.
+- The shape of the noise below the cutoff. Its noise is fitted over the
+  passband and added at the output.
 - Pin voltages other than ``iin``. ``iref`` and ``va`` sit at fixed
   default levels, not at those of section 2.
 - The output conductance of about 1.7 nS that the ``blocks`` testbench

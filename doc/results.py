@@ -163,7 +163,8 @@ def margin(spec, value):
 def cell(spec, entries, corner):
     """Table cell of one row at one corner."""
     if not entries:
-        held = spec.get("corners")
+        # Mismatch rows run their samples at the typical corner alone.
+        held = spec.get("corners") or (["tt"] if spec.get("samples") else None)
         return NOT_HELD if held and corner not in held else MISSING
     if len(entries) == 1:
         where, value = entries[0]

@@ -17,6 +17,10 @@ TOLERANCE = 1e-9      # output band around idle (A)
 SIGNS = (1, -1)
 
 
+class InputOff(float):
+    """A negative limit set by the input diode turning off, not by integrator A."""
+
+
 # ----------------------------------------------------------------------------
 # One corner
 # ----------------------------------------------------------------------------
@@ -36,7 +40,15 @@ def corner_run(corner, options, folder):
                 "ramp.sp", folder / corner / name, path, common.TC1_NONE, values["temp"],
                 {"vtune": common.SETTINGS[setting], "ramp_end": sign * RAMP_END},
                 "ramp.dat", ["i(vin)", "i(vprobe)"])
-            results[setting, sign] = strip_limit(data["i(vin)"], data["i(vprobe)"], TOLERANCE)
+            try:
+                results[setting, sign] = strip_limit(data["i(vin)"], data["i(vprobe)"], TOLERANCE)
+            except ValueError as error:
+                # The input diode carries at most its standing current the
+                # other way, so a negative ramp that never moves the output
+                # has met the diode, not integrator A.
+                if sign > 0 or "stays within" not in str(error):
+                    raise
+                results[setting, sign] = InputOff(-values["in_bias"])
         except (common.SweepError, ValueError) as error:
             results[setting, sign] = error
     return results
@@ -64,6 +76,10 @@ for corner in common.CORNERS:
             else:
                 cells.append(value * 1e9)
                 common.figure(f"dc_{corner}_{setting}_{word}_na", value * 1e9)
+                if isinstance(value, InputOff):
+                    notes.append(f"{word}: the output holds to the end of the ramp, because the "
+                                 "input diode turns off at its standing current and passes no "
+                                 "signal beyond it")
         rows.append([corner, setting] + cells + ["; ".join(notes)])
 
 write_table(

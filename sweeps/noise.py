@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from leapfrog.measure import integrated_noise
+from leapfrog.wrdata import read_wrdata
 from sweeps import common
 from sweeps.analysis import log_resample
 from sweeps.table import write_table
@@ -37,6 +38,19 @@ def corner_run(corner, options, folder):
         return error
 
 
+def transistor_run(corner, options):
+    """The same from the whole filter's .noise that the model bench ran at
+    this corner, copied beside the parameters, or the reason."""
+    path = options.parameters / f"noise_transistors_{corner}.txt"
+    try:
+        data = read_wrdata(path, ["onoise_spectrum"])
+        f = next(iter(data.values()))
+        density = data["onoise_spectrum"]
+        return log_resample(f, density, TABLE_HZ), integrated_noise(f, density, *BAND)
+    except (OSError, ValueError) as error:
+        return ValueError(f"{path.name}: {error}")
+
+
 # ----------------------------------------------------------------------------
 # Sweep
 # ----------------------------------------------------------------------------
@@ -44,9 +58,12 @@ def corner_run(corner, options, folder):
 options = common.arguments("output noise at the 320 Hz setting")
 folder = common.sweep_folder("noise")
 results = common.each_corner(lambda corner: corner_run(corner, options, folder))
+for corner in common.CORNERS:
+    results[f"{corner}_transistors"] = transistor_run(corner, options)
+COLUMNS = list(common.CORNERS) + [f"{corner}_transistors" for corner in common.CORNERS]
 
 failures, notes = [], []
-for corner in common.CORNERS:
+for corner in COLUMNS:
     if isinstance(results[corner], Exception):
         failures.append(f"{corner}: {results[corner]}")
         notes.append(f"{corner}: {results[corner]}")
@@ -56,10 +73,10 @@ for corner in common.CORNERS:
 rows = []
 for index, frequency in enumerate(TABLE_HZ):
     cells = [None if isinstance(results[corner], Exception) else results[corner][0][index] * 1e12
-             for corner in common.CORNERS]
+             for corner in COLUMNS]
     rows.append([frequency] + cells + ["; ".join(notes) if index == 0 else ""])
 cells = [None if isinstance(results[corner], Exception) else results[corner][1] * 1e12
-         for corner in common.CORNERS]
+         for corner in COLUMNS]
 rows.append(["rms"] + cells + [f"pA rms from {BAND[0]:g} Hz to {BAND[1] / 1e3:g} kHz"])
 
 write_table(
@@ -68,7 +85,8 @@ write_table(
     common.run_line(options.run),
     [f"Output noise current density (pA/sqrt(Hz)) at the {SETTING} Hz setting from .noise,",
      "hp_tc1 = 0 at each corner's own temperature. The last row is the rms over the band,",
-     "integrated on the analysis' own 100 points a decade."],
-    [("f_hz", ".5g")] + [(f"{corner}_pa_rthz", ".4g") for corner in common.CORNERS],
+     "integrated on the analysis' own points. The _transistors columns are the whole",
+     "filter on transistors (extracted core), from the model bench's own .noise at that corner."],
+    [("f_hz", ".5g")] + [(f"{corner}_pa_rthz", ".4g") for corner in COLUMNS],
     rows)
 common.finish(failures)

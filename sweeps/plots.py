@@ -132,11 +132,15 @@ def noise_spectrum():
     total = next((row for row in rows if row["f_hz"] == "rms"), None)
     if total is None:
         missing.append("noise.txt: no rms row")
-    fig, axes = figure("Output noise at the 320 Hz setting", run)
+    fig, axes = figure("Output noise at the 320 Hz setting (transistors dashed)", run)
     for corner in CORNERS:
         rms = number(total[f"{corner}_pa_rthz"]) if total else math.nan
         axes.loglog(column(spectrum, "f_hz"), column(spectrum, f"{corner}_pa_rthz"),
-                    color=COLOURS[corner], label=f"{corner}, {rms:.0f} pA rms 20 Hz to 10 kHz")
+                    color=COLOURS[corner], label=f"{corner} model, {rms:.0f} pA rms 20 Hz to 10 kHz")
+        rms = number(total[f"{corner}_transistors_pa_rthz"]) if total else math.nan
+        axes.loglog(column(spectrum, "f_hz"), column(spectrum, f"{corner}_transistors_pa_rthz"),
+                    color=COLOURS[corner], linestyle="--",
+                    label=f"{corner} transistors, {rms:.0f} pA rms")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (pA/sqrt(Hz))")
     axes.yaxis.set_major_formatter(FormatStrFormatter("%g"))

@@ -130,7 +130,7 @@ def test_unmeasured_and_stretch_rows(tmp_path):
     rows = table(tmp_path)
 
     assert rows["dynamic_range_stretch"][1:5] == ["at least 53 (stretch)"] + ["not measured"] * 3
-    assert rows["offset"][2:5] == ["not measured"] * 3
+    assert rows["offset"][2:5] == ["not measured"] + ["not held here"] * 2
     assert "" not in [cell for row in rows.values() for cell in row[1:5]]
 
 
@@ -210,3 +210,4 @@ def test_row_held_at_tt_only():
     assert results.cell(spec, [("tt", 1.831)], "tt") == results.number(1.831)
     assert results.cell(spec, [], "slow") == results.NOT_HELD
     assert results.cell({"name": "fc_100", "min": 60}, [], "slow") == results.MISSING
+    assert results.cell({"name": "dc_margin", "min": 0, "samples": 30}, [], "fast") == results.NOT_HELD

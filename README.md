@@ -130,8 +130,8 @@ the model and how to use it, and what is not covered.
 The mismatch runs at slow and fast (`make mismatch`) gave an offset sigma
 of 2.45% and 2.33%, a DC margin of at least 13.9 nA and 11.6 nA, and cutoffs
 inside their limits in every sample. The crossings of the ranges are
-recorded in `doc/corners.rst`. The whole sign-off took 5 min on 8 cores, and
-the CI time is given in section 4.
+recorded in `doc/corners.rst`. The whole sign-off took about 11 min on 8
+cores, and the CI time is given in section 4.
 
 ## 3. Design values that moved
 
@@ -208,8 +208,9 @@ write their tables to `doc/sweeps`, whose first lines name the generator,
 and `make plots` and `make transistor-plots` draw the datasheet's curves
 from those tables. `.ci/run` installs the Python packages, runs
 `make test`, compiles the model and runs `make signoff`. On 2026-12-23 it
-took 276 s to 349 s on 8 cores in three runs from a fresh clone with an empty
-HOME, well inside the 20 minutes planned.
+took 701 s on 8 cores from a fresh clone with an empty HOME, with the
+model bench and both entries of the Rf fault, inside the 30 minutes that
+CI aims at (276 s to 349 s before the model bench).
 
 The configurations are `signoff/highpass.toml` (kind models, every row of
 the specification on the whole filter) and `signoff/core.toml` (kind
