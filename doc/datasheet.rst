@@ -252,7 +252,9 @@ the coefficient.
 
 The silicon estimate at each corner's own temperature is given below
 against the window of ±40% around each setting. A cutoff outside the
-window is flagged.
+window is flagged. Every estimate of the ``make sweeps`` run of 2026-12-23
+lies inside it, from -35.5% (slow, 1000 Hz setting) to +32.5% (fast,
+1000 Hz setting).
 
 .. literalinclude:: sweeps/corner_cutoff.txt
 
