@@ -73,7 +73,8 @@ README's results table gives the figures of the drawn core.
      - the CI run time
      - met: with the drawn core, the whole CI run from a fresh clone took
        276 s to 349 s on 8 cores in three runs (132 to 147 s on the first cut's schematic),
-       and 701 s once the model bench and the Rf fault were added,
+       and 645 s to 701 s in two runs once the model bench and the Rf
+       fault were added,
        against the 15-minute budget
    * - R7
      - 2 pF capacitor units cannot be drawn by the generator.
