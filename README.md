@@ -209,9 +209,8 @@ and `make plots` and `make transistor-plots` draw the datasheet's curves
 from those tables. `.ci/run` installs the Python packages, runs
 `make test`, compiles the model and runs `make signoff`. On 2026-12-23 it
 took 645 s and 701 s on 8 cores in two runs from a fresh clone with an
-empty HOME, with the
-model bench and both entries of the Rf fault, inside the 30 minutes that
-CI aims at (276 s to 349 s before the model bench).
+empty HOME, with the model bench and both entries of the Rf fault, inside
+the 30 minutes that CI aims at (276 s to 349 s before the model bench).
 
 The configurations are `signoff/highpass.toml` (kind models, every row of
 the specification on the whole filter) and `signoff/core.toml` (kind
