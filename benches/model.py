@@ -6,7 +6,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,12 +14,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from leapfrog.bench import report
-from leapfrog.measure import cutoff_hz, falling_crossing, integrated_noise
-from leapfrog.model import (fit_noise, fit_tuning, level_at_distortion, limit_order,
-                            output_limit, diode_bias, ratio, worst_error_pct)
-from leapfrog.operating_point import check_run, read_ascii_raw
-from leapfrog.wrdata import read_wrdata
+from leapfrog.bench import check_operating_point, load, report
+from leapfrog.measure import cutoff_hz, integrated_noise, upper_edge_hz
+from leapfrog.model import (diode_bias, fit_noise, fit_tuning, level_at_distortion,
+                            limit_order, output_limit, ratio, worst_error_pct)
+from leapfrog.ngspice import NgspiceError, run_deck
+from leapfrog.operating_point import read_ascii_raw
 
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "highpass.osdi"
@@ -73,25 +72,14 @@ def compose(name, osdi=False):
 
 
 def simulate(name, osdi=False):
-    """Run one deck; stop the bench on any ngspice error."""
-    deck = compose(name, osdi)
-    log = RUN / f"model_{name}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, stdout=output,
-                              stderr=subprocess.STDOUT, timeout=NGSPICE_SECONDS,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = log.read_text()
-    errors = [line for line in text.splitlines()
-              if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)]
-    if done.returncode != 0 or errors:
-        raise SystemExit(f"{name}: ngspice failed (exit {done.returncode}): "
-                         + "; ".join(errors[:3]))
+    """Run one deck, then check every operating point written so far; stop
+    the bench on any ngspice error or false operating point."""
+    try:
+        text = run_deck(compose(name, osdi), RUN, RUN / f"model_{name}.log", NGSPICE_SECONDS)
+    except NgspiceError as error:
+        raise SystemExit(str(error)) from None
+    check_operating_point()
     return text
-
-
-def load(name, *vectors):
-    data = read_wrdata(RUN / name, vectors)
-    return tuple(data.values())
 
 
 def at_one_frequency(name, *vectors):
@@ -114,7 +102,7 @@ for setting in SETTINGS:
     cutoff[setting] = cutoff_hz(f, h)
 
 f, h = load("filter_band.txt", "i(vprobe)")
-band_edge = falling_crossing(f, np.abs(h), np.abs(h[0]) / math.sqrt(2))
+band_edge = upper_edge_hz(f, h)
 
 f, density = load("filter_noise.txt", "onoise_spectrum")
 noise_white, noise_flicker = fit_noise(f, density, 4 * cutoff[320], f[-1])
@@ -191,7 +179,7 @@ mirror_ca = abs(ca_s)
 mirror_cb = abs(cb_s)
 gain_in = ratio(abs(out_in), mirror_out)
 f, h = load("mirrors_band.txt", "i(vprobe)")
-f_upper = falling_crossing(f, np.abs(h), np.abs(h[0]) / math.sqrt(2))
+f_upper = upper_edge_hz(f, h)
 
 # input diode: its law from the conductance at rest and shifted, its own
 # capacitance from the admittance at 10 kHz less the bench's pad
@@ -240,8 +228,6 @@ model_cutoff = {}
 for setting in SETTINGS:
     f, h = load(f"check_{setting}.txt", "i(vprobe)")
     model_cutoff[setting] = cutoff_hz(f, h)
-
-check_run(RUN, VDD)
 
 
 # ----------------------------------------------------------------------------

@@ -234,6 +234,25 @@ def falling_crossing(f, y, level):
     raise ValueError(f"the magnitude does not fall through {level:g} in the sweep")
 
 
+def upper_edge_hz(f, h):
+    """Half-power frequency above the passband of a band-pass response.
+
+    The passband gain is the largest gain of the sweep, and the first
+    frequency above it at which the gain falls through its half-power
+    level is returned, interpolated in log-log.
+    """
+    f = np.asarray(f, dtype=float)
+    gain = np.abs(np.asarray(h))
+    if f.shape != gain.shape or f.ndim != 1 or f.size < 3:
+        raise ValueError("upper_edge_hz: frequency and response differ or are too short")
+    if not np.all(np.isfinite(gain)):
+        raise ValueError("upper_edge_hz: NaN or infinite response")
+    peak = int(np.argmax(gain))
+    if peak == f.size - 1:
+        raise ValueError("upper_edge_hz: the gain still rises at the top of the sweep")
+    return falling_crossing(f[peak:], gain[peak:], gain[peak] * HALF_POWER)
+
+
 def gain_db_at(f, h, f_target):
     """Gain in dB at f_target, interpolated in dB against log frequency."""
     f, h = _frequency(f, h)

@@ -7,14 +7,16 @@ import math
 import numpy as np
 from scipy.optimize import brentq, nnls
 
+from leapfrog.measure import _finite as measure_finite
+
 HARMONICS = 9
 SAMPLES = 512
 
 
 def _finite(name, values):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
-        raise ValueError(f"{name}: not a finite, non-empty vector")
+    values = measure_finite(name, values)
+    if values.size == 0:
+        raise ValueError(f"{name}: empty")
     return values
 
 

@@ -10,9 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from leapfrog.measure import db
+from leapfrog.measure import db, upper_edge_hz
 from sweeps import common
-from sweeps.analysis import upper_edge_hz
 from sweeps.table import write_table
 
 

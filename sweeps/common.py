@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
-import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from leapfrog.bench import report
+from leapfrog.ngspice import NgspiceError, run_deck
 from leapfrog.wrdata import read_wrdata
 from sweeps.analysis import read_parameters
 
@@ -27,8 +26,6 @@ TC1_KIT = -2.5e-3                                        # res_xhigh_po, 1/K
 TC1_NONE = 0.0
 RUN_DEFAULT = "block-bench parameters"
 TIMEOUT = 900
-
-ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
 
 class SweepError(Exception):
@@ -114,20 +111,10 @@ def run_point(deck, folder, parameters, tc1, temperature, values, output, names)
     (folder / "run.spice").write_text("\n".join(lines) + "\n")
     (folder / "highpass.osdi").symlink_to(OSDI)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", str(SWEEPS / deck)], cwd=folder, env=environment,
-            capture_output=True, text=True, timeout=TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SweepError(f"ngspice did not run: {error}") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise SweepError(f"ngspice exit {result.returncode} in {folder.relative_to(ROOT)}")
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if errors:
-        raise SweepError(f"ngspice: {errors[0]}")
+        run_deck(SWEEPS / deck, folder, folder / "ngspice.log", TIMEOUT)
+    except NgspiceError as error:
+        raise SweepError(f"{error} in {folder.relative_to(ROOT)}") from None
     try:
         return read_wrdata(folder / output, names)
     except ValueError as error:
@@ -146,7 +133,7 @@ def response(folder, parameters, tc1, temperature, vtune):
 # ----------------------------------------------------------------------------
 
 def figure(name, value):
-    print(f"{name} = {value:.6g}")
+    report(name, value)
 
 
 def finish(failures):

@@ -8,6 +8,7 @@ import shutil
 import numpy as np
 import pytest
 
+from leapfrog.measure import upper_edge_hz
 from sweeps import analysis, common
 from sweeps.table import number, read_table, write_table
 
@@ -69,19 +70,19 @@ def band(f, f_low, f_high):
 
 def test_upper_edge_of_a_band():
     f = np.logspace(0, 7, 701)
-    edge = analysis.upper_edge_hz(f, band(f, 10.0, 48e3))
+    edge = upper_edge_hz(f, band(f, 10.0, 48e3))
     assert edge == pytest.approx(48e3, rel=2e-3)
-    assert analysis.upper_edge_hz(f, -3 * band(f, 10.0, 5e3)) == pytest.approx(5e3, rel=2e-3)
+    assert upper_edge_hz(f, -3 * band(f, 10.0, 5e3)) == pytest.approx(5e3, rel=2e-3)
 
 
 def test_upper_edge_refused():
     f = np.logspace(0, 3, 301)
     with pytest.raises(ValueError, match="still rises"):
-        analysis.upper_edge_hz(f, band(f, 1e4, 1e6))
+        upper_edge_hz(f, band(f, 1e4, 1e6))
     with pytest.raises(ValueError):
-        analysis.upper_edge_hz(f, np.full(f.size, np.nan))
+        upper_edge_hz(f, np.full(f.size, np.nan))
     with pytest.raises(ValueError):
-        analysis.upper_edge_hz(f[:-1], band(f, 10.0, 100.0))
+        upper_edge_hz(f[:-1], band(f, 10.0, 100.0))
 
 
 def test_log_resample_power_law():
@@ -228,7 +229,7 @@ def test_run_point_reads_its_output(tiny):
 
 def test_run_point_fails_loudly(tiny):
     build, parameters = tiny
-    with pytest.raises(common.SweepError, match="ngspice: Error"):
+    with pytest.raises(common.SweepError, match=r"broken\.sp: Error"):
         common.run_point("broken.sp", build / "two", parameters, 0.0, 27, {}, "out.dat", ["ratio"])
     with pytest.raises(common.SweepError, match="absent"):
         common.run_point("good.sp", build / "three", parameters, 0.0, 27, {}, "out.dat", ["other"])
