@@ -225,8 +225,8 @@ setting and corner, and then from the transistors at the 320 Hz setting.
 .. literalinclude:: sweeps/band_edge_transistors.csv
 
 The THD of a 1 kHz tone against its level at the 320 Hz setting is given
-below. Its last row is the full scale at 1% THD. The model reads about
-1.5 dB above the transistors, whose full scale the ``dynamic`` bench
+below. Its last row is the full scale at 1% THD. In the ``make sweeps``
+run of 2026-12-23 the model reads about 1.5 dB above the transistors, whose full scale the ``dynamic`` bench
 measures (row ``dynamic_range`` of section 4), because it leaves out the
 nonlinearity of the S node.
 
@@ -234,7 +234,8 @@ nonlinearity of the S node.
 
 The output noise density at the 320 Hz setting is given below, with the rms
 from 20 Hz to 10 kHz in the last row, from the model and from the whole
-filter on transistors. The model puts its white and flicker noise
+filter on transistors (``make sweeps`` of 2026-12-23). The model puts its
+white and flicker noise
 straight at the output, so below about 500 Hz it reads up to about twice
 the transistors' density, where the filter shapes much of its own noise.
 Over the band the two agree within 5%.
@@ -270,7 +271,8 @@ output holds on the negative side over the whole ramp.
 The model's limit is symmetric, but that of the transistors is not. The
 transistor run below applies DC stairs of both signs at the 100 Hz setting,
 where the margin is smallest, and gives the largest DC stripped with the
-signal intact in each direction. Positive DC rails integrator A at
+signal intact in each direction. In the ``make transistor-sweeps`` run of
+2026-12-23, positive DC rails integrator A at
 +23.6 nA to +26.9 nA over the corners. Negative DC holds the output DC down
 to -96 nA, but from about -31 nA a 1 kHz tone loses more than 1 dB. The
 input DC at the 100 Hz setting must therefore stay between -31 nA and
@@ -280,7 +282,8 @@ input DC at the 100 Hz setting must therefore stay between -31 nA and
 
 Supply ripple of 20 mV reaches the output through junction and overlap
 capacitance, more so above 1 MHz. The rejection from 10 Hz to 10 MHz at
-the 320 Hz setting is given below, relative to full scale. It stays above
+the 320 Hz setting is given below, relative to full scale. In the
+``make transistor-sweeps`` run of 2026-12-23 it stays above
 49 dB up to 100 kHz and falls below 40 dB from about 1.2 MHz, to 15 dB to
 17 dB at 10 MHz, so the supply must be filtered above 1 MHz where logic
 clocks share it.

@@ -73,7 +73,7 @@ README's results table gives the figures of the drawn core.
      - the CI run time
      - met: with the drawn core, the whole CI run from a fresh clone took
        276 s to 349 s on 8 cores in three runs (132 to 147 s on the first cut's schematic),
-       and 645 s to 701 s in two runs once the model bench and the Rf
+       and 589 s to 701 s in three runs once the model bench and the Rf
        fault were added,
        against the 15-minute budget
    * - R7
@@ -189,7 +189,8 @@ otherwise.
      - Rf at twice its length (364 µm) in schematic and layout alike.
      - the model fault, planted as two entries on one patch
      - met: the patch draws Rf as a 48-segment snake that extracts at
-       364.4 µm, and fails ``fc_100`` (26.6 Hz at tt) and the project row
+       364.4 µm, and fails ``fc_100`` (26.6 Hz at tt, ``signoff sim`` of the
+       tuning bench on a patched copy) and the project row
        ``model_fc_100`` (the model's own cutoff, from the Rf that the
        model bench measures); both entries are caught
    * - R18
@@ -200,7 +201,8 @@ otherwise.
        simulates, and the coefficient enters only the silicon estimate.
      - ``model``; the temperature sweep
      - met: the model bench sets the coefficient to zero and agrees with
-       the transistors within 0.42% to 0.54% at the three corners; the
+       the transistors within 0.42% to 0.54% at the three corners in the
+       CI sign-off run of 2026-12-23 (model against the extracted core); the
        temperature sweep applies -2.5e-3/K to the degeneration and to Rf
        and the bench resistor together
    * - R19

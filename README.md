@@ -208,7 +208,7 @@ write their tables to `doc/sweeps`, whose first lines name the generator,
 and `make plots` and `make transistor-plots` draw the datasheet's curves
 from those tables. `.ci/run` installs the Python packages, runs
 `make test`, compiles the model and runs `make signoff`. On 2026-12-23 it
-took 645 s and 701 s on 8 cores in two runs from a fresh clone with an
+took 589 s to 701 s on 8 cores in three runs from a fresh clone with an
 empty HOME, with the model bench and both entries of the Rf fault, inside
 the 30 minutes that CI aims at (276 s to 349 s before the model bench).
 
