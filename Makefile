@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES := tuning response dynamic loop startup supply highpass
 CROSSINGS := fast_hot_low slow_cold_high ss_low_rc ff_high_rc
 
-.PHONY: all signoff test model layout layout-png extract crossings mismatch sweep-parameters results $(BENCHES)
+.PHONY: all signoff test model layout layout-png extract antenna crossings mismatch sweep-parameters results $(BENCHES)
 
 all: test
 
@@ -32,22 +32,39 @@ test: extract
 
 model: build/model/highpass.osdi
 
-# drawn core, .mag files and core.gds in build/layout
+# drawn macro and core, .mag files, highpass.gds, core.gds and highpass.lef
+# in build/layout
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/highpass.tcl \
 		< /dev/null > magic.log 2>&1 || { tail -n 40 magic.log; exit 1; }
-	@grep -E '^(capacitors|tuning|core):' build/layout/magic.log
+	@grep -E '^(capacitors|tuning|core|input_mirror|output_mirror|bias_tree|highpass):' build/layout/magic.log
+	$${PYTHON_EXE:-python3} layout/cell_gds.py build/layout/highpass.gds core build/layout/core.gds
 	test -s build/layout/core.gds
+	test -s build/layout/highpass.gds
+	test -s build/layout/highpass.lef
 
-# flat extracted core, build/extracted/core.spice
+# flat extracted macro and core, build/extracted/highpass.spice and core.spice
 extract: layout
-	signoff extract $(CONFIG) core
+	signoff extract $(CONFIG) highpass core
 
 layout-png: layout
-	$${PYTHON_EXE:-python3} layout/png.py build/layout/core.gds doc/core_layout.png
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/highpass.gds doc/highpass_layout.png
+
+# Magic's antenna check on the macro and on the core; fails on any
+# violation and on a check that did not run to its end
+ANTENNA_CELLS := highpass core
+
+antenna: layout
+	rm -rf build/antenna
+	mkdir -p build/antenna
+	cp build/layout/*.mag build/antenna/
+	cd build/antenna && ANTENNA_CELLS="$(ANTENNA_CELLS)" magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/antenna.tcl \
+		< /dev/null > antenna.log 2>&1 || { tail -n 40 antenna.log; exit 1; }
+	$(PYTHON) -m leapfrog.antenna build/antenna/antenna.log $(ANTENNA_CELLS)
 
 build/model/highpass.osdi: model/highpass.va
 	@mkdir -p build/model

@@ -16,7 +16,7 @@ from leapfrog.staircase import analyse, swing_at
 check_operating_point()
 
 t, output, envelope, e_signal = load(
-    "dynamic_tran.txt", "i(vprobe)", "v(env)", "v(xdut.xcore.xinta_ecap)")
+    "dynamic_tran.txt", "i(vprobe)", "v(env)", "v(xdut.xcore_xinta_ecap)")
 stairs = analyse(t, output, envelope)
 
 f, density = load("dynamic_noise.txt", "onoise_spectrum")

@@ -20,7 +20,7 @@ op
 set filetype=ascii
 write op_320.raw
 tran 2u 33m 0 5u
-wrdata dynamic_tran.txt i(vprobe) v(env) v(xdut.xcore.xinta_ecap)
+wrdata dynamic_tran.txt i(vprobe) v(env) v(xdut.xcore_xinta_ecap)
 
 * output noise, resistor thermal noise added by its twins
 noise v(nout) isig dec 40 20 20k

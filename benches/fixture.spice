@@ -3,7 +3,6 @@
 * ----------------------------------------------------------------------------
 
 .include ../cells/highpass.spice
-.include ../cells/wire_loads.spice
 .include settings.spice
 .include pins.spice
 

@@ -28,14 +28,14 @@ xbias   vdd  0  nb  nc  pb  pc  pbd  pcl  bias_tree
 * tuning current and the itune pin's load, as around the filter
 .include tuning_source.spice
 
-xtune   vdd  0  va  itune  ref  pb  pc  nb  nc  tuning
+xtune   vdd  0  va  itune  ref  pb  pc  nb  tuning
 
 * ----------------------------------------------------------------------------
 * Closed integrator, the operating-point check
 * ----------------------------------------------------------------------------
 
 vcapc   capc    ref     {offset}
-xclosed vdd  0  capc  outc  ref  va  itune  pb  pc  nb  nc  integrator
+xclosed vdd  0  capc  outc  ref  va  itune  pb  pc  nb  integrator
 voutc   outc    0       1.0
 
 * E is moved across its full-scale swing by offsetting cap against ref.
@@ -91,8 +91,8 @@ xrf3      va3     itune3  0  sky130_fd_pr__res_xhigh_po  w={rf_w}  l={rf_l}
 ftune3    0       itune3  vpm  1
 ritune3   itune3  0       1g
 citune3   itune3  0       1.5p
-xloada3   vdd  0  ref  outa3  ref  va3  itune3  pb  pc  nb  nc  integrator
-xloadb3   vdd  0  ref  outb3  ref  va3  itune3  pb  pc  nb  nc  integrator
+xloada3   vdd  0  ref  outa3  ref  va3  itune3  pb  pc  nb  integrator
+xloadb3   vdd  0  ref  outb3  ref  va3  itune3  pb  pc  nb  integrator
 vouta3    outa3   0       1.0
 voutb3    outb3   0       1.0
 
@@ -110,12 +110,12 @@ iinj3   0       va3     dc 0  ac 1
 * Each copy carries the wiring capacitance that the extraction of the drawn
 * core gives its E, X, va and xa nets, summed over every capacitor on the
 * net and taken to ground. A test holds these values to the extraction.
-.param c_ecap = 57.1f
-.param c_eref = 62.3f
-.param c_xsig = 96.4f
-.param c_xref = 97.5f
-.param c_va   = 192.4f
-.param c_xa   = 104.6f
+.param c_ecap = 55.9f
+.param c_eref = 60.5f
+.param c_xsig = 95.1f
+.param c_xref = 98.8f
+.param c_va   = 213.2f
+.param c_xa   = 128.9f
 
 cw1e    ecap1      0  {c_ecap}
 cw1r    eref1      0  {c_eref}

@@ -16,7 +16,6 @@ unity-gain frequency of integrator A in the drawn core
 .include ../cells/bias_tree.spice
 .include ../cells/input_mirror.spice
 .include ../cells/output_mirror.spice
-.include ../cells/wire_loads.spice
 .include settings.spice
 
 * ----------------------------------------------------------------------------
@@ -33,8 +32,7 @@ vsup     vsupply  0       {vdd}
 xbias    vdd  0  iref  nc  pb  pc  pbd  pcl                  bias_tree
 xinput   vdd  0  iin  s  nc  pbd  pcl                        input_mirror
 xoutput  vdd  0  s  iout  ca  cb  iref  nc  pcl              output_mirror
-xcore    vdd  0  s_core  ca_core  cb  itune  pb  pc  iref  nc  core
-xwires   0  iin  iout  s  ca  cb  iref  nc  pb  pc           wire_loads_top
+xcore    vdd  0  s_core  ca_core  cb  itune  pb  pc  iref  core
 
 * ----------------------------------------------------------------------------
 * Drive and sense

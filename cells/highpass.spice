@@ -7,8 +7,6 @@
 xbias    vdd vss iref nc pb pc pbd pcl            bias_tree
 xinput   vdd vss iin s nc pbd pcl               input_mirror
 xoutput  vdd vss s iout ca cb iref nc pcl       output_mirror
-xcore    vdd vss s ca cb itune pb pc iref nc    core
-
-xwires   vss iin iout s ca cb iref nc pb pc     wire_loads_top
+xcore    vdd vss s ca cb itune pb pc iref       core
 
 .ends highpass

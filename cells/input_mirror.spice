@@ -26,4 +26,9 @@ xoc     s      nc     oa     vss   sky130_fd_pr__nfet_01v8      w=4    l=2    ad
 xo1     oa     iin    vss    vss   sky130_fd_pr__nfet_01v8      w=4    l=20   ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 80 um2 for matching
 xo2     oa     iin    vss    vss   sky130_fd_pr__nfet_01v8      w=4    l=20   ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 80 um2 for matching
 
+* antenna tie-downs
+xtnc    vss    nc                  sky130_fd_pr__diode_pw2nd_05v5  area=0.2025  perim=1.8                                ; antenna tie-down, the net reaches only gates inside the block
+xtpbd   vss    pbd                 sky130_fd_pr__diode_pw2nd_05v5  area=0.2025  perim=1.8                                ; antenna tie-down, the net reaches only gates inside the block
+xtpcl   vss    pcl                 sky130_fd_pr__diode_pw2nd_05v5  area=0.2025  perim=1.8                                ; antenna tie-down, the net reaches only gates inside the block
+
 .ends input_mirror

@@ -2,7 +2,7 @@
 * integrator.spice    transconductance integrator, flipped-voltage follower pair
 * ----------------------------------------------------------------------------
 
-.subckt integrator vdd vss cap out ref va vb pb pc nb nc
+.subckt integrator vdd vss cap out ref va vb pb pc nb
 
 * follower halves, signal and reference
 xsignal     vdd  vss  cap  ecap  ecap  out     ref  va  vb  pb  pc  nb  integrator_half
@@ -16,6 +16,15 @@ xmpda  mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=10  ad=1.4
 xmpdb  mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58   ; one of two diode fingers, ABBA with dummies, 100 um2 in all
 xmpoa  out     mirror  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58   ; one of two output fingers, ABBA with dummies, 100 um2 in all
 xmpob  out     mirror  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=5   l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58   ; one of two output fingers, ABBA with dummies, 100 um2 in all
+
+* antenna tie-downs
+xdcap  vss  cap  sky130_fd_pr__diode_pw2nd_05v5  area=0.2025  perim=1.8   ; antenna tie-down, cap reaches only M1 gates here
+xdref  vss  ref  sky130_fd_pr__diode_pw2nd_05v5  area=0.2025  perim=1.8   ; antenna tie-down, ref reaches only M1 and M6 gates here
+xdva   vss  va   sky130_fd_pr__diode_pw2nd_05v5  area=0.2025  perim=1.8   ; antenna tie-down, va reaches only M4 gates here
+xdvb   vss  vb   sky130_fd_pr__diode_pw2nd_05v5  area=0.2025  perim=1.8   ; antenna tie-down, vb reaches only M5 gates here
+xdnb   vss  nb   sky130_fd_pr__diode_pw2nd_05v5  area=0.2025  perim=1.8   ; antenna tie-down, nb reaches only bias unit gates here
+xdpb   vss  pb   sky130_fd_pr__diode_pw2nd_05v5  area=0.2025  perim=1.8   ; antenna tie-down, pb reaches only bias unit gates here
+xdpc   vss  pc   sky130_fd_pr__diode_pw2nd_05v5  area=0.2025  perim=1.8   ; antenna tie-down, pc reaches only cascode gates here
 
 .ends integrator
 

@@ -2,7 +2,7 @@
 * tuning.spice    steering gate lines and the follower reference level
 * ----------------------------------------------------------------------------
 
-.subckt tuning vdd vss va itune ref pb pc nb nc
+.subckt tuning vdd vss va itune ref pb pc nb
 
 * ----------------------------------------------------------------------------
 * Reference level
@@ -38,6 +38,10 @@ xrt    tr    vss   vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=447   ; 3.3 MOhm, 
 xmt    vdd   vdd   tr    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1   ad=0.12   as=0.12   pd=1.42   ps=1.42    ; keeps T below vdd + 0.6 V, out of the resistor model's false solution
 xmi    vdd   vdd   itune vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1   ad=0.12   as=0.12   pd=1.42   ps=1.42    ; keeps itune below vdd + 0.6 V, out of Rf's false solution
 xdn    vss   itune                sky130_fd_pr__diode_pw2nd_05v5  area=1  perim=4                     ; keeps itune above vss - 0.6 V, out of Rf's false solution
+
+* antenna tie-downs
+xdpb   vss   pb                   sky130_fd_pr__diode_pw2nd_05v5  area=0.2025  perim=1.8              ; antenna tie-down, pb reaches only gates here
+xdpc   vss   pc                   sky130_fd_pr__diode_pw2nd_05v5  area=0.2025  perim=1.8              ; antenna tie-down, pc reaches only gates here
 
 * ----------------------------------------------------------------------------
 * Buffer and tuning resistor

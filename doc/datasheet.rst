@@ -158,9 +158,10 @@ configuration holds it to tt, where its other cells read not held here. A
 cell reads not measured where that run has no value. Mismatch rows give
 the sigma or the worst of 30 fixed-seed samples at tt. The source column names the netlist
 that the figure comes from. The cutoffs are untrimmed, and the settings
-put the typical cutoffs at about 0.88 of their nominal values. ngspice
-drops the temperature coefficient of res_xhigh_po, and the centring keeps
-room for the silicon cutoff, which rises with temperature (section 6).
+put the typical cutoffs at about 0.88 of their nominal values. The
+combined models of the sign-off give res_xhigh_po no temperature
+coefficient in ngspice, and the centring keeps room for the silicon
+cutoff, which rises with temperature (section 6).
 
 .. include:: results.rst
 
@@ -192,7 +193,7 @@ The curves below are plotted from the tables of section 6.
 
 .. figure:: temperature.png
 
-   Cutoff against temperature with the resistor coefficient (solid) and without it (dashed), Verilog-A model, ``make sweeps`` (parameter set in the title).
+   Cutoff against temperature, silicon estimate (solid), its bound (dash-dot) and the extracted capacitors without a resistor coefficient (dashed), Verilog-A model, ``make sweeps`` (parameter set in the title).
 
 .. figure:: ripple_sweep.png
 
@@ -242,20 +243,32 @@ Over the band the two agree within 5%.
 
 .. literalinclude:: sweeps/noise.txt
 
-The temperature behaviour of silicon can only be estimated, because ngspice
-drops the temperature coefficient of res_xhigh_po. The model applies the
-kit's coefficient of -2.5e-3/K to the degeneration and to Rf, and to the
-matched tuning resistor outside the IP, so the tuning voltage keeps its
-PTAT law. The cutoff against temperature is given below, with and without
-the coefficient.
+The temperature behaviour of silicon can only be estimated from the
+model, because the combined models of the sign-off give res_xhigh_po no
+temperature coefficient in ngspice. The silicon estimate applies the body
+coefficients that the kit's ngspice library simulates (tc1 = -1.47e-3/K
+and tc2 = +2.7e-6/K², about 27 °C) to the degeneration and to Rf, and to
+the matched tuning resistor outside the IP, so the tuning voltage keeps
+its PTAT law. The contact heads are about 0.03% of each device and are
+left out. The combined library's card value of -2.47e-3/K, without a
+square term, is applied in the same way as a bound. Both figures take the
+MIM excess of the extraction (44 units of 79 fF, 3.48 pF) off CA and CB,
+because the top plate screens metal4 from metal3 in silicon. The cutoff
+against temperature is given below for both figures, and for the
+extracted capacitors without a coefficient, as the transistor benches
+simulate them.
 
 .. literalinclude:: sweeps/temperature.txt
 
-The silicon estimate at each corner's own temperature is given below
-against the window of ±40% around each setting. A cutoff outside the
-window is flagged. Every estimate of the ``make sweeps`` run of 2026-12-23
-lies inside it, from -35.5% (slow, 1000 Hz setting) to +32.5% (fast,
-1000 Hz setting).
+The silicon estimate and its bound at each corner's own temperature are
+given below against the window of ±40% around each setting, with the
+smallest margin to the window from 0 °C to 70 °C. A cutoff outside the
+window is flagged. In the temperature sweep of ``make sweeps`` run on
+2026-12-23, on the model with the block-bench parameters of the extracted
+core, every figure lies inside it. The silicon estimate reads from -31.4% (slow at
+0 °C, 1000 Hz setting) to +31.6% (fast at 70 °C, 1000 Hz setting), so its
+smallest margin is 8.4%. The bound reads -33.0% and +38.7% at the same
+points, and its smallest margin is 1.3%.
 
 .. literalinclude:: sweeps/corner_cutoff.txt
 
@@ -370,15 +383,19 @@ is listed below.
    * - ``hp_idd``
      - supply current
      - ``filter``
-   * - ``hp_tc1``
-     - temperature coefficient of the degeneration and Rf
+   * - ``hp_tc1``, ``hp_tc2``
+     - temperature coefficients of the degeneration and Rf, linear and
+       square
      - set by the deck
 
 The parameter file also holds ``hp_rbench``, ``hp_temp`` and ``hp_vdd``,
 which the sweep fixture uses for its matched tuning resistor and its
-corner. ``hp_tc1`` must be 0 when the model is compared with ngspice,
-which drops the coefficient on the transistor side too, and -2.5e-3/K for
-a silicon estimate. The model's agreement with the transistors is the row
+corner. ``hp_tc1`` and ``hp_tc2`` must be 0 when the model is compared
+with ngspice, which drops the coefficients on the transistor side too.
+The silicon estimate of section 6 uses -1.47e-3/K and +2.7e-6/K², and its
+bound -2.47e-3/K alone. ``tc2`` is an instance parameter of the model, so
+it is given on the instance line (``tc2={hp_tc2}``) and the card needs no
+value for it. The model's agreement with the transistors is the row
 ``model_agreement`` of section 4.
 
 The model does not cover the following.
@@ -453,7 +470,8 @@ The following is not covered by this release.
 - Temperatures outside 0 °C to 70 °C were not simulated.
 - Magic counts the plate-to-plate capacitance of every MIM unit a second
   time, as metal4 over metal3. The settings are centred on the extraction,
-  so silicon may sit up to about 4% above the simulated cutoffs.
+  so silicon may sit 3.8% (slow) to 4.8% (fast) above the simulated
+  cutoffs. The silicon estimate of section 6 takes the excess off.
 - The planted bias-tree fault (the pb diode cascoded by nc) fails the
   start-up row on the schematic, but with the drawn core it starts at
   every corner, because the wiring capacitance drags the bias lines up

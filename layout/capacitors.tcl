@@ -2,10 +2,6 @@
 # capacitors.tcl    MIM arrays CA and CB with dummy ring
 # ----------------------------------------------------------------------------
 
-# Sourced by Magic. Draws cell capacitors with its lower-left corner at the
-# origin and its pins on the top edge, and sets pins(capacitors,*) and
-# size(capacitors) in microns. The caller saves.
-
 # ----------------------------------------------------------------------------
 # Dimensions
 # ----------------------------------------------------------------------------
@@ -13,6 +9,9 @@
 array set capacitors_dim {
     columns     11
     rows        8
+    margin      1.5
+    ring_w      0.42
+    tie_pitch   16.0
     pitch_x     32.0
     pitch_y     31.0
     plate_dx    -0.73
@@ -32,19 +31,9 @@ array set capacitors_dim {
 # The x pitch lets the metal4 of each unit's plate contact clear the next
 # top plate by 0.55 um. The y pitch leaves 1.0 um between MIM plates, where
 # capm.2a asks 0.84 um. plate_dx is the unit origin to the centre of its
-# top plate, which the generator draws off centre.
-
-proc capacitors_box {x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-}
-
-proc capacitors_fresh {name} {
-    load $name -silent
-    box values -5000um -5000um 5000um 5000um
-    select area
-    delete
-    select clear
-}
+# top plate, which the generator draws off centre. Every position below is
+# taken from the corner of the unit grid, margin inside the cell, where a
+# substrate tap ring under the edge of the plate sheet surrounds the array.
 
 # ----------------------------------------------------------------------------
 # Assignment
@@ -96,50 +85,50 @@ proc capacitors_assign {} {
 # Units
 # ----------------------------------------------------------------------------
 
-# The generator draws at the origin of the edit cell, so the unit is drawn
-# in a cell of its own, placed on the grid in a scratch cell and flattened
-# into the array. Metal and vias drawn over instances would be checked as
-# overlaps between cells.
+# Every unit is flattened into the array, since metal and vias drawn over
+# instances would be checked as overlaps between cells.
 proc capacitors_units {} {
     global capacitors_dim
+    draw::fresh capacitors
     set grid_x [expr {$capacitors_dim(columns) + 2}]
     set grid_y [expr {$capacitors_dim(rows) + 2}]
+    set m $capacitors_dim(margin)
 
-    capacitors_fresh capacitors_unit
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw \
-        [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 30 l 30}]   ;# generator's largest unit, 1.82 pF
-
-    capacitors_fresh capacitors_grid
     for {set i 0} {$i < $grid_x} {incr i} {
         for {set j 0} {$j < $grid_y} {incr j} {
-            set x [expr {($i + 0.5) * $capacitors_dim(pitch_x)}]
-            set y [expr {($j + 0.5) * $capacitors_dim(pitch_y)}]
-            box values 0 0 0 0
-            getcell capacitors_unit child 0 0 parent ${x}um ${y}um
-            select clear
+            set x [expr {$m + ($i + 0.5) * $capacitors_dim(pitch_x)}]
+            set y [expr {$m + ($j + 0.5) * $capacitors_dim(pitch_y)}]
+            draw::device capacitors sky130_fd_pr__cap_mim_m3_1 {w 30 l 30} $x $y   ;# generator's largest unit, 1.82 pF
         }
     }
-    flatten capacitors
-
-    load capacitors -silent
-    cellname delete capacitors_grid
-    cellname delete capacitors_unit
 
     # dummy ring, top plate tied to its own bottom-plate contact
     for {set i 0} {$i < $grid_x} {incr i} {
         for {set j 0} {$j < $grid_y} {incr j} {
             if {$i == 0 || $j == 0 || $i == $grid_x - 1 || $j == $grid_y - 1} {
-                set x [expr {($i + 0.5) * $capacitors_dim(pitch_x)}]
-                set y [expr {($j + 0.5) * $capacitors_dim(pitch_y)}]
-                capacitors_box [expr {$x + 13.9}] [expr {$y - 14.0}] [expr {$x + 15.6}] [expr {$y + 14.0}]
-                paint m4
+                set x [expr {$m + ($i + 0.5) * $capacitors_dim(pitch_x)}]
+                set y [expr {$m + ($j + 0.5) * $capacitors_dim(pitch_y)}]
+                draw::rect metal4 [expr {$x + 13.9}] [expr {$y - 14.0}] [expr {$x + 15.6}] [expr {$y + 14.0}]
             }
         }
     }
 
-    # bottom plates, one sheet on vss
-    capacitors_box 0 0 [expr {$grid_x * $capacitors_dim(pitch_x)}] [expr {$grid_y * $capacitors_dim(pitch_y)}]
-    paint m3
+    # bottom plates, one sheet on vss over the tap ring, tied to it all round
+    set width  [expr {$grid_x * $capacitors_dim(pitch_x) + 2 * $m}]
+    set height [expr {$grid_y * $capacitors_dim(pitch_y) + 2 * $m}]
+    set ring   $capacitors_dim(ring_w)
+    set tie    [expr {$ring / 2.0}]
+    set step   $capacitors_dim(tie_pitch)
+    draw::rect metal3 0 0 $width $height
+    draw::ring p 0 0 $width $height $ring
+    for {set x $step} {$x < $width - 1.0} {set x [expr {$x + $step}]} {
+        draw::stack metal1 metal3 $x $tie
+        draw::stack metal1 metal3 $x [expr {$height - $tie}]
+    }
+    for {set y $step} {$y < $height - 1.0} {set y [expr {$y + $step}]} {
+        draw::stack metal1 metal3 $tie $y
+        draw::stack metal1 metal3 [expr {$width - $tie}] $y
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -161,37 +150,34 @@ proc capacitors_plates {} {
     set vw      [expr {$capacitors_dim(via4_w) / 2.0}]
     set vh      [expr {$capacitors_dim(via4_h) / 2.0}]
     set bus_w   $capacitors_dim(bus_w)
-    set bus_y(ca) $capacitors_dim(bus_ca_y)
-    set bus_y(cb) $capacitors_dim(bus_cb_y)
-    set strap_y0 [expr {1.5 * $pitch_y - $capacitors_dim(plate_half)}]
+    set m       $capacitors_dim(margin)
+    set bus_y(ca) [expr {$m + $capacitors_dim(bus_ca_y)}]
+    set bus_y(cb) [expr {$m + $capacitors_dim(bus_cb_y)}]
+    set strap_y0 [expr {$m + 1.5 * $pitch_y - $capacitors_dim(plate_half)}]
 
     for {set c 0} {$c < $columns} {incr c} {
-        set xc [expr {($c + 1.5) * $pitch_x + $capacitors_dim(plate_dx)}]
+        set xc [expr {$m + ($c + 1.5) * $pitch_x + $capacitors_dim(plate_dx)}]
         set strap_x(ca) [expr {$xc - $off}]
         set strap_x(cb) [expr {$xc + $off}]
 
         foreach n {ca cb} {
             set sx $strap_x($n)
-            capacitors_box [expr {$sx - $hw}] $strap_y0 [expr {$sx + $hw}] [expr {$bus_y($n) + $bus_w}]
-            paint m5
-            capacitors_box [expr {$sx - $vw}] [expr {$bus_y($n) + 0.4}] [expr {$sx + $vw}] [expr {$bus_y($n) + $bus_w - 0.4}]
-            paint via4
+            draw::rect m5 [expr {$sx - $hw}] $strap_y0 [expr {$sx + $hw}] [expr {$bus_y($n) + $bus_w}]
+            draw::rect via4 [expr {$sx - $vw}] [expr {$bus_y($n) + 0.4}] [expr {$sx + $vw}] [expr {$bus_y($n) + $bus_w - 0.4}]
         }
 
         for {set r 0} {$r < $capacitors_dim(rows)} {incr r} {
             set sx $strap_x($capacitors_net($c,$r))
-            set yc [expr {($r + 1.5) * $pitch_y}]
-            capacitors_box [expr {$sx - $vw}] [expr {$yc - $vh}] [expr {$sx + $vw}] [expr {$yc + $vh}]
-            paint via4
+            set yc [expr {$m + ($r + 1.5) * $pitch_y}]
+            draw::rect via4 [expr {$sx - $vw}] [expr {$yc - $vh}] [expr {$sx + $vw}] [expr {$yc + $vh}]
         }
     }
 
     # buses on metal4 above the dummy row
-    set x0 [expr {1.5 * $pitch_x + $capacitors_dim(plate_dx) - $off - $hw}]
-    set x1 [expr {($columns + 0.5) * $pitch_x + $capacitors_dim(plate_dx) + $off + $hw}]
+    set x0 [expr {$m + 1.5 * $pitch_x + $capacitors_dim(plate_dx) - $off - $hw}]
+    set x1 [expr {$m + ($columns + 0.5) * $pitch_x + $capacitors_dim(plate_dx) + $off + $hw}]
     foreach n {ca cb} {
-        capacitors_box $x0 $bus_y($n) $x1 [expr {$bus_y($n) + $bus_w}]
-        paint m4
+        draw::rect m4 $x0 $bus_y($n) $x1 [expr {$bus_y($n) + $bus_w}]
     }
 }
 
@@ -204,9 +190,10 @@ proc capacitors_plates {} {
 # own capacitor over equal wires. The vss pin rises from the plate sheet.
 proc capacitors_pins {} {
     global capacitors_dim pins size
-    set width  [expr {($capacitors_dim(columns) + 2) * $capacitors_dim(pitch_x)}]
-    set height [expr {($capacitors_dim(rows) + 2) * $capacitors_dim(pitch_y)}]
-    set top    $capacitors_dim(top)
+    set m      $capacitors_dim(margin)
+    set width  [expr {($capacitors_dim(columns) + 2) * $capacitors_dim(pitch_x) + 2 * $m}]
+    set height [expr {($capacitors_dim(rows) + 2) * $capacitors_dim(pitch_y) + 2 * $m}]
+    set top    [expr {$capacitors_dim(top) + $m}]
     set hw     [expr {$capacitors_dim(pin_w) / 2.0}]
     set pin_x(ca)  [expr {$width / 2.0 - $capacitors_dim(pin_off)}]
     set pin_x(vss) [expr {$width / 2.0}]
@@ -214,27 +201,22 @@ proc capacitors_pins {} {
 
     foreach n {ca cb} {
         set px $pin_x($n)
-        set by $capacitors_dim(bus_${n}_y)
-        capacitors_box [expr {$px - $hw}] $by [expr {$px + $hw}] $top
-        paint m3
-        capacitors_box [expr {$px - 0.6}] [expr {$by + 1.4}] [expr {$px + 0.6}] [expr {$by + 2.6}]
-        paint via3
+        set by [expr {$m + $capacitors_dim(bus_${n}_y)}]
+        draw::rect m3 [expr {$px - $hw}] $by [expr {$px + $hw}] $top
+        draw::rect via3 [expr {$px - 0.6}] [expr {$by + 1.4}] [expr {$px + 0.6}] [expr {$by + 2.6}]
     }
-    capacitors_box [expr {$pin_x(vss) - $hw}] $height [expr {$pin_x(vss) + $hw}] $top
-    paint m3
+    draw::rect m3 [expr {$pin_x(vss) - $hw}] $height [expr {$pin_x(vss) + $hw}] $top
 
     set index 1
     foreach n {ca cb vss} {
         set px $pin_x($n)
-        capacitors_box [expr {$px - $hw}] [expr {$top - 2 * $hw}] [expr {$px + $hw}] $top
-        label $n n metal3
-        port make $index
+        draw::pin $n $index metal3 [expr {$px - $hw}] [expr {$top - 2 * $hw}] [expr {$px + $hw}] $top n
         incr index
         set pins(capacitors,$n) [list $px [expr {$top - $hw}] metal3]
     }
 
     set size(capacitors) [list $width $top]
-    select clear
+    draw::outline $width $top
 }
 
 capacitors_assign

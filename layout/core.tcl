@@ -2,9 +2,6 @@
 # core.tcl    leapfrog core, block placement and channel wiring
 # ----------------------------------------------------------------------------
 
-# Run by Magic in the build folder. Writes every cell as a .mag file and
-# core.gds there, then quits.
-
 global pins size
 set core_here [file dirname [info script]]
 
@@ -23,7 +20,6 @@ array set core_dim {
     pitch    2.0
     stub_w   0.5
     neck_w   0.3
-    via_w    0.4
     label_w  2.0
 }
 
@@ -33,39 +29,27 @@ array set core_dim {
 
 # instance ports to core nets, in the subcircuits' port order
 array set core_ports {
-    integrator  {vdd vss cap out ref va vb pb pc nb nc}
+    integrator  {vdd vss cap out ref va vb pb pc nb}
     capacitors  {ca cb vss}
-    tuning      {vdd vss va itune ref pb pc nb nc}
+    tuning      {vdd vss va itune ref pb pc nb}
 }
 array set core_nets {
-    xinta  {vdd vss ca s  ref va itune pb pc nb nc}
-    xintb  {vdd vss cb ca ref va itune pb pc nb nc}
+    xinta  {vdd vss ca s  ref va itune pb pc nb}
+    xintb  {vdd vss cb ca ref va itune pb pc nb}
     xcaps  {ca cb vss}
-    xtune  {vdd vss va itune ref pb pc nb nc}
+    xtune  {vdd vss va itune ref pb pc nb}
 }
 set core_instances {xinta integrator xintb integrator xcaps capacitors xtune tuning}
-set core_pins      {vdd vss s ca cb itune pb pc nb nc}
+set core_pins      {vdd vss s ca cb itune pb pc nb}
 set core_short     {s}
 
-# Tracks from the bottom up. vss lies between S and CA, and vdd lies at the
-# top beside the PMOS gate lines, which follow it anyway, because vdd
-# beside CB and nb let supply ripple into them (47 dB at 100 kHz).
-set core_tracks    {s vss ca cb nb nc itune va ref pc pb vdd}
-
-proc core_snap {value} {
-    return [expr {round($value * 100.0) / 100.0}]
-}
-
-proc core_rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
-    paint $layer
-}
-
-proc core_via {layer x y} {
-    global core_dim
-    set h [expr {$core_dim(via_w) / 2.0}]
-    core_rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+# Tracks from the bottom up. vss lies between S and CA, the NMOS bias and
+# tuning lines follow CB, and the PMOS gate lines, which follow vdd, lie
+# beside vdd at the top. Ripple moves every NMOS sink from nb and every
+# steering pair from va and itune, so none of the three lies beside a line
+# that follows vdd: with va beside pc the macro read 43.7 dB at 100 kHz, and
+# with vdd beside CB and nb 47 dB.
+set core_tracks    {s vss ca cb nb itune va ref pc pb vdd}
 
 proc core_layer {name} {
     switch -regexp -- [string tolower $name] {
@@ -100,15 +84,11 @@ proc core_place {} {
         incr i
     }
     set channel_y1 [expr {$channel_y0 + $i * $core_dim(pitch)}]
-    set core_place(xtune) [list [core_snap [expr {($cap_w - $tune_w) / 2.0}]] [expr {$channel_y1 + $core_dim(band)}] 0]
+    set core_place(xtune) [list [draw::snap [expr {($cap_w - $tune_w) / 2.0}]] [expr {$channel_y1 + $core_dim(band)}] 0]
     set core_width [list [expr {-$gap - $int_w}] [expr {$cap_w + $gap + $int_w}]]
     puts "core: channel from $channel_y0 to $channel_y1 um"
 
-    load core -silent
-    box values -5000um -5000um 5000um 5000um
-    select area
-    delete
-    select clear
+    draw::fresh core
 
     foreach {inst cell} $core_instances {
         lassign $core_place($inst) x y flip
@@ -155,25 +135,25 @@ proc core_stubs {} {
             if {$inst ne "xtune"} {
                 set edge [expr {$y0 + $cell_h}]
                 set turn [expr {$edge + $half_band}]
-                core_rect $layer [expr {$x - $hn}] $y [expr {$x + $hn}] $edge
-                core_rect $layer [expr {$x - $hs}] $edge [expr {$x + $hs}] [expr {$turn + $hs}]
+                draw::rect $layer [expr {$x - $hn}] $y [expr {$x + $hn}] $edge
+                draw::rect $layer [expr {$x - $hs}] $edge [expr {$x + $hs}] [expr {$turn + $hs}]
                 if {$layer eq "m3"} {
-                    core_via via2 $x $turn
+                    draw::via via2 $x $turn
                 }
-                core_rect m2 [expr {$x - $hs}] [expr {$turn - $hs}] [expr {$x + $hs}] [expr {$ty + $hs}]
-                core_via via2 $x $ty
+                draw::rect m2 [expr {$x - $hs}] [expr {$turn - $hs}] [expr {$x + $hs}] [expr {$ty + $hs}]
+                draw::via via2 $x $ty
             } else {
                 set edge $y0
                 set turn [expr {$edge - $half_band}]
-                core_rect $layer [expr {$x - $hn}] $y [expr {$x + $hn}] $edge
-                core_rect $layer [expr {$x - $hs}] $edge [expr {$x + $hs}] [expr {$turn - $hs}]
+                draw::rect $layer [expr {$x - $hn}] $y [expr {$x + $hn}] $edge
+                draw::rect $layer [expr {$x - $hs}] $edge [expr {$x + $hs}] [expr {$turn - $hs}]
                 if {$layer eq "m2"} {
-                    core_via via2 $x $turn
-                    core_rect m3 [expr {$x - $hs}] [expr {$turn - $hs}] [expr {$x + $hs}] [expr {$turn + $hs}]
+                    draw::via via2 $x $turn
+                    draw::rect m3 [expr {$x - $hs}] [expr {$turn - $hs}] [expr {$x + $hs}] [expr {$turn + $hs}]
                 }
-                core_via via3 $x $turn
-                core_rect m4 [expr {$x - $hs}] [expr {$turn + $hs}] [expr {$x + $hs}] [expr {$ty - $hs}]
-                core_via via3 $x $ty
+                draw::via via3 $x $turn
+                draw::rect m4 [expr {$x - $hs}] [expr {$turn + $hs}] [expr {$x + $hs}] [expr {$ty - $hs}]
+                draw::via via3 $x $ty
             }
         }
     }
@@ -203,13 +183,13 @@ proc core_wires {} {
             set x0 [expr {[tcl::mathfunc::min {*}$core_track_x($net)] - $ht}]
             set x1 [expr {[tcl::mathfunc::max {*}$core_track_x($net)] + $ht}]
         }
-        core_rect m3 $x0 [expr {$core_track_y($net) - $ht}] $x1 [expr {$core_track_y($net) + $ht}]
+        draw::rect m3 $x0 [expr {$core_track_y($net) - $ht}] $x1 [expr {$core_track_y($net) + $ht}]
     }
 
     set index 1
     foreach net $core_pins {
         set y $core_track_y($net)
-        core_rect m3 $left [expr {$y - $ht}] [expr {$left + $core_dim(label_w)}] [expr {$y + $ht}]
+        draw::rect m3 $left [expr {$y - $ht}] [expr {$left + $core_dim(label_w)}] [expr {$y + $ht}]
         label $net w metal3
         port make $index
         incr index
@@ -219,13 +199,13 @@ proc core_wires {} {
     foreach net {ref va} {
         set x [tcl::mathfunc::min {*}$core_track_x($net)]
         set y $core_track_y($net)
-        core_rect m3 $x [expr {$y - $ht}] [expr {$x + $core_dim(label_w)}] [expr {$y + $ht}]
+        draw::rect m3 $x [expr {$y - $ht}] [expr {$x + $core_dim(label_w)}] [expr {$y + $ht}]
         label $net n metal3
     }
 }
 
 # ----------------------------------------------------------------------------
-# Output
+# Core
 # ----------------------------------------------------------------------------
 
 core_place
@@ -236,7 +216,3 @@ select top cell
 lassign [box values] x0 y0 x1 y1
 puts [format "core: %.2f um by %.2f um" [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
 select clear
-
-writeall force
-gds write core
-quit -noprompt

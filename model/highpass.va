@@ -26,6 +26,10 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     parameter real tune_quad     = 0.0;                        // second-order term of ln n (1/V^2)
     parameter real rf            = 1.04e6    from (0:inf);     // tuning resistor Rf (ohm)
     parameter real tc1           = 0.0;                        // resistor temperature coefficient (1/K)
+    // An instance parameter, so that the sweep fixture sets it on its own
+    // line and the card, which the model bench shares, needs no value.
+    (* type="instance" *)
+    parameter real tc2           = 0.0;                        // second-order resistor coefficient (1/K^2)
     parameter real tnom          = 300.15    from (0:inf);     // reference temperature of rhalf and rf (K)
     parameter real i_sat         = 80e-9     from (0:inf);     // integrator output limit at n = 1 (A)
     parameter real clip_order    = 3.0       from (1:inf);     // sharpness of the limit, sets the swing at 1% THD
@@ -46,13 +50,14 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     parameter real v_a           = 0.5;                        // steering gate line va (V)
     parameter real r_a           = 1e3       from (0:inf);     // output resistance of the va buffer (ohm)
 
-    real rhalf_t, rf_t, vab, n, u_a, u_b, x, a, b, y;
+    real dt, rhalf_t, rf_t, vab, n, u_a, u_b, x, a, b, y;
 
     analog begin
 
         // resistors at the die temperature
-        rhalf_t = rhalf * (1.0 + tc1 * ($temperature - tnom));
-        rf_t    = rf * (1.0 + tc1 * ($temperature - tnom));
+        dt      = $temperature - tnom;
+        rhalf_t = rhalf * (1.0 + tc1 * dt + tc2 * dt * dt);
+        rf_t    = rf * (1.0 + tc1 * dt + tc2 * dt * dt);
 
         // itune through Rf onto the va buffer, vb is the pin itself
         I(itune, va) <+ V(itune, va) / rf_t;

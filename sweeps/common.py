@@ -22,10 +22,18 @@ CARD = ROOT / "model" / "highpass_model.spice"
 
 CORNERS = ("tt", "slow", "fast")
 SETTINGS = {100: -0.0469, 320: 0.0005, 1000: 0.0488}    # PTAT voltage at 300.15 K (V)
-TC1_KIT = -2.5e-3                                        # res_xhigh_po, 1/K
-TC1_NONE = 0.0
 RUN_DEFAULT = "block-bench parameters"
 TIMEOUT = 900
+
+# res_xhigh_po coefficients about 27 C
+TC1_NONE      = 0.0
+TC1_SIMULATED = -1.47e-3                                 # body, sky130.lib.spice (1/K)
+TC2_SIMULATED = 2.7e-6                                   # body, sky130.lib.spice (1/K^2)
+TC1_CARD      = -2.47e-3                                 # combined library card at 2 kohm/sq (1/K)
+
+# MIM excess of the extraction, metal4 over metal3 counted beside every unit
+MIM_UNITS     = 44                                       # units of CA and of CB
+MIM_EXCESS    = 79e-15                                   # F a unit
 
 
 class SweepError(Exception):
@@ -76,6 +84,30 @@ def each_corner(work, corners=CORNERS):
         return dict(zip(corners, pool.map(work, corners)))
 
 
+def screened_parameters(path, values, folder):
+    """Parameter file of one corner with the MIM excess taken off CA and CB.
+
+    The plate screens metal4 from metal3 in silicon, but the extraction
+    counts that capacitance beside the device, so the silicon estimates
+    run on this copy.
+    """
+    excess = MIM_UNITS * MIM_EXCESS
+    screened = dict(values)
+    for name in ("cap_a", "cap_b"):
+        if values[name] <= excess:
+            raise SweepError(f"{path}: hp_{name} {values[name]:g} F is not above "
+                             f"the MIM excess {excess:g} F")
+        screened[name] = values[name] - excess
+
+    lines = [f"* {Path(path).name} less {MIM_UNITS} x {MIM_EXCESS * 1e15:g} fF on CA and CB"]
+    lines += [f".param hp_{name} = {value:.9g}" for name, value in screened.items()]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    screened_path = folder / Path(path).name
+    screened_path.write_text("\n".join(lines) + "\n")
+    return screened_path, screened
+
+
 def sweep_folder(name):
     folder = BUILD / name
     if folder.exists():
@@ -88,12 +120,12 @@ def sweep_folder(name):
 # ngspice
 # ----------------------------------------------------------------------------
 
-def run_point(deck, folder, parameters, tc1, temperature, values, output, names):
+def run_point(deck, folder, parameters, tc1, temperature, values, output, names, tc2=0.0):
     """Run one deck in its own folder and read the wrdata file it writes.
 
-    The folder receives run.spice (the corner's parameters, hp_tc1, the
-    model card, the temperature and the point's values) and a link to the
-    compiled model. Any error line in the log, a non-zero exit or an
+    The folder receives run.spice (the corner's parameters, hp_tc1, hp_tc2,
+    the model card, the temperature and the point's values) and a link to
+    the compiled model. Any error line in the log, a non-zero exit or an
     unreadable output fails the point.
     """
     if not OSDI.is_file():
@@ -104,6 +136,7 @@ def run_point(deck, folder, parameters, tc1, temperature, values, output, names)
         f"* run.spice    {folder.relative_to(BUILD)}",
         f".include {Path(parameters).resolve()}",
         f".param hp_tc1 = {tc1:g}",
+        f".param hp_tc2 = {tc2:g}",
         f".include {CARD}",
         f".temp {temperature:g}",
     ]
@@ -121,10 +154,10 @@ def run_point(deck, folder, parameters, tc1, temperature, values, output, names)
         raise SweepError(str(error)) from None
 
 
-def response(folder, parameters, tc1, temperature, vtune):
+def response(folder, parameters, tc1, temperature, vtune, tc2=0.0):
     """Frequency and response iin to iout of the model from 1 Hz to 10 MHz."""
     data = run_point("ac.sp", folder, parameters, tc1, temperature, {"vtune": vtune},
-                     "ac.dat", ["i(vprobe)"])
+                     "ac.dat", ["i(vprobe)"], tc2)
     return data["frequency"], data["i(vprobe)"]
 
 

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * The including deck reads run.spice first, which gives the corner's hp_*
-* values, hp_tc1, the model card, the temperature and vtune.
+* values, hp_tc1, hp_tc2, the model card, the temperature and vtune.
 
 * supply and bias
 vdd      vdd      0      {hp_vdd}                     ; corner supply
@@ -19,9 +19,9 @@ vprobe   out      iout   0
 
 * tuning current, a PTAT voltage across a resistor matched to Rf
 bptat    ptat     0      v = {vtune} * (temper + 273.15) / 300.15
-rbench   ptat     pm     {hp_rbench}  tc1={hp_tc1}    ; same size as Rf, tnom 27 C
+rbench   ptat     pm     {hp_rbench}  tc1={hp_tc1}  tc2={hp_tc2}  ; same size as Rf, tnom 27 C
 vpm      pm       0      0
 ftune    0        itune  vpm  1
 
 * filter under test
-nfilter  vdd 0 iin iout iref itune  highpass_model
+nfilter  vdd 0 iin iout iref itune  highpass_model  tc2={hp_tc2}

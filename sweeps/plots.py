@@ -108,12 +108,15 @@ def temperature():
     run, rows = load("temperature.txt")
     temperatures = [name for name in rows[0] if name.startswith("fc_") and name.endswith("c_hz")]
     degrees = [float(name[3:-4]) for name in temperatures]
-    fig, axes = figure("Cutoff against temperature, tc1 = -2.5e-3/K solid, 0 dashed", run)
+    styles = {"silicon": "-", "bound": "-.", "extracted": "--"}
+    fig, axes = figure("Cutoff against temperature, silicon solid, bound dash-dot, extracted dashed",
+                       run)
     for row in rows:
-        style = "--" if number(row["tc1"]) == 0 else "-"
-        label = row["corner"] if style == "-" and row["setting_hz"] == "320" else None
+        style = styles[row["estimate"]]
+        label = row["corner"] if row["estimate"] == "silicon" and row["setting_hz"] == "320" else None
         axes.semilogy(degrees, [number(row[name]) for name in temperatures], style,
-                      marker="o", markersize=3, color=COLOURS[row["corner"]], label=label)
+                      marker="o" if style == "-" else None, markersize=3,
+                      color=COLOURS[row["corner"]], label=label)
     for setting in SETTINGS:
         axes.axhline(setting, color="black", linestyle=":", linewidth=1)
     axes.set_xlabel("temperature (C)")

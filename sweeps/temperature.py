@@ -14,8 +14,15 @@ from sweeps.analysis import relative_error
 from sweeps.table import write_table
 
 TEMPERATURES = (0, 10, 20, 30, 40, 50, 60, 70)    # C
-COEFFICIENTS = (common.TC1_KIT, common.TC1_NONE)
 LIMIT = 0.40                                      # cutoff error against the setting
+
+# estimate, tc1, tc2 and MIM excess taken off
+ESTIMATES = {
+    "silicon":   (common.TC1_SIMULATED, common.TC2_SIMULATED, True),
+    "bound":     (common.TC1_CARD,      0.0,                  True),
+    "extracted": (common.TC1_NONE,      0.0,                  False),
+}
+SILICON = ("silicon", "bound")
 
 
 # ----------------------------------------------------------------------------
@@ -23,33 +30,40 @@ LIMIT = 0.40                                      # cutoff error against the set
 # ----------------------------------------------------------------------------
 
 def corner_run(corner, options, folder):
-    """Cutoffs by (tc1, setting, temperature), and the corner's own temperature.
+    """Cutoffs by (estimate, setting, temperature), and the corner's own temperature.
 
-    Each entry is a cutoff or the reason that it failed. The own
-    temperature is returned as its own key, "own", beside the cutoffs.
+    Each entry is a cutoff or the reason that it failed. The silicon
+    estimates are also run at the own temperature, under the key "own",
+    which is returned beside the cutoffs.
     """
+    points = [(estimate, setting, temperature) for estimate in ESTIMATES
+              for setting in common.SETTINGS for temperature in TEMPERATURES]
+    points += [(estimate, setting, "own") for estimate in SILICON for setting in common.SETTINGS]
     try:
         path, values = common.corner_parameters(options.parameters, corner)
+        screened, _ = common.screened_parameters(path, values, folder / corner)
     except common.SweepError as error:
-        points = [(tc1, setting, temperature) for tc1 in COEFFICIENTS
-                  for setting in common.SETTINGS for temperature in TEMPERATURES]
-        points += [(common.TC1_KIT, setting, "own") for setting in common.SETTINGS]
         return dict.fromkeys(points, error) | {"own": None}
 
     own = values["temp"]
     results = {"own": own}
-    for tc1 in COEFFICIENTS:
-        for setting, vtune in common.SETTINGS.items():
-            temperatures = list(TEMPERATURES) + (["own"] if tc1 == common.TC1_KIT else [])
-            for temperature in temperatures:
-                degrees = own if temperature == "own" else temperature
-                name = f"tc1_{tc1:g}_{setting}_{temperature}"
-                try:
-                    f, h = common.response(folder / corner / name, path, tc1, degrees, vtune)
-                    results[tc1, setting, temperature] = cutoff_hz(f, h)
-                except (common.SweepError, ValueError) as error:
-                    results[tc1, setting, temperature] = error
+    for estimate, setting, temperature in points:
+        tc1, tc2, removed = ESTIMATES[estimate]
+        degrees = own if temperature == "own" else temperature
+        name = f"{estimate}_{setting}_{temperature}"
+        try:
+            f, h = common.response(folder / corner / name, screened if removed else path,
+                                   tc1, degrees, common.SETTINGS[setting], tc2)
+            results[estimate, setting, temperature] = cutoff_hz(f, h)
+        except (common.SweepError, ValueError) as error:
+            results[estimate, setting, temperature] = error
     return results
+
+
+def margin(cutoffs, setting):
+    """Smallest distance of the cutoffs from the +-40% limits, in % of the setting."""
+    errors = [relative_error(value, setting) for value in cutoffs]
+    return 100 * (LIMIT - max(abs(error) for error in errors))
 
 
 # ----------------------------------------------------------------------------
@@ -60,62 +74,94 @@ options = common.arguments("cutoff against temperature")
 folder = common.sweep_folder("temperature")
 results = common.each_corner(lambda corner: corner_run(corner, options, folder))
 failures = []
+excess_pf = 1e12 * common.MIM_UNITS * common.MIM_EXCESS
 
 # cutoff against temperature
 rows = []
 for corner in common.CORNERS:
-    for tc1 in COEFFICIENTS:
+    for estimate, (tc1, tc2, removed) in ESTIMATES.items():
         for setting in common.SETTINGS:
             cells, notes = [], []
             for temperature in TEMPERATURES:
-                value = results[corner][tc1, setting, temperature]
+                value = results[corner][estimate, setting, temperature]
                 if isinstance(value, Exception):
                     cells.append(None)
                     notes.append(f"{temperature} C: {value}")
-                    failures.append(f"{corner} {setting} Hz tc1 {tc1:g} at {temperature} C: {value}")
+                    failures.append(f"{corner} {setting} Hz {estimate} at {temperature} C: {value}")
                 else:
                     cells.append(value)
-            rows.append([corner, setting, tc1] + cells + ["; ".join(notes)])
+            rows.append([corner, setting, estimate, tc1, tc2, excess_pf if removed else 0.0]
+                        + cells + ["; ".join(notes)])
 
 write_table(
     common.TABLES / "temperature.txt",
     common.generator_line("temperature.py", options.run),
     common.run_line(options.run),
-    ["Cutoff (Hz) against die temperature at the three settings. hp_tc1 = -2.5e-3/K (the",
-     "kit's res_xhigh_po) scales the degeneration, Rf and the bench resistor together,",
-     "and hp_tc1 = 0 is given for comparison. tc1 is in 1/K."],
-    [("corner", "s"), ("setting_hz", "d"), ("tc1", "g")]
+    ["Cutoff (Hz) against die temperature at the three settings. tc1 (1/K) and tc2 (1/K^2)",
+     "scale the degeneration, Rf and the bench resistor together about 27 C, and",
+     "removed_pf is taken off each of CA and CB. The silicon estimate has the body",
+     "coefficients of res_xhigh_po that sky130.lib.spice simulates. Its heads (-4.3e-4/K,",
+     "-1.3e-5/K^2) are about 0.03% of each device and are left out. The bound has the",
+     "combined library's card value and no tc2. The MIM excess is 44 units of 79 fF of",
+     "metal4 over metal3, which the top plate screens in silicon. The extracted rows have",
+     "no coefficient and the capacitors as extracted, as the transistor benches have them."],
+    [("corner", "s"), ("setting_hz", "d"), ("estimate", "s"), ("tc1", "g"), ("tc2", "g"),
+     ("removed_pf", ".4g")]
     + [(f"fc_{temperature}c_hz", ".5g") for temperature in TEMPERATURES],
     rows)
 
-# cutoff at each corner's own temperature with the kit's coefficient
+# silicon estimates at each corner's own temperature, and their margins
 rows = []
+worst = dict.fromkeys(SILICON)
 for corner in common.CORNERS:
     own = results[corner]["own"]
     for setting in common.SETTINGS:
-        value = results[corner][common.TC1_KIT, setting, "own"]
-        if isinstance(value, Exception):
-            rows.append([corner, setting, own, None, None, "failed", str(value)])
-            failures.append(f"{corner} {setting} Hz at its own temperature: {value}")
-            continue
-        error = relative_error(value, setting)
-        inside = abs(error) <= LIMIT
-        common.figure(f"fc_{corner}_{setting}_hz", value)
-        common.figure(f"error_{corner}_{setting}_pct", 100 * error)
-        if not inside:
-            print(f"flag: {corner} at {own:g} C, {setting} Hz setting, "
-                  f"fc {value:.4g} Hz is {100 * error:+.1f}% off")
-        rows.append([corner, setting, own, value, 100 * error,
-                     "inside" if inside else "outside", ""])
+        cells, notes, outside, failed = [], [], [], False
+        for estimate in SILICON:
+            value = results[corner][estimate, setting, "own"]
+            sweep = [results[corner][estimate, setting, temperature] for temperature in TEMPERATURES]
+            if isinstance(value, Exception) or any(isinstance(point, Exception) for point in sweep):
+                cells += [None, None, None]
+                failed = True
+                notes.append(f"{estimate} failed")
+                failures.append(f"{corner} {setting} Hz {estimate} at its own temperature "
+                                "or over 0 C to 70 C")
+                continue
+            error = relative_error(value, setting)
+            spare = margin(sweep + [value], setting)
+            cells += [value, 100 * error, spare]
+            common.figure(f"fc_{estimate}_{corner}_{setting}_hz", value)
+            common.figure(f"error_{estimate}_{corner}_{setting}_pct", 100 * error)
+            common.figure(f"margin_{estimate}_{corner}_{setting}_pct", spare)
+            if worst[estimate] is None or spare < worst[estimate][0]:
+                worst[estimate] = (spare, corner, setting)
+            if spare < 0:
+                outside.append(estimate)
+                print(f"flag: {corner}, {setting} Hz setting, {estimate} estimate "
+                      f"leaves the +-{100 * LIMIT:.0f}% window by {-spare:.1f}%")
+        notes += [f"{estimate} outside" for estimate in outside]
+        flag = "failed" if failed else "outside" if outside else "inside"
+        rows.append([corner, setting, own] + cells + [flag, "; ".join(notes)])
+
+for estimate, entry in worst.items():
+    if entry is not None:
+        spare, corner, setting = entry
+        common.figure(f"margin_{estimate}_pct", spare)
+        print(f"worst {estimate} margin: {corner}, {setting} Hz setting, {spare:.1f}%")
 
 write_table(
     common.TABLES / "corner_cutoff.txt",
     common.generator_line("temperature.py", options.run),
     common.run_line(options.run),
-    ["Cutoff at each corner's own temperature with hp_tc1 = -2.5e-3/K (the silicon",
-     "estimate), and its error against the setting's own frequency (100, 320 or 1000 Hz).",
-     f"The limit is +-{100 * LIMIT:.0f}%."],
-    [("corner", "s"), ("setting_hz", "d"), ("temp_c", "g"), ("fc_hz", ".5g"),
-     ("error_pct", "+.1f"), ("flag", "s")],
+    ["Silicon estimate of the cutoff at each corner's own temperature, with the MIM excess",
+     f"of {excess_pf:.3g} pF taken off CA and CB. The estimate has the simulated body",
+     "coefficients of res_xhigh_po (-1.47e-3/K, +2.7e-6/K^2), and the bound the combined",
+     "library's card value (-2.47e-3/K). The error is against the setting's own frequency,",
+     "and the margin is the smallest distance from the limit of",
+     f"+-{100 * LIMIT:.0f}% at the own temperature and from 0 C to 70 C, in % of the setting."],
+    [("corner", "s"), ("setting_hz", "d"), ("temp_c", "g"),
+     ("fc_silicon_hz", ".5g"), ("error_silicon_pct", "+.1f"), ("margin_silicon_pct", ".1f"),
+     ("fc_bound_hz", ".5g"), ("error_bound_pct", "+.1f"), ("margin_bound_pct", ".1f"),
+     ("flag", "s")],
     rows)
 common.finish(failures)

@@ -32,12 +32,12 @@ def test_every_resistor_size_has_a_twin():
 
 
 # ----------------------------------------------------------------------------
-# Twins on the extracted core
+# Twins on the extracted macro
 # ----------------------------------------------------------------------------
 
-EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "highpass.spice"
 TWINS = ROOT / "benches" / "noise_twins.spice"
-CORE_PREFIX = "xdut.xcore."
+PREFIX = "xdut."
 BOLTZMANN = 1.380649e-23
 
 
@@ -76,13 +76,13 @@ def extracted_nets():
     return nets
 
 
-def test_twins_on_core_nets_name_extracted_nets():
+def test_twins_name_extracted_nets():
     nets = extracted_nets()
     inside = [(number, net) for number, a, b, *_ in twin_pairs() for net in (a, b)
-              if net.startswith(CORE_PREFIX)]
-    assert inside, "no twin inside the core"
-    missing = [(number, net) for number, net in inside if net[len(CORE_PREFIX):] not in nets]
-    assert not missing, f"twins on nets the extracted core lacks: {missing}"
+              if net.startswith(PREFIX)]
+    assert inside, "no twin inside the filter"
+    missing = [(number, net) for number, net in inside if net[len(PREFIX):] not in nets]
+    assert not missing, f"twins on nets the extracted macro lacks: {missing}"
 
 
 def test_each_twin_adds_its_thermal_noise(tmp_path):

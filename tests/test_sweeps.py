@@ -4,11 +4,12 @@
 
 import math
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
-from leapfrog.measure import upper_edge_hz
+from leapfrog.measure import cutoff_hz, upper_edge_hz
 from sweeps import analysis, common
 from sweeps.table import number, read_table, write_table
 
@@ -57,6 +58,25 @@ def test_parameters_refused(tmp_path):
     with pytest.raises(ValueError, match="not a number"):
         analysis.read_parameters(
             write_parameters(tmp_path / "d.spice", skip=("rf",), extra=[".param hp_rf = abc"]))
+
+
+def test_screened_parameters(tmp_path):
+    path = write_parameters(tmp_path / "parameters_tt.spice", skip=("cap_a", "cap_b"),
+                            extra=[".param hp_cap_a = 85p", ".param hp_cap_b = 84.96p"])
+    values = analysis.read_parameters(path)
+    screened, changed = common.screened_parameters(path, values, tmp_path / "screened")
+    assert screened.parent == tmp_path / "screened"
+    assert analysis.read_parameters(screened) == pytest.approx(changed)
+    for name in ("cap_a", "cap_b"):
+        assert values[name] - changed[name] == pytest.approx(44 * 79e-15, rel=1e-9)
+    assert {name: value for name, value in changed.items() if name not in ("cap_a", "cap_b")} \
+        == {name: value for name, value in values.items() if name not in ("cap_a", "cap_b")}
+
+
+def test_screened_parameters_refused(tmp_path):
+    path = write_parameters(tmp_path / "p.spice", skip=("cap_b",), extra=[".param hp_cap_b = 3p"])
+    with pytest.raises(common.SweepError, match="hp_cap_b"):
+        common.screened_parameters(path, analysis.read_parameters(path), tmp_path / "screened")
 
 
 # ----------------------------------------------------------------------------
@@ -194,6 +214,24 @@ wrdata out.dat ratio
 """
 
 
+RESISTOR = """resistor of the run coefficients
+.include run.spice
+v1 a 0 1
+r1 a 0 1 tc1={hp_tc1} tc2={hp_tc2}
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let resistance = -1 / i(v1)
+wrdata out.dat resistance
+.endc
+.end
+"""
+
+# res_xhigh_po of 0.35 um by 100 um in sky130.lib.spice at tt (kohm by C)
+KIT_RESISTANCE = {-40: 818.93, 0: 768.11, 27: 737.40, 70: 694.47, 125: 650.28}
+
+
 @pytest.fixture
 def tiny(tmp_path, monkeypatch):
     """A sweeps folder holding divider decks, with an empty model card."""
@@ -203,6 +241,7 @@ def tiny(tmp_path, monkeypatch):
     decks.mkdir()
     (decks / "good.sp").write_text(DECK % "")
     (decks / "broken.sp").write_text(DECK % "wrdata other.dat ratio\nlet x = undefined_vector")
+    (decks / "resistor.sp").write_text(RESISTOR)
     (tmp_path / "card.spice").write_text("* empty card\n")
     (tmp_path / "model.osdi").write_text("")
     build = tmp_path / "build"
@@ -224,7 +263,33 @@ def test_run_point_reads_its_output(tiny):
     assert data["ratio"][0] == pytest.approx(expected, rel=1e-9)
     run_spice = (build / "one" / "run.spice").read_text()
     assert ".param hp_tc1 = -0.0025" in run_spice
+    assert ".param hp_tc2 = 0" in run_spice
     assert ".temp 27" in run_spice
+
+
+def test_silicon_coefficients_give_the_kit_ratios(tiny):
+    build, parameters = tiny
+    resistance = {}
+    for temperature in KIT_RESISTANCE:
+        data = common.run_point("resistor.sp", build / f"r_{temperature}", parameters,
+                                common.TC1_SIMULATED, temperature, {}, "out.dat", ["resistance"],
+                                common.TC2_SIMULATED)
+        resistance[temperature] = data["resistance"][0]
+    assert resistance[27] == pytest.approx(1.0, rel=1e-9)
+    for temperature, kohm in KIT_RESISTANCE.items():
+        assert resistance[temperature] == pytest.approx(kohm / KIT_RESISTANCE[27], rel=1e-3)
+
+
+def test_card_bound_is_steeper(tiny):
+    build, parameters = tiny
+    drop = {}
+    for name, tc1, tc2 in (("simulated", common.TC1_SIMULATED, common.TC2_SIMULATED),
+                           ("card", common.TC1_CARD, 0.0)):
+        data = common.run_point("resistor.sp", build / name, parameters, tc1, 70, {},
+                                "out.dat", ["resistance"], tc2)
+        drop[name] = 1.0 - data["resistance"][0]
+    assert drop["card"] == pytest.approx(2.47e-3 * 43, rel=1e-9)
+    assert drop["card"] > drop["simulated"] > 0
 
 
 def test_run_point_fails_loudly(tiny):
@@ -235,3 +300,43 @@ def test_run_point_fails_loudly(tiny):
         common.run_point("good.sp", build / "three", parameters, 0.0, 27, {}, "out.dat", ["other"])
     with pytest.raises(common.SweepError, match="no such file"):
         common.run_point("good.sp", build / "four", parameters, 0.0, 27, {}, "none.dat", ["ratio"])
+
+
+# ----------------------------------------------------------------------------
+# Model through the sweep fixture
+# ----------------------------------------------------------------------------
+
+# the model's own defaults, with the bench resistor matched to Rf
+DEFAULT_CORNER = {
+    "cap_a": 80e-12, "cap_b": 80e-12, "rhalf": 3.95e6, "kf_a": 0.81, "kf_b": 0.81,
+    "ns": 1.4, "tune_quad": 0.0, "rf": 1.04e6, "rbench": 1.04e6, "i_sat": 80e-9,
+    "clip_order": 3.0, "gain_in": 1.0, "mirror_out": 1.0, "mirror_ca": 1.0, "mirror_cb": 0.5,
+    "f_upper": 50e3, "v_in": 0.54, "in_bias": 100e-9, "in_slope": 0.036, "c_in": 1e-12,
+    "noise_white": 0.0, "noise_flicker": 0.0, "idd": 0.0, "temp": 27.0, "vdd": 1.8,
+}
+
+
+def test_model_applies_tc2(tmp_path, monkeypatch):
+    openvaf = shutil.which("openvaf")
+    if not openvaf or not shutil.which("ngspice"):
+        pytest.fail("openvaf or ngspice not found on PATH")
+    osdi = tmp_path / "highpass.osdi"
+    compiled = subprocess.run([openvaf, str(common.ROOT / "model" / "highpass.va"), "-o", str(osdi)],
+                              capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    monkeypatch.setattr(common, "OSDI", osdi)
+    monkeypatch.setattr(common, "BUILD", tmp_path / "build")
+    parameters = tmp_path / "parameters.spice"
+    parameters.write_text("".join(f".param hp_{name} = {value:g}\n"
+                                  for name, value in DEFAULT_CORNER.items()))
+
+    # the 320 Hz setting, where n stays near 1 and only rhalf moves the cutoff
+    cutoff = {}
+    for tc2 in (0.0, 1e-4):
+        for temperature in (27, 70):
+            f, h = common.response(tmp_path / "build" / f"tc2_{tc2:g}_{temperature}", parameters,
+                                   0.0, temperature, common.SETTINGS[320], tc2)
+            cutoff[tc2, temperature] = cutoff_hz(f, h)
+    assert cutoff[0.0, 70] == pytest.approx(cutoff[0.0, 27], rel=1e-3)
+    assert cutoff[1e-4, 27] == pytest.approx(cutoff[0.0, 27], rel=1e-9)
+    assert cutoff[1e-4, 70] / cutoff[1e-4, 27] == pytest.approx(1 / (1 + 1e-4 * 43**2), rel=2e-3)

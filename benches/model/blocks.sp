@@ -16,7 +16,7 @@ vsup     vdd      0       {vdd}
 iref     0        iref    {iref}
 
 xbias    vdd  0  iref  nc  pb  pc  pbd  pcl              bias_tree
-xcore    vdd  0  s  ca  cb  itune  pb  pc  iref  nc      core
+xcore    vdd  0  s  ca  cb  itune  pb  pc  iref          core
 
 * held nodes and the tuning current, without the pad so that all of it
 * flows in Rf

@@ -3,7 +3,11 @@ model bench, whole filter on transistors
 * filter.sp    cutoffs, band edge, noise and supply current of the filter
 * ----------------------------------------------------------------------------
 
-.include ../fixture.spice
+* The filter comes from the bench's netlist, the extracted macro, so the
+* fixture's own include of the schematic top level is left out here.
+.include ../settings.spice
+.include ../pins.spice
+xdut     vdd  0  iin  iout  iref  itune  highpass
 .include ../noise_twins.spice
 
 vsup   vsupply  0     {vdd}

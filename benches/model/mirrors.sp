@@ -1,4 +1,4 @@
-model bench, input and output mirrors around the drawn core
+model bench, input and output mirrors of the drawn filter
 * ----------------------------------------------------------------------------
 * mirrors.sp    current ratios and band edge of the mirrors
 * ----------------------------------------------------------------------------
@@ -6,31 +6,25 @@ model bench, input and output mirrors around the drawn core
 * The whole filter with CA and CB held by sources at the levels of its own
 * operating point at the 320 Hz setting (levels.spice, written by the bench
 * script). The loop is then open, S is free, and every copy of the S current
-* is read in the source that takes it.
+* is read in the source that takes it. The held and driven nodes are the
+* extracted macro's own nets.
 
-.include ../../cells/bias_tree.spice
-.include ../../cells/input_mirror.spice
-.include ../../cells/output_mirror.spice
-.include ../../cells/wire_loads.spice
+* The filter comes from the bench's netlist, the extracted macro, so the
+* fixture's own include of the schematic top level is left out here.
 .include ../settings.spice
+.include ../pins.spice
+xdut     vdd  0  iin  iout  iref  itune  highpass
 .include levels.spice
 
 vsup     vsupply  0       {vdd}
-.include ../pins.spice
-
-xbias    vdd  0  iref  nc  pb  pc  pbd  pcl                  bias_tree
-xinput   vdd  0  iin  s  nc  pbd  pcl                        input_mirror
-xoutput  vdd  0  s  iout  ca  cb  iref  nc  pcl              output_mirror
-xcore    vdd  0  s  ca  cb  itune  pb  pc  iref  nc            core
-xwires   0  iin  iout  s  ca  cb  iref  nc  pb  pc           wire_loads_top
 
 * held capacitor nodes
-vhold_ca ca       0       dc {level_ca}
-vhold_cb cb       0       dc {level_cb}
+vhold_ca xdut.ca  0       dc {level_ca}
+vhold_cb xdut.cb  0       dc {level_cb}
 
 * signal into the input or straight into S
 isig     0        iin     dc 0  ac 1
-iinject  0        s       dc 0  ac 0
+iinject  0        xdut.s  dc 0  ac 0
 
 .control
 set num_threads=1
