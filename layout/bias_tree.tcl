@@ -235,7 +235,9 @@ proc bias_tree_layout::draw {} {
     # ------------------------------------------------------------------------
 
     set bottom [tcl::mathfunc::max $rows_top $top_pmos $top_nmos]
-    set top [draw::packed_channel $bottom {vss vdd nb nc pb pc pbd pcl}]
+    # nb at the bottom beside vss, because ripple on nb moves every NMOS
+    # sink of the filter; beside vdd and nc it read 24 and 28 fF
+    set top [draw::packed_channel $bottom {nb vss nc pcl pbd pc pb vdd}]
 
     # The source and drain stubs of a turned w = 1 PMOS dummy are too close
     # for two via2 pads on one track.

@@ -43,13 +43,13 @@ set core_instances {xinta integrator xintb integrator xcaps capacitors xtune tun
 set core_pins      {vdd vss s ca cb itune pb pc nb}
 set core_short     {s}
 
-# Tracks from the bottom up. vss lies between S and CA, the NMOS bias and
-# tuning lines follow CB, and the PMOS gate lines, which follow vdd, lie
-# beside vdd at the top. Ripple moves every NMOS sink from nb and every
-# steering pair from va and itune, so none of the three lies beside a line
-# that follows vdd: with va beside pc the macro read 43.7 dB at 100 kHz, and
-# with vdd beside CB and nb 47 dB.
-set core_tracks    {s vss ca cb nb itune va ref pc pb vdd}
+# Tracks from the bottom up. vss lies between S and CA, nb between CA and
+# CB, which are quiet, then the tuning lines, and the PMOS gate lines,
+# which follow vdd, beside vdd at the top. Ripple moves every NMOS sink
+# from nb and every steering pair from va and itune, so none of the three
+# lies beside a line that follows vdd: with va beside pc the macro read
+# 43.7 dB at 100 kHz, and with vdd beside CB and nb 47 dB.
+set core_tracks    {s vss ca nb cb itune va ref pc pb vdd}
 
 proc core_layer {name} {
     switch -regexp -- [string tolower $name] {

@@ -27,9 +27,9 @@ namespace eval top {
     variable drop_step 3.0
 
     # Tracks from the bottom up. The signal lines ca, cb, iin and iout lie
-    # between vss lines, itune and nb beside the upper one, and vdd lies at
-    # the top beside the PMOS gate lines, which follow it.
-    variable tracks {vss ca cb iin iout vss2 itune nb nc pcl pbd pc pb vdd}
+    # between vss lines, nb and itune on either side of the upper one, and
+    # vdd lies at the top beside the PMOS gate lines, which follow it.
+    variable tracks {vss ca cb iin iout nb vss2 itune nc pcl pbd pc pb vdd}
 
     # blocks of the periphery row from the left, and the corridors beside
     # it that bring the pins down to the channel
