@@ -45,7 +45,7 @@ gtw11  vdd  xdut.xoutput_xb1_a  vdd  xdut.xoutput_xb1_a  {-1/rxhp(0.35,270)}
 * would be lost.
 
 * integrator degeneration, A and B, of the same length as in the integrator
-.param rdeg = {rxhp(0.35,1068)}
+.param rdeg = {rxhp(0.35,1062)}
 rtw12  xdut.xcore_xinta_ecap  xdut.xcore_xinta_eref  {rdeg}
 gtw12  xdut.xcore_xinta_ecap  xdut.xcore_xinta_eref  xdut.xcore_xinta_ecap  xdut.xcore_xinta_eref  {-1/rdeg}
 rtw13  xdut.xcore_xintb_ecap  xdut.xcore_xintb_eref  {rdeg}

@@ -80,6 +80,6 @@ xm6    drain casc  d5    vss  sky130_fd_pr__nfet_01v8  w=4    l=2   ad=1.16   as
 * Both halves are drawn as one device. A node between two series devices
 * is left without a DC path, and the operating-point search can then settle
 * on a false solution far outside the rails.
-xrdeg  ecap  eref  vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=1068   ; 7.9 MOhm, two halves of 3.9, n = 1 gives 0.88 of 320 Hz at tt on the drawn core
+xrdeg  ecap  eref  vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=1062   ; 7.8 MOhm, two halves of 3.9, equal margin for the extracted slow and the silicon fast corner
 
 .ends integrator_degeneration

@@ -417,16 +417,64 @@ The model does not cover the following.
 8. Layout
 ---------
 
-The core (both integrators, the capacitor arrays and the tuning block) is
-drawn in Magic from the kit's device generators by ``make layout``, and
-measures 582 µm by 379 µm (0.220 mm²). The capacitor array stands in the
-middle, the integrators are placed mirrored on its left and right edges,
-and the tuning block sits above the routing channel. The bias tree and the
-input and output mirrors are schematics with estimated wire loads.
+The whole filter is drawn in Magic from the kit's device generators by
+``make layout`` as the macro ``highpass``, 618.00 µm by 522.82 µm
+(0.323 mm²). The core (both integrators, the capacitor arrays and the
+tuning block) fills the lower part, with the capacitor array in the middle,
+the integrators mirrored on its left and right edges and the tuning block
+above its routing channel. The periphery stands in a row above a second
+channel: the input and output mirrors at its left end, above integrator A,
+and the bias tree beside them. S runs from the mirrors to integrator A on
+metal5 over a metal4 shield tied to ``vdd``. Every block sits in its own
+p tap ring, and every poly resistor has taps on both long sides.
 
-.. figure:: core_layout.png
+.. figure:: highpass_layout.png
 
-   The drawn core, from the GDS of ``make layout``.
+   The drawn macro, from the GDS of ``make layout`` (``make layout-png``).
+
+A 5 µm ``vss`` ring on metal4 over a substrate tap runs round the edge, with
+a 5 µm ``vdd`` ring on metal4 inside it. The six pins sit on the top edge,
+as the LEF gives them below. Magic writes the abstract (``build/layout/highpass.lef``),
+which names the pins and obstructs every metal layer over the rest of the
+macro, so that no chip wiring crosses CA and CB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 35 30
+
+   * - Pin
+     - Layer
+     - x from the left edge (µm)
+     - Depth from the top edge (µm)
+   * - ``iin``
+     - metal2
+     - 16.50 to 17.50
+     - 2.0
+   * - ``iout``
+     - metal2
+     - 19.50 to 20.50
+     - 2.0
+   * - ``vdd``
+     - metal3
+     - 304.00 to 306.00
+     - 9.34
+   * - ``vss``
+     - metal4
+     - 310.16 to 319.84
+     - 5.0
+   * - ``itune``
+     - metal2
+     - 593.44 to 594.44
+     - 2.0
+   * - ``iref``
+     - metal2
+     - 596.44 to 597.44
+     - 2.0
+
+The extracted macro carries 35.6 fF from S to ``vss``, above the 20 fF that
+the plan budgets, of which the blocks' own wiring is 20.5 fF. The ripple
+runs of the design failure record show that this capacitance does not
+lower the supply rejection.
 
 Matching is by placement, as listed below.
 
@@ -473,11 +521,12 @@ The following is not covered by this release.
   so silicon may sit 3.8% (slow) to 4.8% (fast) above the simulated
   cutoffs. The silicon estimate of section 6 takes the excess off.
 - The planted bias-tree fault (the pb diode cascoded by nc) fails the
-  start-up row on the schematic, but with the drawn core it starts at
-  every corner, because the wiring capacitance drags the bias lines up
-  with the supply. It stands as a listed miss of the sign-off.
-- The bias tree and the mirrors are not drawn. Their wire loads are
-  estimates, and only the core has passed DRC and LVS.
+  start-up row on the schematic, but drawn it starts at every corner,
+  because the wiring capacitance drags the bias lines up with the supply.
+  It stands as a listed miss of the sign-off.
+- Magic's antenna check shows that a tie-down diode sits on every net
+  that reaches only gates, not that it is large enough. The diodes follow
+  the kit's rule by hand.
 - The phase margin comes from schematic copies of the follower and ``va``
   buffer loops with the extracted wiring added, since the loops cannot be
   opened in the extracted core.

@@ -282,3 +282,162 @@ otherwise.
        100 kHz and falls below 40 dB from about 1.2 MHz, to 15.1 to 17.3 dB
        at 10 MHz. No circuit cure has been made, and the datasheet says
        that the supply must be filtered above 1 MHz
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The drawn core, the model and the datasheet were reviewed as layout,
+netlists, decks and documents, and the IP was tried as a chip integrator, a
+new user and a system designer would. The findings and their fixes are kept
+below. Results are from the whole sign-off of the extracted macro that the
+README's results table gives, unless the entry names another run. R32 to
+R40 belong to the model and the datasheet and R42 to the extended
+temperature range, which this release does not build yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - R26
+     - The IP cannot be placed in a chip: only the core is drawn, ``iin``,
+       ``iout`` and ``iref`` are in no layout, the core has no boundary, no
+       abstract and no obstruction over CA and CB, and its supplies are
+       single 1 µm tracks.
+     - serious
+     - The whole filter drawn as the macro ``highpass``: the periphery in a
+       row above the core, a 5 µm ``vss`` ring over a substrate tap and a
+       5 µm ``vdd`` ring inside it, the six pins on the top edge, a fixed
+       boundary and a LEF written by Magic that obstructs every metal
+       layer over the rest.
+     - ``signoff/highpass_ip.toml`` (DRC, LVS, LEF, one row)
+     - met: SIGNOFF PASS, with the LEF check passed; 618.00 µm by
+       522.82 µm (0.323 mm²)
+   * - R27
+     - The cutoff is centred on an extraction that counts 79 fF of metal4
+       over metal3 on every MIM unit, so CA and CB extract about 4.5%
+       high.
+     - serious
+     - The silicon estimate removes 44 × 79 fF from each of CA and CB and
+       uses the simulated resistor coefficients (R46). The degeneration is
+       re-centred when the extracted corners and that estimate keep
+       unequal margin.
+     - ``tuning``; the temperature sweep; the datasheet
+     - met: the worst extracted margin (slow, 1000 Hz setting, 672.8 Hz)
+       and the worst silicon margin (fast at 70 °C, 1000 Hz setting,
+       1316 Hz) were 7.3 and 8.4 points of the ±40%, so the degeneration
+       was shortened from 1068 µm to 1062 µm (+0.56% on every cutoff)
+   * - R28
+     - CB fails the antenna rule on the core (ratio 1020 against 400 at
+       metal5), because inside the core it reaches only gates and plates.
+     - serious
+     - A 0.45 µm by 0.45 µm n+ diode to ``vss`` on every net that reaches
+       only gates and plates inside its cell (cap, ref, va, vb, nb, pb and
+       pc in the integrator, pb and pc in the tuning block, nc, pbd and pcl
+       in the input mirror), and ``make antenna`` in CI.
+     - ``make antenna``
+     - met: no violation on the macro or the core. Magic's rules count any
+       diffusion that is not a transistor as a tie-down, so the check
+       shows that a diode is there, not its size
+   * - R29
+     - No substrate isolation where it matters: the tuning block draws
+       its devices without a guard, and the degeneration snakes lie over
+       bare substrate.
+     - serious
+     - A p tap ring on ``vss`` around every block of the core and the
+       periphery, guard rings on every transistor, taps on both long sides
+       of every snake, and the macro's ring over a substrate tap.
+     - reading; ``ripple`` on the extracted macro
+     - met by drawing. ``ripple`` at 100 kHz reads 46.2 to 46.7 dB on the
+       extracted macro (``signoff sim`` at each corner), down from 60.6 to
+       65.3 dB on the extracted core with the schematic periphery, because
+       of coupling into nb that the periphery's wiring adds (failure
+       record 28)
+   * - R30
+     - The drawing helpers are written four times in three styles on two
+       grids, and the tuning block places by hard-coded offsets.
+     - minor
+     - One helper file, ``layout/draw.tcl``, sourced by every block script,
+       and placement from tables in every block.
+     - ``duplicates``; reading; DRC and LVS of the core
+     - met: ``duplicates`` finds no procedure repeated between layout
+       scripts (one shape-alike pair stands within the bias tree's
+       script), and the core passes DRC and LVS
+   * - R31
+     - nc runs the width of the channel to no device, pc runs beside ref,
+       and the integrator's tracks sorted by name make its two halves
+       unequal (T 7.3 against 2.0 fF to va).
+     - minor
+     - nc leaves the core, the channel is ordered by sensitivity, and both
+       halves are wired alike.
+     - extraction
+     - met: T reads 29.0 and 32.3 fF in all (1.51 and 1.57 fF to va), E
+       55.9 and 60.5 fF (2.24 and 2.53 fF to va), X 95.1 and 98.9 fF, for
+       the signal and reference halves of each integrator in the
+       extracted macro. pc still lies beside ref
+   * - R32 to R40
+     - The model's sign, supply and reference, parameter cards, noise,
+       pins, the build targets, the sweeps' tables and the datasheet's
+       missing sections.
+     - serious and minor
+     - Planned in the architecture's section 7.
+     - the model bench; tests; the datasheet
+     - not built yet
+   * - R41
+     - The planted bias-tree slip is not a dead state on the extracted
+       core, so no start-up or wake-up bench catches it.
+     - minor
+     - None in the circuit.
+     - the fault run
+     - as found: the fault stays a listed miss. Its patch now draws the
+       two cascodes in the bias tree too, so that the patched macro passes
+       LVS
+   * - R42
+     - The extended range's cutoff rows would pass whatever silicon does,
+       since the sign-off's models carry no resistor coefficient.
+     - serious
+     - Judged on the silicon estimate in a command bench.
+     - the extended configuration
+     - not built yet
+   * - R43
+     - A second level of extraction renames the core's nets, which the
+       sign-off tool rewrites in a deck's probes but not in a post
+       script's column names, a command bench's decks or the noise twins.
+     - serious
+     - The model bench lists the macro, every probe and twin names the
+       macro's flat nets, and a test checks every named node against the
+       extraction. The output mirror's alike units are labelled in the top
+       cell so that each twin finds its own node.
+     - a test; ``dynamic``; ``model``
+     - met: the test passes, and ``dynamic`` and ``model`` run on the
+       extracted macro at every corner (failure record 29)
+   * - R44
+     - With the mirrors mid-row, S would carry 30 to 50 fF to ``vss``.
+     - serious
+     - The mirrors stand at the left end of the row above integrator A,
+       and S runs on metal5 over a metal4 shield on ``vdd``.
+     - the extracted S capacitance; ``ripple``
+     - not met: S reads 35.6 fF to ``vss`` in the extracted macro, of which
+       the blocks' own wiring is 20.5 fF. Ripple runs show that S to
+       ``vss`` does not lower the rejection here (failure record 27)
+   * - R45
+     - CI time grows with the macro's extraction and a second
+       configuration of kind analog.
+     - minor
+     - The whole sign-off is timed on the drawn macro and recorded.
+     - the CI time
+     - stated in the README
+   * - R46
+     - Every silicon estimate used the combined library's card coefficient
+       of res_xhigh_po (-2.5e-3/K), which ngspice never applies.
+     - serious
+     - The estimate uses the behaviour that ``sky130.lib.spice`` simulates
+       (-1.47e-3/K with +2.7e-6/K² about 27 °C on the body), with the card
+       value (-2.47e-3/K) as a bound.
+     - the temperature sweep; the datasheet
+     - met: see the datasheet's silicon estimate

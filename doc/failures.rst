@@ -473,3 +473,107 @@ beyond -100 nA the input diode turns off. The cause was not traced.
 Integrator A's negative side keeps rising instead of railing (record 23),
 which fits a cutoff that moves up. The datasheet states the input DC range
 as -31 nA to +24 nA at the 100 Hz setting, and no row holds it.
+
+26. Resistor implant lost from the macro's GDS
+----------------------------------------------
+
+The first macro failed LVS with the four core resistors read as
+res_generic_po. The top script wrote ``core.gds`` and then
+``highpass.gds`` in one Magic session, and the second write left the
+xhigh_po implant (79/20) out of every cell that the first had written, so
+the core's snakes lost it while the periphery's kept it. The macro's GDS is
+now written once, and ``core.gds`` is cut out of it by ``layout/cell_gds.py``
+with KLayout's Python module. Both pass LVS.
+
+27. Summing node above its capacitance budget
+---------------------------------------------
+
+The plan keeps S under 20 fF to ``vss`` with its wiring. The extracted macro
+reads 35.6 fF. The blocks alone account for 20.5 fF (the core 10.0 fF, most
+of it integrator A's output trunk, the input mirror 5.6 fF and the output
+mirror 5.0 fF), and the top cell's path from the mirrors to the core's S
+track adds about 15 fF. A metal4 shield on ``vdd`` under the whole metal5
+path took the figure from 40.5 fF to 37.2 fF at 3.6 µm wide and to 34.2 fF
+at 8 µm, since the extraction keeps most of the metal5 fringe on the
+substrate.
+Ripple runs at tt on the extracted macro showed that the budget's reason
+does not hold here: 20 fF added from S to ``vss`` raised the 100 kHz
+rejection from 40.8 to 42.3 dB, 50 fF to 45.0 dB, and 20 fF from S to
+``vdd`` left it at 40.8 dB. The shield stays, the figure is stated, and no
+row holds it.
+
+28. Supply ripple at 100 kHz on the whole extracted filter
+----------------------------------------------------------
+
+With the periphery drawn, ``ripple`` at tt read 40.8 dB at 100 kHz against
+65.1 dB on the extracted core with schematic periphery. The extracted core
+alone with the schematic periphery read 49.1 dB, so both the core's new
+channel and the periphery's wiring took part. One-point AC runs of the
+extracted netlist at 100 kHz, each with one line held quiet by a large
+capacitor, named the cause: nb (the ``iref`` line, gate of every NMOS sink)
+carried 0.23 mV of ripple, and holding it alone gave 57.5 dB. nb lay beside
+pb in the core's channel (41 fF) and beside ``vdd`` and nc in the bias
+tree's channel (24 and 28 fF), and va lay beside pc. The channels were
+reordered: nb between CA and CB in the core, at the bottom of the bias
+tree's channel beside ``vss``, and beside ``vss`` in the top cell's channel,
+with va and ``itune`` away from the PMOS gate lines. The rejection then read
+46.2 to 46.7 dB at 100 kHz over the three corners. What is left comes from
+nb's remaining coupling to pb and ``vdd`` inside the integrators and the
+bias tree (21 and 17 fF) and from the PMOS gate lines themselves, which lag
+``vdd`` by 1 to 2.8 mV of the 20 mV.
+
+29. Noise twins on unnamed nets
+-------------------------------
+
+On the first run of the whole extracted filter, ``dynamic`` and ``model``
+stopped with ngspice exit code -6. The twins of the output mirror's
+degeneration resistors named the unit sources (``xoutput_xd1_a`` and so
+on), but LVS cannot tell alike units apart, so the extraction left those
+nets unnamed and each twin hung on a floating node of its own. The output
+mirror now labels each unit's source with its schematic name, and the top
+cell repeats those labels on a patch of the same metal, because the
+macro's extraction keeps the top cell's labels alone. A test checks every
+inner node that a bench, a post script or a twin names against the
+extracted macro and core.
+
+30. Planted faults of the drawn blocks
+--------------------------------------
+
+The planted faults ``half_copy_full`` and ``pb_cascoded_by_nc`` patched only
+the schematic. With the output mirror and the bias tree drawn, a patched
+copy would fail LVS, which stops every bench and is no catch. Each patch
+now draws its change too: the output mirror's right-hand dummy column
+becomes the second CB unit with its sink, and the bias tree gains the two
+nc cascodes of the pb diode. Both patched macros pass LVS, and the first
+peaks the response by 1.26 dB at tt.
+
+31. Slips while drawing the periphery and the core repairs
+----------------------------------------------------------
+
+Each of the following was found by the block's own DRC or LVS run and
+mended before the block was assembled.
+
+- A clamp diode's ring abutted the tap stripe under the output mirror's
+  snakes (licon.2). The diode moved 0.3 µm clear and its ring joins the
+  stripe on local interconnect.
+- A shared helper that moved the PMOS cascode gate contact to the lower
+  strip also moved the NMOS cascodes' contacts off the nc line, and LVS
+  found the nc gates open. The strip side is now a parameter.
+- S in the output mirror first read 10.4 fF to ``vss``, because its gates
+  sat within 8 µm of the well edge, which the extraction counts as fringe
+  to the substrate. The well reaches 7.6 µm above the unit row (5.0 fF).
+- The source and drain stubs of a turned w = 1 µm PMOS dummy put their
+  via2 pads 0.1 µm apart on one track (met2.2). The stubs are joined into
+  one strip.
+- The bias tree's channel with one track a net needed 22 tracks. Local
+  nets now share tracks (13).
+- The five-device nc stack of w = 0.5 µm cannot go through the row helper
+  turned, since its taps are 0.25 µm apart. It is drawn on its own.
+- The T-level resistor's entry in the tuning table read ``tr va`` instead
+  of ``tr vss``, and LVS found two Rf ends on va.
+- The first table-driven tuning block ran every shared track back to a
+  spine, and va reached 260 fF and xa 153 fF. va and ``itune`` now drop from
+  Rf's ends (213 and 129 fF).
+- Mirrored channel tracks alone left T to va at 4.2 against 1.6 fF in the
+  two halves, because each T trunk sat beside a different tuning port. Both
+  T trunks stand together past the last port (1.51 against 1.57 fF).

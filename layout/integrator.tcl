@@ -99,7 +99,7 @@ proc integrator::draw {} {
     # Degeneration, both halves in one snake, and the capacitors stacked
     # beside it. The stubs of the lower capacitor pass under the upper one.
     set width [expr {$left + 43.0}]
-    draw::snake integrator ecap eref 53.22 20 [expr {$left + 8.5}] 32.0   ;# 1068 um, 7.9 MOhm
+    draw::snake integrator ecap eref 52.92 20 [expr {$left + 8.5}] 32.0   ;# 1062 um, 7.8 MOhm
     draw::mim integrator x_s 22 [expr {$left + 31.0}] 12.5 5.0   ;# about 1 pF, follower loop pole
     draw::mim integrator x_r 22 [expr {$left + 31.0}] 39.1 8.0
     set top [draw::channel 63.0 {x_s ecap vss eref x_r}]

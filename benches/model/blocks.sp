@@ -28,7 +28,7 @@ itest    0        itune   dc 0
 
 * degeneration and bench resistor alone, 10 mV across
 vrdeg    rdeg     0       dc 0.01
-xrdeg    rdeg     0  0    sky130_fd_pr__res_xhigh_po  w=0.35  l=1068
+xrdeg    rdeg     0  0    sky130_fd_pr__res_xhigh_po  w=0.35  l=1062
 vrbench  rbench   0       dc 0.01
 xrbench  rbench   0  0    sky130_fd_pr__res_xhigh_po  w={rf_w}  l={rf_l}
 

@@ -9,11 +9,11 @@ current at `itune`, and the bias comes from a 100 nA reference at `iref`. It
 runs from a 1.62 V to 1.98 V supply shared with logic, from 0 °C to 70 °C,
 and has no logic and no clock.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices. The
-core (both integrators, the capacitor arrays and the tuning block) is drawn
-in Magic from the kit's device generators and every bench simulates its
-extracted netlist. The bias tree and the two mirrors stay schematics with
-estimated wire loads.
+Every block is a hand-written SPICE subcircuit on the kit's devices, and
+the whole IP is drawn in Magic from the kit's device generators as one
+macro, `highpass`, of 618.00 µm by 522.82 µm (0.323 mm²), with a `vdd` and
+`vss` ring, its six pins on the top edge and a LEF abstract. Every bench
+simulates the extracted macro.
 
 ## 1. Block diagram
 
@@ -55,16 +55,21 @@ The blocks and their files are listed below.
 | `capacitors` | `cells/capacitors.spice` | CA and CB, 44 cap_mim_m3_1 units of 30 µm by 30 µm each |
 | `tuning` | `cells/tuning.spice` | reference level, `va` buffer and Rf from `va` to `itune` (the `vb` line) |
 | `core` | `cells/core.spice` | integrators A and B, capacitors, tuning |
-| wire loads | `cells/wire_loads.spice` | estimated wire capacitance of the blocks outside the core |
 
-The drawn core is made by `layout/core.tcl`, which places and wires the
-cells drawn by `layout/integrator.tcl`, `layout/capacitors.tcl` and
-`layout/tuning.tcl`. It measures 582 µm by 379 µm (0.220 mm²). The
-capacitor array is a checkerboard of 8 by 11 units with a common centroid
-and a ring of dummies, the integrators stand mirrored on its left and right
-edges, and the tuning block sits above the routing channel.
+The macro is made by `layout/highpass.tcl`, which places and wires the
+core (`layout/core.tcl`, from the cells of `layout/integrator.tcl`,
+`layout/capacitors.tcl` and `layout/tuning.tcl`) and the periphery
+(`layout/input_mirror.tcl`, `layout/output_mirror.tcl` and
+`layout/bias_tree.tcl`). Every script draws with the procedures of
+`layout/draw.tcl`. The core, 586 µm by 406 µm, holds a checkerboard of
+8 by 11 capacitor units with a common centroid and a ring of dummies, the
+integrators mirrored on its left and right edges and the tuning block above
+its routing channel. The periphery stands in a row above it, with the
+input and output mirrors at the left end above integrator A. Every block
+sits in its own substrate tap ring, and the LEF obstructs every metal
+layer over the macro except its pins.
 
-![drawn core](doc/core_layout.png)
+![drawn macro](doc/highpass_layout.png)
 
 The picture is made by `make layout-png` (`layout/png.py`) from the GDS
 that `make layout` writes.
@@ -143,14 +148,17 @@ reasoning is restated for each.
   1.59 at their current, so `ln 3.16` needs 47 mV, and the 0.5 mV offset
   makes up for the 1 GΩ load of the itune pin in the bench. Rf is 0.35 µm
   by 182 µm, and the tuning current stays within about ±40 nA at 300 K.
-- Each drawn half of the degeneration is 3.9 MΩ (one snake device of 1068 µm
-  for both halves), which puts the 320 Hz setting of the extracted core at
-  0.88 of its target at tt, as the plan's centring asks. It was 1142 µm on
-  the schematic. The extraction adds about 5 pF to each of CA and CB, of
-  which about 3.5 pF looks like the plate-to-plate capacitance of every MIM
-  unit counted a second time as metal4 over metal3 (79 fF a unit in a unit
-  extracted alone). The centring follows the extraction, so silicon may sit
-  up to about 4% above the simulated cutoffs.
+- Each drawn half of the degeneration is 3.9 MΩ (one snake device of 1062 µm
+  for both halves). It was 1142 µm on the schematic and 1068 µm on the
+  first drawn core. The extraction adds about 5 pF to each of CA and CB, of
+  which about 3.5 pF is the plate-to-plate capacitance of every MIM unit
+  counted a second time as metal4 over metal3 (79 fF a unit), which the
+  plate screens in silicon. The centring keeps equal margin inside ±40% for
+  the worst extracted corner (slow, 1000 Hz setting) and the worst silicon
+  estimate (fast at 70 °C, 1000 Hz setting), which removes that excess and
+  applies the resistor coefficients that the kit's `sky130.lib.spice`
+  simulates. The datasheet gives both figures and the bound from the
+  combined library's card coefficient.
 - Full scale reads 76 to 81 nA peak across the corners, above the plan's
   60 nA, so the signal share of integrator A at the 100 Hz setting grows
   to 7 to 8.4 nA at tt. A still keeps 13.8 nA or more of DC margin in every
