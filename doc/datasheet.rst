@@ -263,12 +263,14 @@ simulate them.
 The silicon estimate and its bound at each corner's own temperature are
 given below against the window of ±40% around each setting, with the
 smallest margin to the window from 0 °C to 70 °C. A cutoff outside the
-window is flagged. In the temperature sweep of ``make sweeps`` run on
-2026-12-23, on the model with the block-bench parameters of the extracted
-core, every figure lies inside it. The silicon estimate reads from -31.4% (slow at
-0 °C, 1000 Hz setting) to +31.6% (fast at 70 °C, 1000 Hz setting), so its
-smallest margin is 8.4%. The bound reads -33.0% and +38.7% at the same
-points, and its smallest margin is 1.3%.
+window is flagged. In the temperature sweep (``sweeps/temperature.py``)
+run on 2026-12-23, on the model with the block-bench parameters of the
+extracted macro with its degeneration of 1062 µm, every figure lies inside
+it. The silicon estimate reads from -31.0% (slow at 0 °C, 1000 Hz setting)
+to +32.4% (fast at 70 °C, 1000 Hz setting), so its smallest margin is 7.6%,
+against 7.7% for the worst extracted corner (slow, 1000 Hz setting). The
+bound reads -32.6% and +39.6% at the same points, and its smallest margin
+is 0.4%.
 
 .. literalinclude:: sweeps/corner_cutoff.txt
 
@@ -296,10 +298,14 @@ input DC at the 100 Hz setting must therefore stay between -31 nA and
 Supply ripple of 20 mV reaches the output through junction and overlap
 capacitance, more so above 1 MHz. The rejection from 10 Hz to 10 MHz at
 the 320 Hz setting is given below, relative to full scale. In the
-``make transistor-sweeps`` run of 2026-12-23 it stays above
+``make transistor-sweeps`` run of 2026-12-23, made on the extracted core
+with the schematic periphery before the periphery was drawn, it stays above
 49 dB up to 100 kHz and falls below 40 dB from about 1.2 MHz, to 15 dB to
 17 dB at 10 MHz, so the supply must be filtered above 1 MHz where logic
-clocks share it.
+clocks share it. The drawn periphery couples more ripple into the NMOS
+bias line, and the whole extracted macro reads 46.2 dB to 46.7 dB at
+100 kHz over the corners in the ``ripple`` bench (section 4). The sweep
+has not been run again on the macro.
 
 .. literalinclude:: sweeps/ripple_sweep.csv
 

@@ -195,34 +195,38 @@ failed is listed in `signoff/pending`.
 Two commands cover the set-up.
 
     make signoff    # signoff run, whole, on every configuration in signoff/
-    make test       # the Python tests, after the core is drawn and extracted
+    make test       # the Python tests, after the macro is drawn and extracted
 
-`make layout` draws the core into `build/layout`, and `make extract` writes
-its flat extracted netlist, which the tests of the noise twins and of the
-loop bench's wiring read. `make BENCH CORNER=slow` runs one bench at one
-corner through `signoff sim` (benches: tuning, response, dynamic, ripple,
-offset, supply, highpass, loop, startup), and `make model` compiles the
-Verilog-A model. Two runs outside CI are recorded in the documents:
-`make crossings` runs the shortest bench of each block at the crossings of
-the ranges, and `make mismatch` runs the offset and tuning benches with 30
-samples at slow and fast. The long sweeps are outside CI too. `make sweeps`
-runs the `model` bench at the three corners, copies each corner's model
-parameters to `build/sweeps`, and runs the model's sweeps (THD against
-level, the tuning range, the cutoff over temperature with the resistor
-coefficient, the input DC stripped, noise, band edge and response).
-`make transistor-sweeps` runs the ripple rejection to 10 MHz, the output
-compliance, the input DC check and the band edge on transistors. Both
-write their tables to `doc/sweeps`, whose first lines name the generator,
-and `make plots` and `make transistor-plots` draw the datasheet's curves
-from those tables. `.ci/run` installs the Python packages, runs
-`make test`, compiles the model and runs `make signoff`. On 2026-12-23 it
-took 589 s to 701 s on 8 cores in three runs from a fresh clone with an
-empty HOME, with the model bench and both entries of the Rf fault, inside
-the 30 minutes that CI aims at (276 s to 349 s before the model bench).
+`make layout` draws the macro into `build/layout` (every cell as a .mag
+file, `highpass.gds` and `highpass.lef`, and `core.gds` cut out of the
+macro's GDS), and `make extract` writes the flat extracted netlists of the
+macro and of the core, which the tests of the noise twins, of the probed
+nodes and of the loop bench's wiring read. `make antenna` runs Magic's
+antenna check on the macro and on the core and fails on any violation or on
+a check that did not run to its end. `make BENCH CORNER=slow` runs one
+bench at one corner through `signoff sim` (benches: tuning, response,
+dynamic, ripple, offset, supply, highpass, loop, startup), and `make model`
+compiles the Verilog-A model. Two runs outside CI are recorded in the
+documents: `make crossings` runs the shortest bench of each block at the
+crossings of the ranges, and `make mismatch` runs the offset and tuning
+benches with 30 samples at slow and fast. The long sweeps are outside CI
+too. `make sweeps` runs the `model` bench at the three corners, copies each
+corner's model parameters to `build/sweeps`, and runs the model's sweeps
+(THD against level, the tuning range, the cutoff over temperature with the
+resistor coefficients, the input DC stripped, noise, band edge and
+response). `make transistor-sweeps` runs the ripple rejection to 10 MHz,
+the output compliance, the input DC check and the band edge on
+transistors. Both write their tables to `doc/sweeps`, whose first lines
+name the generator, and `make plots` and `make transistor-plots` draw the
+datasheet's curves from those tables. `.ci/run` installs the Python
+packages, runs `make test`, compiles the model, runs `make antenna` and
+runs `make signoff`. CI_TIME_SENTENCE
 
 The configurations are `signoff/highpass.toml` (kind models, every row of
-the specification on the whole filter) and `signoff/core.toml` (kind
-analog, the drawn core alone with its DRC, LVS and unity-gain row).
+the specification on the whole extracted macro), `signoff/highpass_ip.toml`
+(kind analog, the macro alone with its DRC, LVS, LEF and one row) and
+`signoff/core.toml` (kind analog, the drawn core alone with its DRC, LVS and
+unity-gain row).
 
 ## 5. Documents
 
