@@ -328,10 +328,16 @@ temperature range, which this release does not build yet.
        re-centred when the extracted corners and that estimate keep
        unequal margin.
      - ``tuning``; the temperature sweep; the datasheet
-     - met: the worst extracted margin (slow, 1000 Hz setting, 672.8 Hz)
-       and the worst silicon margin (fast at 70 °C, 1000 Hz setting,
-       1316 Hz) were 7.3 and 8.4 points of the ±40%, so the degeneration
-       was shortened from 1068 µm to 1062 µm (+0.56% on every cutoff)
+     - met: the worst extracted margin (slow, 1000 Hz setting, 672.8 Hz
+       on the extracted macro) and the worst silicon margin (fast at 70 °C,
+       1000 Hz setting, 1316 Hz) were 7.3 and 8.4 points of the ±40%, so
+       the degeneration was shortened from 1068 µm to 1062 µm (+0.56% on
+       every cutoff). They now read 676.6 Hz and 1324 Hz, 7.7 and 7.6
+       points (``signoff sim`` of ``tuning`` at slow and the temperature
+       sweep on the model with the macro's block-bench parameters). The
+       mismatch runs at slow and fast, repeated after the change, keep
+       every cutoff inside its limits (651.5 Hz and 1208.7 Hz at the
+       1000 Hz setting in the worst samples)
    * - R28
      - CB fails the antenna rule on the core (ratio 1020 against 400 at
        metal5), because inside the core it reaches only gates and plates.
@@ -440,4 +446,6 @@ temperature range, which this release does not build yet.
        (-1.47e-3/K with +2.7e-6/K² about 27 °C on the body), with the card
        value (-2.47e-3/K) as a bound.
      - the temperature sweep; the datasheet
-     - met: see the datasheet's silicon estimate
+     - met: the estimate reads -31.0% to +32.4% and the bound -32.6% to
+       +39.6% at the corners' own temperatures (model with the macro's
+       block-bench parameters, temperature sweep of 2026-12-23)

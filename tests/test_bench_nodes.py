@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from leapfrog.netlist import net_names
+
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 
@@ -38,19 +40,10 @@ def named_nodes():
 
 
 def nets(cell):
-    path = EXTRACTED / f"{cell}.spice"
-    if not path.is_file():
-        raise AssertionError(f"{path} is missing: make extract writes it")
-    found = set()
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".subckt":
-            found.update(fields[2:])
-        elif fields[0][0] in "XxCcRrDdMm":
-            found.update(field for field in fields[1:] if "=" not in field)
-    return found
+    try:
+        return net_names(EXTRACTED / f"{cell}.spice")
+    except ValueError as error:
+        raise AssertionError(str(error)) from None
 
 
 def test_benches_name_inner_nodes():

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from leapfrog.netlist import net_names
+
 ROOT = Path(__file__).resolve().parents[1]
 RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po\s+w=([\d.]+)\s+l=([\d.]+)")
 TWIN = re.compile(r"rxhp\(([\d.]+),\s*([\d.]+)\)")
@@ -62,18 +64,10 @@ def twin_pairs():
 
 
 def extracted_nets():
-    if not EXTRACTED.is_file():
-        raise AssertionError(f"{EXTRACTED} is missing: make extract writes it")
-    nets = set()
-    for line in EXTRACTED.read_text().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".subckt":
-            nets.update(fields[2:])
-        elif fields[0][0] in "XxCcRr":
-            nets.update(field for field in fields[1:] if "=" not in field)
-    return nets
+    try:
+        return net_names(EXTRACTED)
+    except ValueError as error:
+        raise AssertionError(str(error)) from None
 
 
 def test_twins_name_extracted_nets():
