@@ -53,8 +53,8 @@ follows the thermal voltage, and to first order the cutoff does not.
 
 The pins of the top-level cell ``highpass`` are listed below. The pin
 voltages are the operating points of the ``tuning`` bench at every corner
-and setting in the whole sign-off run of 2026-12-23 (extracted core,
-schematic bias tree and mirrors).
+and setting in the whole sign-off run of CI on 2026-12-23 (extracted
+macro).
 
 .. list-table::
    :header-rows: 1
@@ -165,10 +165,11 @@ cutoff, which rises with temperature (section 6).
 
 .. include:: results.rst
 
-The mismatch rows were also run at slow and fast by ``make mismatch`` on
-2026-12-23 (extracted core, schematic bias tree and mirrors). In every
-sample the three cutoffs and the DC margin met their rows, and the offset
-sigma read 2.45% at slow and 2.33% at fast.
+The mismatch rows were also run at slow and fast with 30 samples, as
+``make mismatch`` runs them, on 2026-12-23 (extracted macro with the
+degeneration of 1062 µm). In every sample the three cutoffs and the DC
+margin met their rows, and the offset sigma read 2.12% at slow and 2.04% at
+fast.
 
 5. Typical performance curves
 -----------------------------

@@ -24,7 +24,7 @@ MISSING = "not measured"
 NOT_HELD = "not held here"
 UNITS = {"uA": "µA", "deg": "°"}
 
-FILTER = "extracted core, schematic bias tree and mirrors"
+FILTER = "extracted macro"
 SOURCES = {
     "tuning":     FILTER,
     "response":   FILTER,
@@ -35,7 +35,7 @@ SOURCES = {
     "highpass":   FILTER,
     "startup":    FILTER,
     "loop":       "schematic copies with extracted wiring",
-    "model":      "model against extracted core",
+    "model":      "model against extracted macro",
     "unity_gain": "extracted core",
 }
 

@@ -117,7 +117,7 @@ stability,slow,70.0852,deg,schematic
     rows = table(tmp_path)
 
     assert rows["fc_100"][1:] == ["60 to 140", "88.90", "70.42", "115.8", "Hz",
-                                  "extracted core, schematic bias tree and mirrors"]
+                                  "extracted macro"]
     assert rows["stability"][1:] == ["at least 45", "not measured", "70.09", "not measured",
                                      "°", "schematic copies with extracted wiring"]
     assert rows["unity_gain_a"][1:] == ["272 to 633", "397.3", "not measured", "not measured",
