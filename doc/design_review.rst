@@ -437,7 +437,8 @@ temperature range, which this release does not build yet.
      - minor
      - The whole sign-off is timed on the drawn macro and recorded.
      - the CI time
-     - stated in the README
+     - met: 731 s on 8 cores from a fresh clone with an empty HOME
+       (2026-12-23, commit 7002e93), against the 30-minute aim
    * - R46
      - Every silicon estimate used the combined library's card coefficient
        of res_xhigh_po (-2.5e-3/K), which ngspice never applies.

@@ -77,7 +77,8 @@ that `make layout` writes.
 ## 2. Results
 
 The figures below come from the whole `signoff run` of each configuration
-in the CI run of 2026-12-23 from a fresh clone (`.ci/run`, commit c08f29b).
+in the CI runs of 2026-12-23 from a fresh clone (`.ci/run`, commits c08f29b
+and 7002e93, which gave the same values).
 Every figure of the filter is from the extracted macro, except the phase
 margin, which comes from schematic copies of the integrator halves and the
 `va` buffer with the core's extracted wiring capacitance added, and the
@@ -236,7 +237,11 @@ transistors. Both write their tables to `doc/sweeps`, whose first lines
 name the generator, and `make plots` and `make transistor-plots` draw the
 datasheet's curves from those tables. `.ci/run` installs the Python
 packages, runs `make test`, compiles the model, runs `make antenna` and
-runs `make signoff`. CI_TIME_SENTENCE
+runs `make signoff`. On 2026-12-23 it took 731 s on 8 cores from a fresh
+clone with an empty HOME (commit 7002e93), with the whole macro extracted,
+its own configuration and the three faults that redraw the layout, inside
+the 30 minutes that CI aims at (589 s to 701 s with the extracted core
+alone).
 
 The configurations are `signoff/highpass.toml` (kind models, every row of
 the specification on the whole extracted macro), `signoff/highpass_ip.toml`
