@@ -2,10 +2,8 @@
 # antenna.tcl    Magic's antenna check on the drawn cells
 # ----------------------------------------------------------------------------
 
-# Run by Magic in a folder that holds the .mag files. The cells come from
-# ANTENNA_CELLS. Each check is framed by its own begin and end lines, so
-# that the log reader can tell a clean check from one that never ran.
-
+# Each check is framed by its own begin and end lines, so that the log
+# reader can tell a clean check from one that never ran.
 foreach cell $::env(ANTENNA_CELLS) {
     puts "antenna: $cell begin"
     load $cell

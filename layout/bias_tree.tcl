@@ -2,6 +2,10 @@
 # bias_tree.tcl    gate lines of the unit sources, ports on the bottom edge
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
 # One level of rows, a row a gate line, beside the three resistors and the
 # bypass capacitors. The lower capacitors route to a short channel between
 # the two capacitor rows, everything else to the channel above the rows,

@@ -2,10 +2,9 @@
 # draw.tcl    grid, contacts, wires and generators for every block
 # ----------------------------------------------------------------------------
 
-# Every coordinate is in microns in the cell being edited. Shapes snap to
-# the 5 nm grid of the kit.
-
 namespace eval draw {
+
+    # microns in the cell being edited, on the kit's 5 nm grid
     variable grid 0.005
 
     # via pads, cut and the metal on each side of it, one rule set

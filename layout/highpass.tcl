@@ -2,9 +2,6 @@
 # highpass.tcl    filter macro, ring, pins and every block
 # ----------------------------------------------------------------------------
 
-# Run by Magic in the build folder. Writes every cell as a .mag file,
-# highpass.gds and the macro's LEF there, then quits.
-
 set layout_here [file dirname [info script]]
 source [file join $layout_here draw.tcl]
 foreach block {core input_mirror output_mirror bias_tree} {

@@ -2,6 +2,10 @@
 # input_mirror.tcl    cascoded input mirror, ports on the bottom edge
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
 # Two levels of rows, each with its channel above it. The lower level holds
 # the bias resistors, the bias units and the mirror, the upper one the
 # cascodes and the antenna tie-downs. The trunks stand in a spine on the

@@ -2,6 +2,10 @@
 # output_mirror.tcl    output mirror layout, ports on the bottom edge
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
 # Every unit stands in its own column, its snake over its PMOS over its
 # cascode, and the sinks stand under columns 1 to 7, so that each copy's
 # cascode drain runs straight down to its sink's. The gate lines (s, pcl,
