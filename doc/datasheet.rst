@@ -331,6 +331,7 @@ card. The core of a deck at one corner reads as follows.
     filter model at tt
     .include build/sweeps/parameters_tt.spice
     .param hp_tc1 = 0
+    .param hp_tc2 = 0
     .include model/highpass_model.spice
 
     nfilter  vdd  vss  iin  iout  iref  itune  highpass_model
@@ -400,9 +401,7 @@ which the sweep fixture uses for its matched tuning resistor and its
 corner. ``hp_tc1`` and ``hp_tc2`` must be 0 when the model is compared
 with ngspice, which drops the coefficients on the transistor side too.
 The silicon estimate of section 6 uses -1.47e-3/K and +2.7e-6/K², and its
-bound -2.47e-3/K alone. ``tc2`` is an instance parameter of the model, so
-it is given on the instance line (``tc2={hp_tc2}``) and the card needs no
-value for it. The model's agreement with the transistors is the row
+bound -2.47e-3/K alone. The model's agreement with the transistors is the row
 ``model_agreement`` of section 4.
 
 The model does not cover the following.

@@ -26,9 +26,6 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     parameter real tune_quad     = 0.0;                        // second-order term of ln n (1/V^2)
     parameter real rf            = 1.04e6    from (0:inf);     // tuning resistor Rf (ohm)
     parameter real tc1           = 0.0;                        // resistor temperature coefficient (1/K)
-    // An instance parameter, so that the sweep fixture sets it on its own
-    // line and the card, which the model bench shares, needs no value.
-    (* type="instance" *)
     parameter real tc2           = 0.0;                        // second-order resistor coefficient (1/K^2)
     parameter real tnom          = 300.15    from (0:inf);     // reference temperature of rhalf and rf (K)
     parameter real i_sat         = 80e-9     from (0:inf);     // integrator output limit at n = 1 (A)

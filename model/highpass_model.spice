@@ -3,15 +3,17 @@
 * ----------------------------------------------------------------------------
 
 * The hp_* parameters come from the block testbenches of the model bench at
-* one corner (model_parameters.spice in its run folder). hp_tc1 is set by
-* the deck itself: 0 where the model is compared with ngspice, which drops
-* the resistor coefficient, and the kit's -2.5e-3/K for a silicon estimate.
+* one corner (model_parameters.spice in its run folder). hp_tc1 and hp_tc2
+* are set by the deck itself: 0 where the model is compared with ngspice,
+* which drops the resistor coefficient, and the coefficients that the kit's
+* sky130.lib.spice simulates, or the card value as a bound, for a silicon
+* estimate.
 
 .model highpass_model highpass
 + cap_a={hp_cap_a}            cap_b={hp_cap_b}
 + rhalf={hp_rhalf}            kf_a={hp_kf_a}            kf_b={hp_kf_b}
 + ns={hp_ns}                  tune_quad={hp_tune_quad}  rf={hp_rf}
-+ tc1={hp_tc1}
++ tc1={hp_tc1}                tc2={hp_tc2}
 + i_sat={hp_i_sat}            clip_order={hp_clip_order}
 + gain_in={hp_gain_in}
 + mirror_out={hp_mirror_out}  mirror_ca={hp_mirror_ca}  mirror_cb={hp_mirror_cb}

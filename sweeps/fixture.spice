@@ -24,4 +24,4 @@ vpm      pm       0      0
 ftune    0        itune  vpm  1
 
 * filter under test
-nfilter  vdd 0 iin iout iref itune  highpass_model  tc2={hp_tc2}
+nfilter  vdd 0 iin iout iref itune  highpass_model

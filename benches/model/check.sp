@@ -11,6 +11,7 @@ model bench, Verilog-A model at the three settings
 .include ../settings.spice
 .include model_parameters.spice
 .param hp_tc1 = 0
+.param hp_tc2 = 0
 .include ../../model/highpass_model.spice
 
 vsup     vsupply  0       {vdd}
