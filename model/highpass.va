@@ -98,8 +98,9 @@ module highpass(vdd, vss, iin, iout, iref, itune);
         I(cb, vss) <+ ddt(cap_b * V(cb, vss)) + g_cb * V(cb, vss);
         I(cb, vss) <+ mirror_cb * y;
 
-        // output copy and its noise
-        I(iout, vss) <+ mirror_out * y;
+        // Output copy. A positive S current leaves iout into the 0.9 V node,
+        // as the transistors' PMOS copy sources it.
+        I(iout, vss) <+ -mirror_out * y;
         I(iout, vss) <+ white_noise(noise_white * noise_white, "white");
         I(iout, vss) <+ flicker_noise(noise_flicker * noise_flicker, 1.0, "flicker");
 

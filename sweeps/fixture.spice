@@ -13,9 +13,9 @@ iref     0        iref   dc 100n                      ; reference current of the
 rinpad   iin      0      1g                           ; source resistance
 cinpad   iin      0      1.5p                         ; source and pad
 
-* output into the fixed node, i(vprobe) flows into iout
+* output into the fixed node, i(vprobe) flows out of iout as in the benches
 vout     out      0      0.9                          ; output node of the specification
-vprobe   out      iout   0
+vprobe   iout     out    0
 
 * tuning current, a PTAT voltage across a resistor matched to Rf
 bptat    ptat     0      v = {vtune} * (temper + 273.15) / 300.15
