@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES := tuning response dynamic loop startup supply highpass
 CROSSINGS := fast_hot_low slow_cold_high ss_low_rc ff_high_rc
 
-.PHONY: all signoff test model layout layout-png extract antenna crossings mismatch sweep-parameters results $(BENCHES)
+.PHONY: all signoff test model model-cards layout layout-png extract antenna crossings mismatch sweep-parameters results $(BENCHES)
 
 all: test
 
@@ -26,8 +26,8 @@ signoff: layout model
 	done; \
 	exit $$status
 
-# the tests read the extracted core's nets and wiring
-test: extract
+# the tests read the extracted core's nets and wiring, and run the model
+test: extract model
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 model: build/model/highpass.osdi
@@ -111,6 +111,15 @@ sweep-parameters: layout model
 		cp $(MODEL_RUNS)/$$corner/model_parameters.spice build/sweeps/parameters_$$corner.spice && \
 		cp $(MODEL_RUNS)/$$corner/filter_noise.txt build/sweeps/noise_transistors_$$corner.txt || exit 1; \
 	done
+
+# parameter cards of the model at tt, slow and fast, written by the model
+# bench and committed in model/cards; the model's defaults follow the tt card
+model-cards: layout model
+	@mkdir -p build
+	signoff sim $(CONFIG) model --samples 0 > build/model-cards.log 2>&1 || \
+		{ tail -n 20 build/model-cards.log; exit 1; }
+	$(PYTHON) -m leapfrog.cards $(MODEL_RUNS)
+	$(MAKE) model
 
 include sweeps/model.mk
 include sweeps/transistors.mk

@@ -15,20 +15,24 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from leapfrog.bench import check_operating_point, load, report
+from leapfrog.cards import card_text, read_card
 from leapfrog.measure import cutoff_hz, integrated_noise, upper_edge_hz
-from leapfrog.model import (diode_bias, fit_noise, fit_tuning, level_at_distortion,
-                            limit_order, output_limit, ratio, worst_error_pct)
+from leapfrog.model import (card_drift_pct, complex_at, diode_bias, fit_noise, fit_tuning,
+                            junction_law, level_at_distortion, limit_order, output_limit, ratio,
+                            signed_error_pct, supply_gate, worst_error_pct)
 from leapfrog.ngspice import NgspiceError, run_deck
 from leapfrog.operating_point import read_ascii_raw
 
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "highpass.osdi"
+CARDS = ROOT / "model" / "cards"
 SETTINGS = (100, 320, 1000)
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 NGSPICE_SECONDS = 1200
 SHIFT = 30e-9
 PAD_CAPACITANCE = 1.5e-12
+PAD_RESISTANCE = 1e9
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -46,6 +50,8 @@ NETLIST = Path(environment("SIGNOFF_NETLIST"))
 VDD = float(environment("SIGNOFF_VDD"))
 TEMPERATURE = float(environment("SIGNOFF_TEMP"))
 CORNER = environment("SIGNOFF_CORNER")
+OUTPUT_LEVEL = float(environment("SIGNOFF_VOUT"))
+REFERENCE = float(environment("SIGNOFF_IREF"))
 
 
 # ----------------------------------------------------------------------------
@@ -94,7 +100,21 @@ def at_one_frequency(name, *vectors):
 # Whole filter on transistors
 # ----------------------------------------------------------------------------
 
-simulate("filter")
+log = simulate("filter")
+supply_points, junction_points, reference_points, off_points = [], [], [], []
+for line in log.splitlines():
+    fields = line.split()
+    if len(fields) == 3 and fields[0] == "supply":
+        supply_points.append((float(fields[1]), float(fields[2])))
+    if len(fields) == 3 and fields[0] == "junction":
+        junction_points.append((float(fields[1]), float(fields[2])))
+    if len(fields) == 3 and fields[0] == "reference":
+        reference_points.append((float(fields[1]), float(fields[2])))
+    if len(fields) == 2 and fields[0] == "off":
+        off_points.append(float(fields[1]))
+if (len(supply_points) < 8 or len(junction_points) != 2 or len(reference_points) != 1
+        or len(off_points) != 1):
+    raise SystemExit("filter: supply, junction, reference or off-state lines missing from the log")
 
 cutoff = {}
 for setting in SETTINGS:
@@ -113,6 +133,21 @@ idle = t >= t[-1] / 2
 idd = -float(np.mean(supply[idle]))
 
 levels = read_ascii_raw(RUN / "op_320.raw")
+
+# pins and supply: the gate of the supply, the output junction into vdd,
+# the reference diode and the off state
+v_half, v_knee = supply_gate(*zip(*supply_points))
+i_junction, v_junction = junction_law([OUTPUT_LEVEL - supply for supply, _ in junction_points],
+                                      [current for _, current in junction_points])
+v_ref = levels["v(iref)"]
+reference_low, pin_low = reference_points[0]
+ref_slope = (v_ref - pin_low) / math.log(REFERENCE / reference_low)
+if not ref_slope > 0:
+    raise SystemExit(f"reference pin does not rise with its current ({pin_low:g} V at "
+                     f"{reference_low:g} A, {v_ref:g} V at {REFERENCE:g} A)")
+idd_off = off_points[0]
+if not idd_off >= 0:
+    raise SystemExit(f"supply current with no reference is {idd_off:g} A")
 (RUN / "levels.spice").write_text(
     "* levels of the filter at the 320 Hz setting, written by model.py\n"
     f".param level_s  = {levels['v(xdut.s)']:.6f}\n"
@@ -214,20 +249,43 @@ parameters = {
     "ns": ns, "tune_quad": tune_quad, "rf": rf, "rbench": rbench, "i_sat": i_sat, "clip_order": clip_order,
     "gain_in": gain_in, "mirror_out": mirror_out, "mirror_ca": mirror_ca, "mirror_cb": mirror_cb,
     "f_upper": f_upper, "in_bias": in_bias, "in_slope": in_slope, "c_in": c_in, "v_in": v_in,
-    "noise_white": noise_white, "noise_flicker": noise_flicker, "idd": idd,
+    "noise_white": noise_white, "noise_flicker": noise_flicker,
+    "idd": idd, "idd_off": idd_off, "v_half": v_half, "v_knee": v_knee,
+    "i_junction": i_junction, "v_junction": v_junction,
+    "i_ref": REFERENCE - v_ref / PAD_RESISTANCE, "v_ref": v_ref, "ref_slope": ref_slope,
     "temp": TEMPERATURE, "vdd": VDD,
 }
-lines = [f"* model parameters at {CORNER}, written by benches/model.py from its block testbenches"]
-lines += [f".param hp_{name:<14} = {value:.6e}" for name, value in parameters.items()]
-(RUN / "model_parameters.spice").write_text("\n".join(lines) + "\n")
+(RUN / "model_parameters.spice").write_text(card_text(CORNER, parameters))
 
 if not OSDI.is_file():
     raise SystemExit(f"{OSDI} is missing; make model builds it")
 simulate("check", osdi=True)
 model_cutoff = {}
+gain_error = {}
 for setting in SETTINGS:
     f, h = load(f"check_{setting}.txt", "i(vprobe)")
     model_cutoff[setting] = cutoff_hz(f, h)
+
+    # signed gain at ten times the transistors' cutoff, read straight from
+    # both sweeps with no sign or level turned round
+    f_transistors, h_transistors = load(f"filter_{setting}.txt", "i(vprobe)")
+    target = 10 * cutoff[setting]
+    gain_error[setting] = signed_error_pct(complex_at(f, h, target),
+                                           complex_at(f_transistors, h_transistors, target))
+
+# The card is the parameters with the model's own cutoffs beside them. A
+# card that differs from the committed one means a design change without
+# new cards; a missing committed card reads as a drift far past any bound.
+card = dict(parameters)
+card.update({f"fc_{setting}": model_cutoff[setting] for setting in SETTINGS})
+(RUN / "model_parameters.spice").write_text(card_text(CORNER, card))
+committed_path = CARDS / f"highpass_{CORNER}.spice"
+if committed_path.is_file():
+    drift, drift_name = card_drift_pct(card, read_card(committed_path))
+    print(f"card drift: largest at hp_{drift_name}", file=sys.stderr)
+else:
+    print(f"card drift: {committed_path} is missing", file=sys.stderr)
+    drift = 1000.0
 
 
 # ----------------------------------------------------------------------------
@@ -238,6 +296,10 @@ for setting in SETTINGS:
     report(f"fc_{setting}_hz", cutoff[setting])
     report(f"model_fc_{setting}_hz", model_cutoff[setting])
 report("fc_error_pct", worst_error_pct(model_cutoff, cutoff))
+for setting in SETTINGS:
+    report(f"gain_error_{setting}_pct", gain_error[setting])
+report("gain_error_pct", max(gain_error.values()))
+report("card_drift_pct", min(drift, 1000.0))
 
 report("kf_a", parameters["kf_a"])
 report("kf_b", parameters["kf_b"])
@@ -265,3 +327,9 @@ report("noise_white_fa", noise_white * 1e15)
 report("noise_flicker_pa", noise_flicker * 1e12)
 report("noise_pa", noise_filter * 1e12)
 report("idd_ua", idd * 1e6)
+report("idd_off_na", idd_off * 1e9)
+report("v_half_v", v_half)
+report("v_knee_mv", v_knee * 1e3)
+report("v_junction_mv", v_junction * 1e3)
+report("v_ref_v", v_ref)
+report("ref_slope_mv", ref_slope * 1e3)

@@ -179,3 +179,93 @@ def fit_noise(f, density, f_low, f_high):
     if solution[0] <= 0:
         raise ValueError("no white noise in the fit")
     return float(math.sqrt(solution[0])), float(math.sqrt(solution[1]))
+
+
+def supply_gate(supplies, gains):
+    """Supply at which the gain halves, and the width of a logistic gate
+    1 / (1 + exp((v_half - v) / knee)) through it and the 90% point.
+
+    supplies fall from the top, where the gain is taken as whole; the
+    first crossings below 90% and 50% of it are used, and what lies below
+    the 50% crossing is ignored.
+    """
+    supplies = _finite("supplies", supplies)
+    gains = _finite("gains", gains)
+    if supplies.size != gains.size or supplies.size < 3:
+        raise ValueError("supply sweep needs three or more matching points")
+    if np.any(np.diff(supplies) >= 0):
+        raise ValueError("supplies must fall from the first point")
+    if not gains[0] > 0:
+        raise ValueError("no gain at the top of the supply sweep")
+    share = gains / gains[0]
+
+    def crossing(level):
+        for k in range(1, share.size):
+            if share[k] < level:
+                position = (share[k - 1] - level) / (share[k - 1] - share[k])
+                return supplies[k - 1] + position * (supplies[k] - supplies[k - 1])
+        raise ValueError(f"the gain does not fall below {level:g} of its top value")
+
+    v_ninety, v_half = crossing(0.9), crossing(0.5)
+    if not v_ninety > v_half:
+        raise ValueError("the 90% point does not lie above the half-gain point")
+    return float(v_half), float((v_ninety - v_half) / math.log(9.0))
+
+
+def junction_law(forward, currents):
+    """Saturation current and slope of a diode, i = i0 exp(v / slope), from
+    two forward voltages and their currents."""
+    forward = _finite("forward", forward)
+    currents = _finite("currents", currents)
+    if forward.size != 2 or currents.size != 2 or forward[0] == forward[1]:
+        raise ValueError("junction law needs two distinct forward voltages")
+    if np.any(currents <= 0):
+        raise ValueError(f"junction currents must be positive, not {currents}")
+    slope = (forward[1] - forward[0]) / math.log(currents[1] / currents[0])
+    if not slope > 0:
+        raise ValueError("junction current does not grow with its forward voltage")
+    return float(currents[0] / math.exp(forward[0] / slope)), float(slope)
+
+
+def complex_at(f, h, f_target):
+    """Complex response at f_target, real and imaginary parts interpolated
+    against log frequency."""
+    f = _finite("frequency", f)
+    h = np.asarray(h, dtype=complex)
+    if h.shape != f.shape or not np.all(np.isfinite(h)):
+        raise ValueError("response must be finite and match the frequencies")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("frequencies must be positive and rise")
+    if not f[0] <= f_target <= f[-1]:
+        raise ValueError(f"{f_target:g} Hz outside the sweep {f[0]:g} to {f[-1]:g} Hz")
+    x = math.log(f_target)
+    return complex(np.interp(x, np.log(f), h.real), np.interp(x, np.log(f), h.imag))
+
+
+def signed_error_pct(model, reference):
+    """|model - reference| / |reference| in percent, complex values, so that
+    a response of the opposite sign reads 200%."""
+    if reference == 0 or not all(math.isfinite(abs(v)) for v in (model, reference)):
+        raise ValueError("signed error needs finite values and a non-zero reference")
+    return abs(model - reference) / abs(reference) * 100.0
+
+
+def card_drift_pct(measured, committed):
+    """Largest relative difference in percent between two parameter cards,
+    and the name where it lies. Both must hold the same names; a committed
+    zero must be measured as zero."""
+    if not committed or set(measured) != set(committed):
+        extra = sorted(set(measured) ^ set(committed))
+        raise ValueError("cards differ in their names: " + ", ".join(extra))
+    worst, where = 0.0, None
+    for name in sorted(committed):
+        new, old = measured[name], committed[name]
+        if not math.isfinite(new) or not math.isfinite(old):
+            raise ValueError(f"{name}: not finite")
+        if old == 0:
+            drift = 0.0 if new == 0 else math.inf
+        else:
+            drift = abs(new / old - 1.0) * 100.0
+        if where is None or drift > worst:
+            worst, where = drift, name
+    return worst, where

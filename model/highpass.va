@@ -15,39 +15,46 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     // Parameters, from the block testbenches at one corner
     // ------------------------------------------------------------------------
 
-    parameter real cap_a         = 80e-12    from (0:inf);     // capacitor CA (F)
-    parameter real cap_b         = 80e-12    from (0:inf);     // capacitor CB (F)
-    parameter real rhalf         = 3.95e6    from (0:inf);     // degeneration half (ohm)
-    parameter real kf_a          = 0.81      from (0:inf);     // integrator A gain times rhalf at n = 1
-    parameter real kf_b          = 0.81      from (0:inf);     // integrator B gain times rhalf at n = 1
+    parameter real cap_a         = 8.503371e-11  from (0:inf); // capacitor CA (F)
+    parameter real cap_b         = 8.496602e-11  from (0:inf); // capacitor CB (F)
+    parameter real rhalf         = 3.916515e+06  from (0:inf); // degeneration half (ohm)
+    parameter real kf_a          = 8.425451e-01  from (0:inf); // integrator A gain times rhalf at n = 1
+    parameter real kf_b          = 8.443631e-01  from (0:inf); // integrator B gain times rhalf at n = 1
     parameter real g_ca          = 1e-12     from [0:inf);     // leak on CA (S)
     parameter real g_cb          = 1e-12     from [0:inf);     // leak on CB (S)
-    parameter real ns            = 1.4       from (0:inf);     // slope factor of the steering pairs at n = 1
-    parameter real tune_quad     = 0.0;                        // second-order term of ln n (1/V^2)
-    parameter real rf            = 1.04e6    from (0:inf);     // tuning resistor Rf (ohm)
+    parameter real ns            = 1.612524e+00  from (0:inf); // slope factor of the steering pairs at n = 1
+    parameter real tune_quad     = 1.080292e+01;               // second-order term of ln n (1/V^2)
+    parameter real rf            = 1.340225e+06  from (0:inf); // tuning resistor Rf (ohm)
     parameter real tc1           = 0.0;                        // resistor temperature coefficient (1/K)
     parameter real tc2           = 0.0;                        // second-order resistor coefficient (1/K^2)
     parameter real tnom          = 300.15    from (0:inf);     // reference temperature of rhalf and rf (K)
-    parameter real i_sat         = 80e-9     from (0:inf);     // integrator output limit at n = 1 (A)
-    parameter real clip_order    = 3.0       from (1:inf);     // sharpness of the limit, sets the swing at 1% THD
-    parameter real gain_in       = 1.0;                        // input mirror, iin to S
-    parameter real mirror_out    = 1.0;                        // output copy, S to iout
-    parameter real mirror_ca     = 1.0;                        // CA copy
-    parameter real mirror_cb     = 0.5;                        // CB copy
-    parameter real f_upper       = 50e3      from (0:inf);     // pole of the S node and mirrors at rest (Hz)
-    parameter real noise_white   = 0.0       from [0:inf);     // output white noise (A/sqrt(Hz))
-    parameter real noise_flicker = 0.0       from [0:inf);     // output flicker noise at 1 Hz (A/sqrt(Hz))
-    parameter real idd           = 0.0       from [0:inf);     // supply current (A)
-    parameter real v_in          = 0.54;                       // input pin voltage at rest (V)
-    parameter real in_bias       = 100e-9    from (0:inf);     // standing current of the input diode (A)
-    parameter real in_slope      = 0.036     from (0:inf);     // input diode slope, n UT (V)
-    parameter real c_in          = 1e-12     from [0:inf);     // input pin capacitance (F)
-    parameter real v_ref         = 0.9;                        // reference pin voltage (V)
-    parameter real r_ref         = 360e3     from (0:inf);     // reference pin resistance (ohm)
+    parameter real i_sat         = 8.322094e-08  from (0:inf); // integrator output limit at n = 1 (A)
+    parameter real clip_order    = 4.679987e+00  from (1:inf); // sharpness of the limit, sets the swing at 1% THD
+    parameter real gain_in       = 9.999765e-01;               // input mirror, iin to S
+    parameter real mirror_out    = 9.969231e-01;               // output copy, S to iout
+    parameter real mirror_ca     = 9.967792e-01;               // CA copy
+    parameter real mirror_cb     = 4.983885e-01;               // CB copy
+    parameter real f_upper       = 5.012954e+04  from (0:inf); // pole of the S node and mirrors at rest (Hz)
+    parameter real noise_white   = 6.335482e-13  from [0:inf); // output white noise (A/sqrt(Hz))
+    parameter real noise_flicker = 1.799471e-11  from [0:inf); // output flicker noise at 1 Hz (A/sqrt(Hz))
+    parameter real idd           = 1.830979e-06  from [0:inf); // supply current at 100 nA reference (A)
+    parameter real idd_off       = 1.290240e-10  from [0:inf); // supply current with no reference (A)
+    parameter real v_half        = 9.451734e-01  from (0:inf); // supply at which the passband gain halves (V)
+    parameter real v_knee        = 8.474048e-02  from (0:inf); // width of the supply gate (V)
+    parameter real i_junction    = 1.034859e-11  from (0:inf); // output junction to vdd at zero bias (A)
+    parameter real v_junction    = 5.490533e-02  from (0:inf); // output junction slope (V)
+    parameter real v_in          = 5.385630e-01;               // input pin voltage at rest (V)
+    parameter real in_bias       = 1.096510e-07  from (0:inf); // standing current of the input diode (A)
+    parameter real in_slope      = 5.151377e-02  from (0:inf); // input diode slope, n UT (V)
+    parameter real c_in          = 1.368799e-12  from [0:inf); // input pin capacitance (F)
+    parameter real i_ref         = 1.000000e-07  from (0:inf); // reference current of the parameters (A)
+    parameter real v_ref         = 5.780350e-01;               // reference pin voltage at i_ref (V)
+    parameter real ref_slope     = 5.042935e-02  from (0:inf); // reference diode slope (V)
+    parameter real bias_floor    = 0.02      from (0:inf);     // bias share below which the signal paths close
     parameter real v_a           = 0.5;                        // steering gate line va (V)
     parameter real r_a           = 1e3       from (0:inf);     // output resistance of the va buffer (ohm)
 
-    real dt, rhalf_t, rf_t, vab, n, u_a, u_b, x, a, b, y;
+    real dt, rhalf_t, rf_t, vab, n, i_bias, bias, gate, on, limit, u_a, u_b, x, a, b, y;
 
     analog begin
 
@@ -65,27 +72,36 @@ module highpass(vdd, vss, iin, iout, iref, itune);
         vab = -V(itune, va);
         n   = exp(vab / (ns * $vt) + tune_quad * vab * vab);
 
-        // input and reference pins
-        I(iref, vss) <+ (V(iref, vss) - v_ref) / r_ref;
+        // Reference pin, the diode of the bias tree. Every standing current
+        // scales with the current it takes, and the signal paths close
+        // when that current or the supply is gone.
+        i_bias = i_ref * (limexp((V(iref, vss) - v_ref) / ref_slope) - exp(-v_ref / ref_slope));
+        I(iref, vss) <+ i_bias;
+        bias = i_bias / i_ref;
+        gate = 1.0 / (1.0 + limexp((v_half - V(vdd, vss)) / v_knee));
+        on   = gate * bias * sqrt(1.0 + bias_floor * bias_floor)
+               / sqrt(bias * bias + bias_floor * bias_floor);
+        limit = i_sat * gate * bias + 1e-15;
 
         // The input diode's log law and its capacitance distort a large
-        // tone, so the signal x is the diode current, not the pin current.
-        x = in_bias * (limexp((V(iin, vss) - v_in) / in_slope) - 1.0);
+        // tone, so the signal x is the diode current less the standing
+        // current of its bias source.
+        x = in_bias * (limexp((V(iin, vss) - v_in) / in_slope) - gate * bias);
         I(iin, vss) <+ x + ddt(c_in * V(iin, vss));
 
         // Each integrator gives g v until its resistor current reaches the
         // follower current, then i_sat / n. The limit u / (1 + |u|^p)^(1/p)
         // is drawn with the order p that puts 1% THD at the measured swing.
-        u_a = kf_a * V(ca, vss) / (rhalf_t * i_sat);
-        u_b = kf_b * V(cb, vss) / (rhalf_t * i_sat);
+        u_a = kf_a * V(ca, vss) / (rhalf_t * limit);
+        u_b = kf_b * V(cb, vss) / (rhalf_t * limit);
         // |u|^p is taken as (u^2 + 1e-24)^(p/2), whose derivative is
         // defined at u = 0, where the operating-point search starts.
-        a = i_sat / n * u_a / pow(1.0 + pow(u_a * u_a + 1e-24, clip_order / 2.0), 1.0 / clip_order);
-        b = i_sat / n * u_b / pow(1.0 + pow(u_b * u_b + 1e-24, clip_order / 2.0), 1.0 / clip_order);
+        a = on * limit / n * u_a / pow(1.0 + pow(u_a * u_a + 1e-24, clip_order / 2.0), 1.0 / clip_order);
+        b = on * limit / n * u_b / pow(1.0 + pow(u_b * u_b + 1e-24, clip_order / 2.0), 1.0 / clip_order);
 
         // summing node S, one pole; V(s) is the S current in amperes
         I(s, vss) <+ V(s, vss) + ddt(V(s, vss) / (`M_TWO_PI * f_upper));
-        I(s, vss) <+ -(gain_in * x + a);
+        I(s, vss) <+ -(on * gain_in * x + a);
         y = V(s, vss);
 
         // Integrator capacitors, C dVa/dt = b - mca y and C dVb/dt = -mcb y.
@@ -94,18 +110,24 @@ module highpass(vdd, vss, iin, iout, iref, itune);
         // but the filter's stopband falls at 40 dB a decade down to 5 Hz,
         // so that conductance is not applied.
         I(ca, vss) <+ ddt(cap_a * V(ca, vss)) + g_ca * V(ca, vss);
-        I(ca, vss) <+ mirror_ca * y - b;
+        I(ca, vss) <+ on * mirror_ca * y - b;
         I(cb, vss) <+ ddt(cap_b * V(cb, vss)) + g_cb * V(cb, vss);
-        I(cb, vss) <+ mirror_cb * y;
+        I(cb, vss) <+ on * mirror_cb * y;
 
         // Output copy. A positive S current leaves iout into the 0.9 V node,
         // as the transistors' PMOS copy sources it.
-        I(iout, vss) <+ -mirror_out * y;
-        I(iout, vss) <+ white_noise(noise_white * noise_white, "white");
-        I(iout, vss) <+ flicker_noise(noise_flicker * noise_flicker, 1.0, "flicker");
+        I(iout, vss) <+ -on * mirror_out * y;
+        I(iout, vss) <+ white_noise(noise_white * noise_white * on, "white");
+        I(iout, vss) <+ flicker_noise(noise_flicker * noise_flicker * on, 1.0, "flicker");
+
+        // With vdd below the output node, the output PMOS drain junctions
+        // conduct from iout into vdd. The law is fitted to forward currents,
+        // so its reverse side is faded out.
+        I(iout, vdd) <+ i_junction * (limexp(V(iout, vdd) / v_junction) - 1.0)
+                        / (1.0 + limexp(-V(iout, vdd) / v_junction));
 
         // supply
-        I(vdd, vss) <+ idd;
+        I(vdd, vss) <+ gate * (idd_off + (idd - idd_off) * bias);
 
     end
 

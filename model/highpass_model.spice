@@ -20,4 +20,7 @@
 + f_upper={hp_f_upper}
 + v_in={hp_v_in}              in_bias={hp_in_bias}      in_slope={hp_in_slope}     c_in={hp_c_in}
 + noise_white={hp_noise_white}  noise_flicker={hp_noise_flicker}
-+ idd={hp_idd}
++ idd={hp_idd}                idd_off={hp_idd_off}
++ v_half={hp_v_half}          v_knee={hp_v_knee}
++ i_junction={hp_i_junction}  v_junction={hp_v_junction}
++ i_ref={hp_i_ref}            v_ref={hp_v_ref}          ref_slope={hp_ref_slope}

@@ -3,87 +3,36 @@
 # ----------------------------------------------------------------------------
 
 import math
-import re
-from pathlib import Path
 
 import numpy as np
+
+from leapfrog.cards import read_card
 
 
 # names that the model card and the sweep decks read
 PARAMETER_NAMES = (
     "cap_a", "cap_b", "rhalf", "kf_a", "kf_b", "ns", "tune_quad", "rf", "rbench",
     "i_sat", "clip_order", "gain_in", "mirror_out", "mirror_ca", "mirror_cb", "f_upper",
-    "v_in", "in_bias", "in_slope", "c_in", "noise_white", "noise_flicker", "idd", "temp", "vdd",
+    "v_in", "in_bias", "in_slope", "c_in", "noise_white", "noise_flicker", "idd", "idd_off",
+    "v_half", "v_knee", "i_junction", "v_junction", "i_ref", "v_ref", "ref_slope", "temp", "vdd",
 )
-
-SUFFIXES = {
-    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
-    "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-}
-
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)$")
-PARAMETER = re.compile(r"^\.param\s+hp_(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
-
 
 # ----------------------------------------------------------------------------
 # Parameter files
 # ----------------------------------------------------------------------------
 
-def parse_number(text):
-    """Value of a SPICE number such as 85e-12, 85p or 1.04meg.
-
-    A unit after the scale letter (85pF) is accepted as SPICE does, any
-    other text is refused.
-    """
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise ValueError(f"'{text}' is not a number")
-    value = float(match.group(1))
-    letters = match.group(2).lower()
-    if letters:
-        for suffix in sorted(SUFFIXES, key=len, reverse=True):
-            if letters.startswith(suffix):
-                return value * SUFFIXES[suffix]
-        raise ValueError(f"'{text}' has an unknown scale '{letters}'")
-    return value
-
-
 def read_parameters(path):
     """The hp_* values of a parameter file by name, without the prefix.
 
-    Every line must be blank, a comment or `.param hp_NAME = value`, every
-    name of PARAMETER_NAMES must be given exactly once, and every value
-    must be finite.
+    The file must be a model card (leapfrog.cards.read_card) that gives
+    every name of PARAMETER_NAMES.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        match = PARAMETER.match(text)
-        if not match:
-            raise ValueError(f"{path}:{number}: not a .param hp_* line: '{text}'")
-        name = match.group(1).lower()
-        if name in values:
-            raise ValueError(f"{path}:{number}: hp_{name} given twice")
-        try:
-            values[name] = parse_number(match.group(2))
-        except ValueError as error:
-            raise ValueError(f"{path}:{number}: {error}") from None
-        if not math.isfinite(values[name]):
-            raise ValueError(f"{path}:{number}: hp_{name} is not finite")
+    values = read_card(path)
     missing = [name for name in PARAMETER_NAMES if name not in values]
     if missing:
         raise ValueError(f"{path}: missing " + ", ".join("hp_" + name for name in missing))
     return values
 
-
-# ----------------------------------------------------------------------------
-# Responses
-# ----------------------------------------------------------------------------
 
 def log_resample(f, y, targets):
     """Positive values y(f) at the target frequencies, interpolated in log-log.

@@ -26,18 +26,6 @@ def write_parameters(path, skip=(), extra=()):
 # Parameter files
 # ----------------------------------------------------------------------------
 
-def test_spice_numbers():
-    assert analysis.parse_number("85p") == pytest.approx(85e-12)
-    assert analysis.parse_number("85pF") == pytest.approx(85e-12)
-    assert analysis.parse_number("1.04meg") == pytest.approx(1.04e6)
-    assert analysis.parse_number("1.04M") == pytest.approx(1.04e-3)
-    assert analysis.parse_number("-2.5e-3") == pytest.approx(-2.5e-3)
-    assert analysis.parse_number(".5u") == pytest.approx(0.5e-6)
-    for text in ("", "abc", "1.2.3", "{hp_rf}", "1x", "1e"):
-        with pytest.raises(ValueError):
-            analysis.parse_number(text)
-
-
 def test_parameters_read(tmp_path):
     path = write_parameters(tmp_path / "p.spice")
     values = analysis.read_parameters(path)
@@ -312,7 +300,9 @@ DEFAULT_CORNER = {
     "ns": 1.4, "tune_quad": 0.0, "rf": 1.04e6, "rbench": 1.04e6, "i_sat": 80e-9,
     "clip_order": 3.0, "gain_in": 1.0, "mirror_out": 1.0, "mirror_ca": 1.0, "mirror_cb": 0.5,
     "f_upper": 50e3, "v_in": 0.54, "in_bias": 100e-9, "in_slope": 0.036, "c_in": 1e-12,
-    "noise_white": 0.0, "noise_flicker": 0.0, "idd": 0.0, "temp": 27.0, "vdd": 1.8,
+    "noise_white": 0.0, "noise_flicker": 0.0, "idd": 0.0, "idd_off": 0.0, "v_half": 1.0,
+    "v_knee": 0.05, "i_junction": 1e-12, "v_junction": 0.055, "i_ref": 99.4e-9, "v_ref": 0.58,
+    "ref_slope": 0.05, "temp": 27.0, "vdd": 1.8,
 }
 
 

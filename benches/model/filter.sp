@@ -11,6 +11,8 @@ xdut     vdd  0  iin  iout  iref  itune  highpass
 .include ../noise_twins.spice
 
 vsup   vsupply  0     {vdd}
+.csparam supply_nominal    = {vdd}
+.csparam reference_nominal = {iref}
 isig   0        iin   dc 0  ac 1
 hnoise nout     0     vprobe  1
 
@@ -59,5 +61,42 @@ noise v(nout) isig dec 20 20 20k
 * the spectrum plot comes just before the integrated one
 setplot previous
 wrdata filter_noise.txt onoise_spectrum
+
+* Pins and supply, at the 320 Hz setting. The supply steps down until the
+* passband gain has fallen well below one half; lower, the filter is
+* powered backwards from the output node through its junctions.
+foreach supply 1.6 1.5 1.4 1.3 1.25 1.2 1.15 1.1 1.05 1.0 0.95 0.9 0.85 0.8
+  alter vsup dc = $supply
+  op
+  ac lin 1 4k 4k
+  let supply_gain = mag(i(vprobe))
+  echo "supply $supply $&supply_gain"
+end
+
+* output junction into vdd with the output node at its level
+foreach supply 0.3 0
+  alter vsup dc = $supply
+  op
+  let junction = -i(vprobe)
+  echo "junction $supply $&junction"
+end
+alter vsup dc = $&supply_nominal
+
+* reference pin at 80% of its current
+let reference_low = 0.8 * reference_nominal
+set reference_low = "$&reference_low"
+alter iref dc = $reference_low
+op
+let reference_pin = v(iref)
+echo "reference $reference_low $&reference_pin"
+
+* off state, supply up with no reference and no tuning current
+alter iref dc = 0
+alter vunit dc = 0
+op
+set filetype=ascii
+write op_off.raw
+let off_current = -i(vsup)
+echo "off $&off_current"
 .endc
 .end
