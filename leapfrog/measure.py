@@ -10,6 +10,10 @@ from scipy.interpolate import CubicSpline
 HALF_POWER = 1.0 / math.sqrt(2.0)
 MIN_POINTS_PER_PERIOD = 256
 
+# top end of a high-pass sweep that must no longer rise
+TOP_SPAN = 10 ** 0.2          # a fifth of a decade below the last point
+TOP_RISE_DB = 0.01            # largest rise over that span
+
 
 # ----------------------------------------------------------------------------
 # Input checks
@@ -192,6 +196,16 @@ def level_at_thd(levels, thd_values, target=0.01):
 # Frequency response
 # ----------------------------------------------------------------------------
 
+def top_rise_db(f, gain):
+    """Rise of the gain in dB over the top fifth of a decade of a sweep."""
+    if f[-1] / TOP_SPAN < f[0]:
+        raise ValueError(f"sweep {f[0]:g} to {f[-1]:g} Hz spans less than a fifth of a decade")
+    if np.any(gain == 0):
+        raise ValueError("zero gain in the sweep")
+    below = _log_interp(f[-1] / TOP_SPAN, f, db(gain))
+    return float(db(gain[-1]) - below)
+
+
 def cutoff_hz(f, h):
     """Half-power (-3.01 dB) frequency of a high-pass response.
 
@@ -200,6 +214,11 @@ def cutoff_hz(f, h):
     The sweep is searched downwards from the frequency of that largest gain,
     so the highest crossing below it is returned, interpolated in dB against
     log frequency.
+
+    A sweep whose gain still rises by more than TOP_RISE_DB over its top
+    fifth of a decade stops before the passband and is refused. A
+    second-order Butterworth response passes from about seven times its
+    cutoff, where its reference reads 0.002 dB low.
     """
     f, h = _frequency(f, h)
     gain = np.abs(h)
@@ -207,6 +226,10 @@ def cutoff_hz(f, h):
     passband = gain[peak]
     if passband == 0:
         raise ValueError("zero gain over the whole sweep")
+    rise = top_rise_db(f, gain)
+    if rise > TOP_RISE_DB:
+        raise ValueError(f"the gain still rises by {rise:.3g} dB over the top fifth of a decade "
+                         f"to {f[-1]:g} Hz, so the passband is not reached")
     relative = db(gain / passband)
     level = db(HALF_POWER)
 

@@ -157,6 +157,40 @@ def test_cutoff_rejects_missing_crossing():
         measure.cutoff_hz(FREQUENCY[::-1], highpass_first(FREQUENCY, 1e3))
 
 
+# the slow corner's 320 Hz setting, swept as the tuning bench sweeps it
+SLOW_320_HZ = 220.8
+
+
+def bench_sweep(stop):
+    return np.logspace(math.log10(5.0), math.log10(stop), int(round(40 * math.log10(stop / 5.0))) + 1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cutoff_of_the_whole_sweep(sign):
+    f = bench_sweep(50e3)
+    h = sign * 1.006 * highpass_butterworth(f, SLOW_320_HZ)
+    assert measure.cutoff_hz(f, h) == pytest.approx(SLOW_320_HZ, rel=1e-3)
+
+
+@pytest.mark.parametrize("stop", [300.0, 500.0, 1000.0])
+def test_cutoff_refuses_a_sweep_cut_short(stop):
+    f = bench_sweep(stop)
+    with pytest.raises(ValueError, match="still rises"):
+        measure.cutoff_hz(f, highpass_butterworth(f, SLOW_320_HZ))
+
+
+def test_cutoff_rise_threshold():
+    # a ramp of the gain over the top fifth of a decade alone
+    f = np.logspace(1, 5, 161)
+    flat = highpass_butterworth(f, 100.0)
+    ramp = np.clip(5 * np.log10(f / 1e5) + 1, 0, None)
+    assert measure.cutoff_hz(f, flat * 10 ** (0.005 * ramp / 20)) == pytest.approx(100.0, rel=1e-3)
+    with pytest.raises(ValueError, match="still rises"):
+        measure.cutoff_hz(f, flat * 10 ** (0.02 * ramp / 20))
+    with pytest.raises(ValueError, match="fifth of a decade"):
+        measure.cutoff_hz(f[-5:], flat[-5:])
+
+
 def test_gain_db_at_known_points():
     h = highpass_first(FREQUENCY, 1e3)
     assert measure.gain_db_at(FREQUENCY, h, 1e3) == pytest.approx(-10 * math.log10(2), abs=0.01)
