@@ -5,5 +5,6 @@
 .include ../cells/highpass.spice
 .include settings.spice
 .include pins.spice
+.include matched_resistor.spice
 
 xdut     vdd  0  iin  iout  iref  itune  highpass

@@ -27,6 +27,7 @@ xbias   vdd  0  nb  nc  pb  pc  pbd  pcl  bias_tree
 
 * tuning current and the itune pin's load, as around the filter
 .include tuning_source.spice
+.include matched_resistor.spice
 
 xtune   vdd  0  va  itune  ref  pb  pc  nb  tuning
 

@@ -1,6 +1,10 @@
 * ----------------------------------------------------------------------------
-* pins.spice    sources, pads, load and tuning at the filter's pins
+* pins.spice    pads, sources, load and tuning current at the filter's pins
 * ----------------------------------------------------------------------------
+
+* The benches and the model sweeps include this file alike. The including
+* deck drives vsupply, places the matched resistor of the tuning source
+* from ptat to pm, and gives the parameters vtune, iref and vout.
 
 * supply source impedance
 rsup     vsupply  vdd    1

@@ -24,6 +24,7 @@ unity-gain frequency of integrator A in the drawn core
 
 vsup     vsupply  0       {vdd}
 .include pins.spice
+.include matched_resistor.spice
 
 * ----------------------------------------------------------------------------
 * Filter around the core

@@ -16,6 +16,7 @@ model bench, Verilog-A model at the three settings
 
 vsup     vsupply  0       {vdd}
 .include ../pins.spice
+.include ../matched_resistor.spice
 isig     0        iin     dc 0  ac 1
 
 nfilter  vdd  0  iin  iout  iref  itune  highpass_model

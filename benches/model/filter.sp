@@ -7,6 +7,7 @@ model bench, whole filter on transistors
 * fixture's own include of the schematic top level is left out here.
 .include ../settings.spice
 .include ../pins.spice
+.include ../matched_resistor.spice
 xdut     vdd  0  iin  iout  iref  itune  highpass
 .include ../noise_twins.spice
 

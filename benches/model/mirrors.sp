@@ -13,6 +13,7 @@ model bench, input and output mirrors of the drawn filter
 * fixture's own include of the schematic top level is left out here.
 .include ../settings.spice
 .include ../pins.spice
+.include ../matched_resistor.spice
 xdut     vdd  0  iin  iout  iref  itune  highpass
 .include levels.spice
 
