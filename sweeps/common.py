@@ -19,21 +19,62 @@ BUILD = ROOT / "build" / "sweeps"
 TABLES = ROOT / "doc" / "sweeps"
 OSDI = ROOT / "build" / "model" / "highpass.osdi"
 CARD = ROOT / "model" / "highpass_model.spice"
+CARDS = ROOT / "model" / "cards"
+TRANSISTOR_NOISE = BUILD / "transistor_noise"
 
 CORNERS = ("tt", "slow", "fast")
 SETTINGS = {100: -0.0469, 320: 0.0005, 1000: 0.0488}    # PTAT voltage at 300.15 K (V)
-RUN_DEFAULT = "block-bench parameters"
+RUN_DEFAULT = "parameter cards"
 TIMEOUT = 900
+JOBS = 3
 
-# res_xhigh_po coefficients about 27 C
-TC1_NONE      = 0.0
-TC1_SIMULATED = -1.47e-3                                 # body, sky130.lib.spice (1/K)
-TC2_SIMULATED = 2.7e-6                                   # body, sky130.lib.spice (1/K^2)
-TC1_CARD      = -2.47e-3                                 # combined library card at 2 kohm/sq (1/K)
+# res_xhigh_po of 0.35 um in the kit's combined library: body and head
+# equations, and the coefficients of each about 27 C
+WIDTH_UM        = 0.35
+SHEET_OHMS      = 2000.0
+BODY_TC1        = -1.47e-3                               # body, sky130.lib.spice (1/K)
+BODY_TC2        = 2.7e-6                                 # body, sky130.lib.spice (1/K^2)
+HEAD_TC1        = -4.3e-4                                # each head (1/K)
+HEAD_TC2        = -1.3e-5                                # each head (1/K^2)
+DEGENERATION_UM = 1062                                   # both halves of one integrator
+RF_UM           = 182                                    # Rf and the matched resistor
+TC1_CARD        = -2.47e-3                               # combined library card at 2 kohm/sq (1/K)
+TC1_NONE        = 0.0
 
 # MIM excess of the extraction, metal4 over metal3 counted beside every unit
 MIM_UNITS     = 44                                       # units of CA and of CB
 MIM_EXCESS    = 79e-15                                   # F a unit
+
+
+def _crowded_width(width):
+    return width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
+
+
+def body_ohms(length, width=WIDTH_UM):
+    """Body of one res_xhigh_po at the nominal sheet value."""
+    return SHEET_OHMS * (length - 0.0592) / _crowded_width(width)
+
+
+def head_ohms(width=WIDTH_UM):
+    """One of the two heads of a res_xhigh_po."""
+    return 188.2 / (_crowded_width(width) + 1.41)
+
+
+def effective_coefficients(length, width=WIDTH_UM):
+    """tc1 and tc2 of body and both heads in series, each weighted by its
+    share of the resistance, which is exact for two quadratic laws about
+    the same temperature."""
+    body, heads = body_ohms(length, width), 2 * head_ohms(width)
+    total = body + heads
+    return ((body * BODY_TC1 + heads * HEAD_TC1) / total,
+            (body * BODY_TC2 + heads * HEAD_TC2) / total)
+
+
+# The model carries one pair for the degeneration, Rf and the matched
+# resistor. Rf and the matched resistor are equal, so their coefficients
+# cancel in the tuning, and the degeneration's pair sets the cutoff.
+TC1_SIMULATED, TC2_SIMULATED = effective_coefficients(DEGENERATION_UM)
+RF_TC1, RF_TC2 = effective_coefficients(RF_UM)
 
 
 class SweepError(Exception):
@@ -44,13 +85,22 @@ class SweepError(Exception):
 # Command line and headers
 # ----------------------------------------------------------------------------
 
-def arguments(description):
+def arguments(description, transistor_noise=False):
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--parameters", type=Path, default=BUILD,
-                        help="folder of parameters_<corner>.spice")
+    parser.add_argument("--parameters", type=Path, default=CARDS,
+                        help="folder of the parameter cards highpass_<corner>.spice")
     parser.add_argument("--run", default=RUN_DEFAULT,
                         help="name of the parameter set in the tables and plots")
-    return parser.parse_args()
+    parser.add_argument("--jobs", type=int, choices=(1, 2, 3), default=3,
+                        help="corners simulated at once, one ngspice process each")
+    if transistor_noise:
+        parser.add_argument("--transistor-noise", type=Path, default=TRANSISTOR_NOISE,
+                            help="folder of filter_noise_<corner>.txt from the model bench")
+    options = parser.parse_args()
+    options.parameters = options.parameters.resolve()
+    global JOBS
+    JOBS = options.jobs
+    return options
 
 
 def generator_line(script, run, scope="each corner"):
@@ -65,9 +115,13 @@ def run_line(run, corners=CORNERS):
 # Corners
 # ----------------------------------------------------------------------------
 
+def card_path(folder, corner):
+    return Path(folder).resolve() / f"highpass_{corner}.spice"
+
+
 def corner_parameters(folder, corner):
-    """Path and values of one corner's parameter file."""
-    path = Path(folder).resolve() / f"parameters_{corner}.spice"
+    """Path and values of one corner's parameter card."""
+    path = card_path(folder, corner)
     try:
         return path, read_parameters(path)
     except ValueError as error:
@@ -75,12 +129,12 @@ def corner_parameters(folder, corner):
 
 
 def each_corner(work, corners=CORNERS):
-    """Results of work(corner) for every corner, at most three at a time.
+    """Results of work(corner) for every corner, JOBS corners at a time.
 
     work runs the points of one corner one after another, so that no more
-    than three ngspice processes run at once.
+    than JOBS ngspice processes run at once.
     """
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         return dict(zip(corners, pool.map(work, corners)))
 
 
@@ -123,18 +177,23 @@ def sweep_folder(name):
 def run_point(deck, folder, parameters, tc1, temperature, values, output, names, tc2=0.0):
     """Run one deck in its own folder and read the wrdata file it writes.
 
-    The folder receives run.spice (the corner's parameters, hp_tc1, hp_tc2,
-    the model card, the temperature and the point's values) and a link to
-    the compiled model. Any error line in the log, a non-zero exit or an
-    unreadable output fails the point.
+    The folder receives a copy of the corner's parameters, run.spice (the
+    parameters, hp_tc1, hp_tc2, the model card, the temperature and the
+    point's values) and a link to the compiled model. Any error line in the
+    log, a non-zero exit or an unreadable output fails the point.
+
+    ngspice looks for a relative include in the folder of every file that
+    it has read before the including file's own, so the parameters are
+    copied in rather than read from a folder that may hold other decks.
     """
     if not OSDI.is_file():
         raise SweepError(f"{OSDI.relative_to(ROOT)} missing, run make model")
     folder = Path(folder)
     folder.mkdir(parents=True)
+    shutil.copyfile(parameters, folder / "parameters.spice")
     lines = [
         f"* run.spice    {folder.relative_to(BUILD)}",
-        f".include {Path(parameters).resolve()}",
+        ".include parameters.spice",
         f".param hp_tc1 = {tc1:g}",
         f".param hp_tc2 = {tc2:g}",
         f".include {CARD}",

@@ -40,8 +40,8 @@ def corner_run(corner, options, folder):
 
 def transistor_run(corner, options):
     """The same from the whole filter's .noise that the model bench ran at
-    this corner, copied beside the parameters, or the reason."""
-    path = options.parameters / f"noise_transistors_{corner}.txt"
+    this corner, copied by make transistor-noise, or the reason."""
+    path = options.transistor_noise / f"filter_noise_{corner}.txt"
     try:
         data = read_wrdata(path, ["onoise_spectrum"])
         f = next(iter(data.values()))
@@ -55,7 +55,7 @@ def transistor_run(corner, options):
 # Sweep
 # ----------------------------------------------------------------------------
 
-options = common.arguments("output noise at the 320 Hz setting")
+options = common.arguments("output noise at the 320 Hz setting", transistor_noise=True)
 folder = common.sweep_folder("noise")
 results = common.each_corner(lambda corner: corner_run(corner, options, folder))
 for corner in common.CORNERS:
@@ -86,7 +86,8 @@ write_table(
     [f"Output noise current density (pA/sqrt(Hz)) at the {SETTING} Hz setting from .noise,",
      "hp_tc1 = 0 at each corner's own temperature. The last row is the rms over the band,",
      "integrated on the analysis' own points. The _transistors columns are the whole",
-     "filter on transistors (extracted core), from the model bench's own .noise at that corner."],
+     "filter on transistors (extracted macro), from the model bench's own .noise at that",
+     "corner (make transistor-noise)."],
     [("f_hz", ".5g")] + [(f"{corner}_pa_rthz", ".4g") for corner in COLUMNS],
     rows)
 common.finish(failures)

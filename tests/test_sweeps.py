@@ -79,6 +79,49 @@ def test_screened_parameters_refused(tmp_path):
         common.screened_parameters(path, analysis.read_parameters(path), tmp_path / "screened")
 
 
+def test_cards_by_corner(tmp_path):
+    write_parameters(tmp_path / "highpass_slow.spice")
+    path, values = common.corner_parameters(tmp_path, "slow")
+    assert path == tmp_path / "highpass_slow.spice"
+    assert values["cap_a"] == 1.5
+    with pytest.raises(common.SweepError, match="no such file"):
+        common.corner_parameters(tmp_path, "fast")
+    write_parameters(tmp_path / "parameters_tt.spice")
+    with pytest.raises(common.SweepError, match="no such file"):
+        common.corner_parameters(tmp_path, "tt")
+
+
+# ----------------------------------------------------------------------------
+# Resistor coefficients
+# ----------------------------------------------------------------------------
+
+def test_kit_resistance_of_body_and_heads():
+    # 0.35 um by 100 um reads 737.4 kohm in the sign-off's models at tt
+    assert common.head_ohms() == pytest.approx(111.95, rel=1e-3)
+    assert common.body_ohms(100) + 2 * common.head_ohms() == pytest.approx(737.4e3, rel=5e-4)
+    assert common.body_ohms(182) == pytest.approx(1.342e6, rel=1e-3)
+
+
+def test_effective_coefficients_give_the_series_resistance():
+    length = 182
+    body, heads = common.body_ohms(length), 2 * common.head_ohms()
+    tc1, tc2 = common.effective_coefficients(length)
+    for dt in (-27.0, 43.0):
+        series = (body * (1 + common.BODY_TC1 * dt + common.BODY_TC2 * dt**2)
+                  + heads * (1 + common.HEAD_TC1 * dt + common.HEAD_TC2 * dt**2))
+        assert (body + heads) * (1 + tc1 * dt + tc2 * dt**2) == pytest.approx(series, rel=1e-12)
+    assert common.BODY_TC1 < tc1 < common.HEAD_TC1
+    assert common.HEAD_TC2 < tc2 < common.BODY_TC2
+    short = common.effective_coefficients(1.0)
+    assert short[0] - common.BODY_TC1 > 100 * (tc1 - common.BODY_TC1)
+
+
+def test_silicon_pair_is_the_degeneration():
+    assert (common.TC1_SIMULATED, common.TC2_SIMULATED) == common.effective_coefficients(1062)
+    assert common.TC1_SIMULATED == pytest.approx(-1.46997e-3, rel=1e-5)
+    assert common.TC2_SIMULATED == pytest.approx(2.69955e-6, rel=1e-5)
+
+
 # ----------------------------------------------------------------------------
 # Responses
 # ----------------------------------------------------------------------------
@@ -337,6 +380,13 @@ def test_model_applies_tc2(tmp_path, monkeypatch):
             f, h = common.response(tmp_path / "build" / f"tc2_{tc2:g}_{temperature}", parameters,
                                    0.0, temperature, common.SETTINGS[320], tc2)
             cutoff[tc2, temperature] = cutoff_hz(f, h)
-    assert cutoff[0.0, 70] == pytest.approx(cutoff[0.0, 27], rel=1e-3)
+    # the benches' probe: a positive input leaves iout positive in the passband
+    f, h = common.response(tmp_path / "build" / "sign", parameters, 0.0, 27, common.SETTINGS[320])
+    passband = h[np.argmin(np.abs(f - 3e3))]
+    assert passband.real == pytest.approx(1.0, abs=0.05)
+
+    # The itune pad takes about 0.5 nA of the tuning current, which is not
+    # PTAT and drops across Rf as Rf moves, so it adds 0.2% to 0.3% here.
+    assert cutoff[0.0, 70] == pytest.approx(cutoff[0.0, 27], rel=3e-3)
     assert cutoff[1e-4, 27] == pytest.approx(cutoff[0.0, 27], rel=1e-9)
-    assert cutoff[1e-4, 70] / cutoff[1e-4, 27] == pytest.approx(1 / (1 + 1e-4 * 43**2), rel=2e-3)
+    assert cutoff[1e-4, 70] / cutoff[0.0, 70] == pytest.approx(1 / (1 + 1e-4 * 43**2), rel=4e-3)
