@@ -1,5 +1,5 @@
-* band edge bench, response up to 10 MHz at the 320 Hz setting
-.include fixture.spice
+* band edge bench on transistors, response up to 10 MHz at the 320 Hz setting
+.include ../benches/fixture.spice
 
 vsup   vsupply  0    {vdd}
 isig   0        iin  dc 0  ac 1

@@ -1,5 +1,5 @@
 * compliance bench, idle output and passband gain against the output voltage
-.include fixture.spice
+.include ../benches/fixture.spice
 
 vsup   vsupply  0     {vdd}
 isig   0        iin   dc 0  ac 1

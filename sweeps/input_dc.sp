@@ -1,5 +1,5 @@
 * input dc bench, input DC staircase stripped at the 100 Hz setting
-.include fixture.spice
+.include ../benches/fixture.spice
 
 vsup   vsupply  0     {vdd}
 

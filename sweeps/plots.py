@@ -171,10 +171,38 @@ def response():
 
 
 # ----------------------------------------------------------------------------
+# Supply ripple on transistors
+# ----------------------------------------------------------------------------
+
+RIPPLE_FLOOR_DB = 40.0
+
+
+def ripple_sweep():
+    run, rows = load("ripple_sweep.txt")
+    points = [row for row in rows if "interpolated" not in row["note"]]
+    # the run line lists every corner's conditions, too long for a title
+    source = run.split(", corners ")[0]
+    fig, axes = figure("Supply ripple rejection, 20 mV on vdd, 320 Hz setting",
+                       f"{source}, make transistor-sweeps")
+    for corner in CORNERS:
+        curve = [row for row in points if row["corner"] == corner]
+        if not curve:
+            missing.append(f"ripple_sweep.txt: no points of {corner}")
+            continue
+        axes.semilogx(column(curve, "frequency_hz"), column(curve, "rejection_db"),
+                      "o-", markersize=3, color=COLOURS[corner], label=corner)
+    axes.axhline(RIPPLE_FLOOR_DB, color="grey", linestyle="--", linewidth=1, label="40 dB")
+    axes.set_xlabel("ripple frequency (Hz)")
+    axes.set_ylabel("full scale over output ripple (dB)")
+    axes.legend(fontsize=8)
+    save(fig, "ripple_sweep.png")
+
+
+# ----------------------------------------------------------------------------
 # Every plot
 # ----------------------------------------------------------------------------
 
-for draw in (thd_level, tuning_range, temperature, noise_spectrum, response):
+for draw in (thd_level, tuning_range, temperature, noise_spectrum, response, ripple_sweep):
     try:
         draw()
     except (ValueError, KeyError) as error:

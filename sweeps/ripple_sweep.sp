@@ -1,5 +1,5 @@
 * ripple sweep bench, 20 mV supply ripple from 10 Hz to 10 MHz, input idle
-.include fixture.spice
+.include ../benches/fixture.spice
 
 vsup   vsupply  0     dc {vdd}  ac 0.02
 

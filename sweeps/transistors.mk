@@ -2,18 +2,17 @@
 # transistors.mk    transistor sweeps at the sign-off corners
 # ----------------------------------------------------------------------------
 
-PYTHON             ?= python3
-TRANSISTOR_CONFIG  := benches/sweeps.toml
+TRANSISTOR_CONFIG  := sweeps/transistors.toml
 TRANSISTOR_CORNERS := tt slow fast
 TRANSISTOR_RUNS    := build/transistor-sweeps
-TRANSISTOR_LANES   := input_dc compliance ripple_sweep,band_edge
+TRANSISTOR_LANES   := input_dc compliance ripple_sweep,band_edge_transistors
 
-.PHONY: transistor-sweeps transistor-plots
+.PHONY: transistor-sweeps
 
 # Three lanes run at once, each bench one corner at a time, because a run of
 # a bench clears the folders of its other corners. Each run folder is copied
 # out before the next corner starts.
-transistor-sweeps: layout
+transistor-sweeps: $(DRAWN) $(OSDI) | check-pdk check-signoff check-ngspice check-python3
 	@mkdir -p $(TRANSISTOR_RUNS)
 	@for lane in $(TRANSISTOR_LANES); do \
 		( for bench in $$(echo $$lane | tr , ' '); do \
@@ -31,7 +30,4 @@ transistor-sweeps: layout
 			done; \
 		done ) & \
 	done; wait
-	$(PYTHON) benches/transistor_sweeps.py tables
-
-transistor-plots:
-	$(PYTHON) benches/transistor_sweeps.py plot
+	$(PYTHON) sweeps/transistors.py tables

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# transistor_sweeps.py    tables and plot of the transistor sweeps
+# transistors.py    tables of the transistor sweeps
 # ----------------------------------------------------------------------------
 
-import csv
-import importlib.util
 import math
 import re
 import sys
@@ -17,27 +15,15 @@ sys.path.insert(0, str(ROOT))
 
 from leapfrog.measure import db
 from leapfrog.wrdata import read_wrdata
+from sweeps import band_edge_transistors, compliance, input_dc, ripple_sweep
+from sweeps.table import write_table
 
 CORNERS = ("tt", "slow", "fast")
 RUNS    = ROOT / "build" / "transistor-sweeps"
 TABLES  = ROOT / "doc" / "sweeps"
-PLOT    = ROOT / "doc" / "ripple_sweep.png"
-SOURCE  = "transistors, extracted core with schematic bias tree and mirrors"
+SOURCE  = "transistors of the extracted macro"
 FIGURE  = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-
-
-def bench_module(name):
-    """The post script of one bench, loaded without running it."""
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-ripple_sweep = bench_module("ripple_sweep")
-compliance   = bench_module("compliance")
-input_dc     = bench_module("input_dc")
-band_edge    = bench_module("band_edge")
+GENERATOR = "sweeps/transistors.py (make transistor-sweeps) from the"
 
 
 # ----------------------------------------------------------------------------
@@ -148,9 +134,9 @@ def ripple_rows(run):
             notes.append("lowest")
         if value < ripple_sweep.FLOOR_DB:
             notes.append("below 40 dB")
-        rows.append([run.corner, f"{frequency:.4g}", f"{value:.2f}", ", ".join(notes)])
+        rows.append([run.corner, float(f"{frequency:.4g}"), value, ", ".join(notes)])
     for frequency, direction in floor_crossings(f, rejection, ripple_sweep.FLOOR_DB):
-        rows.append([run.corner, f"{frequency:.4g}", f"{ripple_sweep.FLOOR_DB:.2f}",
+        rows.append([run.corner, float(f"{frequency:.4g}"), ripple_sweep.FLOOR_DB,
                      "falls through 40 dB, interpolated" if direction < 0
                      else "rises through 40 dB, interpolated"])
     return rows
@@ -188,15 +174,14 @@ def compliance_rows(run):
             notes.append("idle moved over 1 nA")
         if abs(gain_point - gain_centre) > compliance.GAIN_TOLERANCE_DB:
             notes.append("gain moved over 0.1 dB")
-        rows.append([run.corner, f"{voltage:.4f}", f"{current * 1e9:.4f}",
-                     f"{gain_point:.4f}", ", ".join(notes)])
+        rows.append([run.corner, voltage, current * 1e9, gain_point, ", ".join(notes)])
     for end, value in (("lower", 0), ("upper", 1)):
         limits = []
         if idle_range[value] == both[value]:
             limits.append("idle output")
         if gain_range[value] == both[value]:
             limits.append("gain")
-        rows.append([run.corner, f"{both[value]:.4f}", "", "",
+        rows.append([run.corner, both[value], None, None,
                      f"{end} end of the range, set by the {' and the '.join(limits)}"])
     return rows
 
@@ -213,16 +198,16 @@ def input_dc_rows(run):
         if judged[0].level * direction < 0:
             raise RunFailed(f"input_dc_{sign}.txt holds stairs of the other sign")
         for stair in judged:
-            rows.append([run.corner, f"{stair.level * 1e9:.1f}", f"{stair.shift * 1e9:.3f}",
-                         f"{stair.tones_db[0]:.2f}", f"{stair.tones_db[1]:.2f}", stair.verdict])
+            rows.append([run.corner, stair.level * 1e9, stair.shift * 1e9,
+                         stair.tones_db[0], stair.tones_db[1], stair.verdict])
         stripped, how = input_dc.reach(judged)
         held, how_held = input_dc.reach(judged, ("held", "tone lost"))
         for name, value, text in (("stripped", stripped, how), ("held", held, how_held)):
             if abs(value * 1e9 - found[f"{name}_{sign}_na"]) > 1e-3:
                 raise RunFailed(f"the post's {name}_{sign}_na differs from its data")
-        rows.append([run.corner, f"{direction * stripped * 1e9:.1f}", "", "", "",
+        rows.append([run.corner, direction * stripped * 1e9, None, None, None,
                      f"largest DC stripped with both tones within 1 dB ({how})"])
-        rows.append([run.corner, f"{direction * held * 1e9:.1f}", "", "", "",
+        rows.append([run.corner, direction * held * 1e9, None, None, None,
                      f"largest DC with the output held, tones aside ({how_held})"])
     return rows
 
@@ -231,40 +216,45 @@ def band_edge_rows(run):
     found = run.figures("passband_db", "edge_khz")
     f, h = run.load("band_edge.txt", "i(vprobe)")
     try:
-        passband_db, edge_hz = band_edge.band_edge(f, h)
+        passband_db, edge_hz = band_edge_transistors.band_edge(f, h)
     except ValueError as error:
         raise RunFailed(str(error)) from None
     if abs(edge_hz * 1e-3 / found["edge_khz"] - 1) > 1e-4:
         raise RunFailed("the post's band edge differs from its data")
-    return [[run.corner, f"{passband_db:.3f}", f"{edge_hz * 1e-3:.2f}", ""]]
+    return [[run.corner, passband_db, edge_hz * 1e-3, ""]]
 
 
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
 
+# bench, table, rows, columns with their formats, notes
 TABLE_SPECS = (
-    ("ripple_sweep", "ripple_sweep.csv", ripple_rows,
-     ["corner", "frequency_hz", "rejection_db", "note"],
-     "20 mV on vsupply through 1 ohm at the 320 Hz setting, input idle; rejection is full scale "
-     "over the output ripple, full scale taken as the 1 kHz level at 1% THD that signoff run "
-     "recorded for the dynamic bench (79.3 nA peak at tt, 80.9 at slow, 75.7 at fast)"),
-    ("compliance", "compliance.csv", compliance_rows,
-     ["corner", "vout_v", "idle_na", "gain_db", "note"],
-     "320 Hz setting, vload swept from 0 V to vdd; gain at 3.2 kHz; range where the idle output "
-     "stays within 1 nA and the gain within 0.1 dB of their values at 0.9 V"),
-    ("input_dc", "input_dc_transistors.csv", input_dc_rows,
-     ["corner", "level_na", "shift_na", "tone_1k_db", "tone_2k_db", "note"],
-     "100 Hz setting, 16 ms DC stairs of 8 nA under 2 nA tones at 1 and 2 kHz; shift is the "
-     "settled output less the idle output, tone gains are against the lead-in"),
-    ("band_edge", "band_edge_transistors.csv", band_edge_rows,
-     ["corner", "passband_db", "edge_khz", "note"],
-     "320 Hz setting, AC to 10 MHz; passband at 3.2 kHz, edge where the gain is 3.01 dB below it"),
+    ("ripple_sweep", "ripple_sweep.txt", ripple_rows,
+     [("corner", "s"), ("frequency_hz", ".4g"), ("rejection_db", ".2f")],
+     ["20 mV on vsupply through 1 ohm at the 320 Hz setting, input idle. The rejection is",
+      "full scale over the output ripple, with full scale taken as the 1 kHz level at 1% THD",
+      "that signoff run recorded for the dynamic bench (79.3 nA peak at tt, 80.9 at slow,",
+      "75.7 at fast)."]),
+    ("compliance", "compliance.txt", compliance_rows,
+     [("corner", "s"), ("vout_v", ".4f"), ("idle_na", ".4f"), ("gain_db", ".4f")],
+     ["320 Hz setting, vload swept from 0 V to vdd, gain at 3.2 kHz. The range is where the",
+      "idle output stays within 1 nA and the gain within 0.1 dB of their values at 0.9 V."]),
+    ("input_dc", "input_dc_transistors.txt", input_dc_rows,
+     [("corner", "s"), ("level_na", ".1f"), ("shift_na", ".3f"), ("tone_1k_db", ".2f"),
+      ("tone_2k_db", ".2f")],
+     ["100 Hz setting, 16 ms DC stairs of 8 nA under 2 nA tones at 1 and 2 kHz. The shift is",
+      "the settled output less the idle output, and the tone gains are against the lead-in."]),
+    ("band_edge_transistors", "band_edge_transistors.txt", band_edge_rows,
+     [("corner", "s"), ("passband_db", ".3f"), ("edge_khz", ".4g")],
+     ["320 Hz setting, AC analysis of iin to iout up to 10 MHz. The passband gain is the",
+      "largest gain of the sweep (dB), and the edge the half-power point above it (kHz),",
+      "as in the model's band_edge.txt."]),
 )
 
 
-def table(bench, name, rows_of, columns, about, runs=RUNS, corners=CORNERS):
-    """Header, column names and rows of one table, and the failed runs."""
+def table(bench, rows_of, columns, runs=RUNS, corners=CORNERS):
+    """Run line and rows of one table, and the failed runs."""
     rows, failed, conditions = [], [], []
     for corner in corners:
         run = Run(runs, bench, corner)
@@ -277,27 +267,24 @@ def table(bench, name, rows_of, columns, about, runs=RUNS, corners=CORNERS):
                 reason = str(error)
         if reason is not None:
             failed.append((corner, reason))
-            rows.append([corner] + [""] * (len(columns) - 2) + [f"failed: {reason}"])
-    header = (f"# {name} from benches/transistor_sweeps.py (make transistor-sweeps), {SOURCE}, "
-              f"corners {', '.join(conditions)}; {about}")
-    return header, columns, rows, failed
+            rows.append([corner] + [None] * (len(columns) - 1) + [f"failed: {reason}"])
+    run_line = f"{SOURCE}, corners {', '.join(conditions)}"
+    return run_line, rows, failed
 
 
-def write_table(path, header, columns, rows):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        handle.write(header + "\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(columns)
-        writer.writerows(rows)
-
-
-def tables(runs=RUNS, out=TABLES):
-    """Every table from the copied run folders; non-zero when a run failed."""
+def tables(runs=RUNS, out=TABLES, benches=None):
+    """The tables of benches, every table by default, from the copied run
+    folders; non-zero when a run failed."""
+    known = [spec[0] for spec in TABLE_SPECS]
+    unknown = sorted(set(benches or []) - set(known))
+    if unknown:
+        raise SystemExit(f"no table of {', '.join(unknown)}; benches: {', '.join(known)}")
     failures = 0
-    for bench, name, rows_of, columns, about in TABLE_SPECS:
-        header, columns, rows, failed = table(bench, name, rows_of, columns, about, runs)
-        write_table(Path(out) / name, header, columns, rows)
+    for bench, name, rows_of, columns, notes in TABLE_SPECS:
+        if benches and bench not in benches:
+            continue
+        run_line, rows, failed = table(bench, rows_of, columns, runs)
+        write_table(Path(out) / name, f"{GENERATOR} {SOURCE}", run_line, notes, columns, rows)
         for corner in CORNERS:
             cpu = Run(runs, bench, corner).cpu_s
             print(f"{bench} {corner}: cpu {cpu:.1f} s" if cpu is not None
@@ -308,66 +295,10 @@ def tables(runs=RUNS, out=TABLES):
     return 1 if failures else 0
 
 
-# ----------------------------------------------------------------------------
-# Plot
-# ----------------------------------------------------------------------------
-
-def read_table(path):
-    """Header line and rows of a table written by write_table."""
-    path = Path(path)
-    if not path.is_file():
-        raise SystemExit(f"{path}: no such table, run make transistor-sweeps first")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("# "):
-        raise SystemExit(f"{path}: no header line")
-    return lines[0], list(csv.DictReader(lines[1:]))
-
-
-def ripple_curves(rows):
-    """Frequency and rejection of each corner's sweep points."""
-    curves = {}
-    for row in rows:
-        note = row.get("note") or ""
-        if note.startswith("failed") or "interpolated" in note:
-            continue
-        try:
-            point = (float(row["frequency_hz"]), float(row["rejection_db"]))
-        except (KeyError, TypeError, ValueError):
-            raise SystemExit(f"ripple table: unreadable row {row}") from None
-        curves.setdefault(row["corner"], []).append(point)
-    if not curves:
-        raise SystemExit("ripple table: no sweep points")
-    return {corner: np.array(points).T for corner, points in curves.items()}
-
-
-def plot(table_path=TABLES / "ripple_sweep.csv", out=PLOT):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    _, rows = read_table(table_path)
-    curves = ripple_curves(rows)
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    for corner, (f, rejection) in curves.items():
-        axes.semilogx(f, rejection, marker="o", markersize=3, label=corner)
-    axes.axhline(ripple_sweep.FLOOR_DB, color="grey", linestyle="--", linewidth=1, label="40 dB")
-    axes.set_xlabel("ripple frequency (Hz)")
-    axes.set_ylabel("full scale over output ripple (dB)")
-    axes.set_title("make transistor-sweeps: ripple_sweep, 20 mV on vdd, 320 Hz setting")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
-    return 0
-
-
 def main(argv):
-    if argv[1:] == ["tables"]:
-        return tables()
-    if argv[1:] == ["plot"]:
-        return plot()
-    raise SystemExit("usage: transistor_sweeps.py tables | plot")
+    if argv[1:2] == ["tables"]:
+        return tables(benches=argv[2:])
+    raise SystemExit("usage: transistors.py tables [BENCH ...]")
 
 
 if __name__ == "__main__":

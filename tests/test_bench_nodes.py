@@ -18,7 +18,8 @@ PREFIXES = {"xdut": "highpass", "xcore": "core"}
 NODE = re.compile(r"\b(xdut|xcore)\.([A-Za-z0-9_.]+)")
 
 SOURCES = sorted([*ROOT.glob("benches/*.sp"), *ROOT.glob("benches/*.spice"),
-                  *ROOT.glob("benches/*.py"), *ROOT.glob("benches/model/*.sp")])
+                  *ROOT.glob("benches/*.py"), *ROOT.glob("benches/model/*.sp"),
+                  *ROOT.glob("sweeps/*.sp"), *ROOT.glob("sweeps/*.py")])
 
 
 def code_lines(path):

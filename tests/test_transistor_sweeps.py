@@ -2,25 +2,16 @@
 # test_transistor_sweeps.py    known answers of the transistor sweep scripts
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
-
-
-_spec = importlib.util.spec_from_file_location("sweep_collector", BENCHES / "transistor_sweeps.py")
-collector = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(collector)
-
-ripple_sweep = collector.ripple_sweep
-compliance = collector.compliance
-input_dc = collector.input_dc
-band_edge = collector.band_edge
+from sweeps import band_edge_transistors as band_edge
+from sweeps import compliance, input_dc, ripple_sweep
+from sweeps import transistors as collector
+from sweeps.table import number, read_table
 
 
 # ----------------------------------------------------------------------------
@@ -193,11 +184,14 @@ def response(f, pole_hz=50e3):
 def test_band_edge_of_two_poles():
     f = np.logspace(1, 7, 241)
     passband_db, edge_hz = band_edge.band_edge(f, response(f))
-    passband = abs(response(np.array([3.2e3]))[0])
-    exact = brentq(lambda x: abs(response(np.array([x]))[0]) - passband / math.sqrt(2), 5e3, 1e6)
-    assert passband_db == pytest.approx(20 * math.log10(passband), abs=1e-3)
+    fine = np.logspace(3, 5, 20001)
+    peak = np.max(np.abs(response(fine)))
+    exact = brentq(lambda x: abs(response(np.array([x]))[0]) - peak / math.sqrt(2), 1e4, 1e6)
+    assert passband_db == pytest.approx(20 * math.log10(peak), abs=1e-3)
     assert edge_hz == pytest.approx(exact, rel=0.005)
     assert exact == pytest.approx(50e3 * math.sqrt(math.sqrt(2) - 1), rel=0.02)
+    assert band_edge.band_edge(f, -response(f, 20e3))[1] == pytest.approx(
+        20e3 * math.sqrt(math.sqrt(2) - 1), rel=0.02)
 
 
 def test_band_edge_beyond_the_sweep_fails():
@@ -231,7 +225,7 @@ def test_status_of_a_run(tmp_path):
 
 
 def write_band_edge_run(runs, corner, post):
-    folder = runs / "band_edge" / corner
+    folder = runs / "band_edge_transistors" / corner
     folder.mkdir(parents=True)
     f = np.logspace(1, 7, 241)
     h = response(f)
@@ -240,7 +234,7 @@ def write_band_edge_run(runs, corner, post):
     (folder / "band_edge.txt").write_text("\n".join(lines) + "\n")
     (folder / "post.log").write_text(post)
     (folder / "run.sp").write_text(f"* run at {corner}, 1.8 V, 27 C\n")
-    (runs / f"band_edge-{corner}.log").write_text(f"band_edge {corner}: ok\nexit 0\n")
+    (runs / f"band_edge_transistors-{corner}.log").write_text(f"band_edge {corner}: ok\nexit 0\n")
 
 
 def test_band_edge_table_records_failures(tmp_path):
@@ -248,23 +242,39 @@ def test_band_edge_table_records_failures(tmp_path):
     _, edge_hz = band_edge.band_edge(f, response(f))
     write_band_edge_run(tmp_path, "tt", f"passband_db = 0.17\nedge_khz = {edge_hz * 1e-3:.6g}\n")
     write_band_edge_run(tmp_path, "slow", "passband_db = 0.17\n")
-    (tmp_path / "band_edge-fast.log").write_text("band_edge fast: ngspice: Error\nexit 1\n")
-    header, columns, rows, failed = collector.table(
-        "band_edge", "band_edge_transistors.csv", collector.band_edge_rows,
-        ["corner", "passband_db", "edge_khz", "note"], "test", runs=tmp_path)
-    assert header.startswith("# band_edge_transistors.csv from benches/transistor_sweeps.py")
-    assert "transistors, extracted core with schematic bias tree and mirrors" in header
-    assert "tt (tt, 1.8 V, 27 C)" in header
-    assert rows[0][0] == "tt" and float(rows[0][2]) == pytest.approx(edge_hz * 1e-3, rel=1e-4)
+    (tmp_path / "band_edge_transistors-fast.log").write_text("band_edge fast: ngspice: Error\nexit 1\n")
+    columns = [("corner", "s"), ("passband_db", ".3f"), ("edge_khz", ".4g")]
+    run, rows, failed = collector.table("band_edge_transistors", collector.band_edge_rows,
+                                        columns, runs=tmp_path)
+    assert run.startswith("transistors of the extracted macro, corners tt (tt, 1.8 V, 27 C)")
+    assert rows[0][0] == "tt" and rows[0][2] == pytest.approx(edge_hz * 1e-3, rel=1e-6)
     assert [corner for corner, _ in failed] == ["slow", "fast"]
     assert "edge_khz" in rows[1][-1] and rows[2][-1].startswith("failed: exit 1")
 
 
-def test_plot_refuses_a_garbled_table(tmp_path):
-    path = tmp_path / "ripple_sweep.csv"
-    path.write_text("# ripple_sweep.csv\ncorner,frequency_hz,rejection_db,note\ntt,1e3,sixty,\n")
-    _, rows = collector.read_table(path)
+def test_tables_in_the_sweeps_format(tmp_path):
+    f = np.logspace(1, 7, 241)
+    _, edge_hz = band_edge.band_edge(f, response(f))
+    for corner in collector.CORNERS:
+        write_band_edge_run(tmp_path, corner, f"passband_db = 0.17\nedge_khz = {edge_hz * 1e-3:.6g}\n")
+    out = tmp_path / "tables"
+    assert collector.tables(runs=tmp_path, out=out) == 1
+    run, columns, rows = read_table(out / "band_edge_transistors.txt")
+    assert (out / "band_edge_transistors.txt").read_text().startswith(
+        "# generated by sweeps/transistors.py (make transistor-sweeps)")
+    assert columns == ["corner", "passband_db", "edge_khz", "note"]
+    assert [row["corner"] for row in rows] == ["tt", "slow", "fast"]
+    assert number(rows[2]["edge_khz"]) == pytest.approx(edge_hz * 1e-3, rel=1e-3)
+    _, _, ripple = read_table(out / "ripple_sweep.txt")
+    assert all(row["note"].startswith("failed: no log") for row in ripple)
+    assert math.isnan(number(ripple[0]["rejection_db"]))
+
+
+def test_tables_of_named_benches_only(tmp_path):
+    for corner in collector.CORNERS:
+        write_band_edge_run(tmp_path, corner, "passband_db = 0.17\nedge_khz = 32.2525\n")
+    out = tmp_path / "tables"
+    assert collector.tables(runs=tmp_path, out=out, benches=["band_edge_transistors"]) == 0
+    assert sorted(path.name for path in out.iterdir()) == ["band_edge_transistors.txt"]
     with pytest.raises(SystemExit):
-        collector.ripple_curves(rows)
-    with pytest.raises(SystemExit):
-        collector.read_table(tmp_path / "absent.csv")
+        collector.tables(runs=tmp_path, out=out, benches=["band_edge"])
