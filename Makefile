@@ -10,31 +10,80 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES := tuning response dynamic loop startup supply highpass
 CROSSINGS := fast_hot_low slow_cold_high ss_low_rc ff_high_rc
 
-.PHONY: all signoff test model layout layout-png extract antenna crossings mismatch sweep-parameters results $(BENCHES)
+# what every bench simulates: the drawn macro and the compiled model
+DRAWN    := build/layout/highpass.gds
+OSDI     := build/model/highpass.osdi
+PACKAGES := build/requirements.stamp
+TOOLS    := ngspice openvaf magic signoff python3
+
+.PHONY: all help signoff test model layout layout-png extract antenna crossings mismatch results \
+	$(BENCHES) check-pdk $(addprefix check-,$(TOOLS))
 
 all: test
 
+help:
+	@echo "make signoff            signoff run on every configuration in signoff/, a verdict line each"
+	@echo "make test               Python tests, after the macro is drawn and extracted"
+	@echo "make layout             draw the macro and the core into build/layout"
+	@echo "make extract            flat extracted netlists of the macro and the core"
+	@echo "make layout-png         picture of the macro in doc/highpass_layout.png"
+	@echo "make model              compile the Verilog-A model into build/model"
+	@echo "make antenna            Magic's antenna check on the macro and the core"
+	@echo "make BENCH              one bench at CORNER (default tt), BENCH one of:"
+	@echo "                        $(BENCHES)"
+	@echo "make crossings          shortest bench of each block at the crossings of the ranges"
+	@echo "make mismatch           offset and tuning benches with 30 samples at slow and fast"
+	@echo "make results            datasheet's results table from the last make signoff"
+	@echo "make sweep-parameters   model bench at the three corners, its parameters and the"
+	@echo "                        transistors' noise copied to build/sweeps"
+	@echo "make sweeps             model sweeps on the cards in SWEEP_CARDS (model/cards), then plots"
+	@echo "make plots              datasheet's curves from the tables in doc/sweeps"
+	@echo "make transistor-sweeps  ripple, compliance, input DC and band edge on transistors"
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+# Each target names the tools that it runs, so that a missing one stops
+# make with a plain message before any tool starts.
+$(addprefix check-,$(TOOLS)): check-%:
+	@command -v $* > /dev/null || { echo "make: $* is not on PATH, and this target runs it" >&2; exit 1; }
+
+check-pdk:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set; set it to the folder that holds sky130A" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "make: PDK_ROOT is $(PDK_ROOT), which holds no sky130A" >&2; exit 1; }
+
+$(PACKAGES): requirements.txt | check-python3
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+# ----------------------------------------------------------------------------
+# CI
+# ----------------------------------------------------------------------------
+
 # every configuration, whole; only SIGNOFF PASS is signed off, OPEN lists pending rows
-signoff: layout model
+signoff: layout model $(PACKAGES) | check-pdk check-signoff check-ngspice
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
 		log=build/signoff-$$(basename $$config .toml).log; \
 		signoff run $$config > $$log 2>&1; \
-		cat $$log; \
-		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
+		verdict=$$(tail -n 1 $$log); \
+		echo "$$config: $${verdict:-no verdict} (log in $$log)"; \
+		echo "$$verdict" | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; \
 	exit $$status
 
 # the tests read the extracted core's nets and wiring
-test: extract
+test: extract $(PACKAGES)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-model: build/model/highpass.osdi
+model: $(OSDI)
 
 # drawn macro and core, .mag files, highpass.gds, core.gds and highpass.lef
 # in build/layout
-layout:
+define draw
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole \
@@ -45,9 +94,17 @@ layout:
 	test -s build/layout/core.gds
 	test -s build/layout/highpass.gds
 	test -s build/layout/highpass.lef
+endef
+
+layout: | check-pdk check-magic check-python3
+	$(draw)
+
+# drawn for the bench targets only when missing or older than its scripts
+$(DRAWN): $(wildcard layout/*.tcl) layout/cell_gds.py | check-pdk check-magic check-python3
+	$(draw)
 
 # flat extracted macro and core, build/extracted/highpass.spice and core.spice
-extract: layout
+extract: layout | check-signoff
 	signoff extract $(CONFIG) highpass core
 
 layout-png: layout
@@ -57,7 +114,7 @@ layout-png: layout
 # violation and on a check that did not run to its end
 ANTENNA_CELLS := highpass core
 
-antenna: layout
+antenna: layout | check-pdk check-magic check-python3
 	rm -rf build/antenna
 	mkdir -p build/antenna
 	cp build/layout/*.mag build/antenna/
@@ -66,7 +123,7 @@ antenna: layout
 		< /dev/null > antenna.log 2>&1 || { tail -n 40 antenna.log; exit 1; }
 	$(PYTHON) -m leapfrog.antenna build/antenna/antenna.log $(ANTENNA_CELLS)
 
-build/model/highpass.osdi: model/highpass.va
+$(OSDI): model/highpass.va | check-openvaf
 	@mkdir -p build/model
 	openvaf $< -o $@
 
@@ -76,7 +133,7 @@ build/model/highpass.osdi: model/highpass.va
 
 # shortest bench of each block at the crossings of the ranges; one worker a
 # bench, since runs of one bench share their folder
-crossings: layout
+crossings: $(DRAWN) $(OSDI) | check-pdk check-signoff check-ngspice
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 		( for corner in $(CROSSINGS); do \
@@ -88,7 +145,7 @@ crossings: layout
 	@cat build/crossings/*.log | grep -E '^(row|[a-z]+ [a-z_]+:)'
 
 # fixed-seed mismatch of the offset and the cutoffs at slow and fast
-mismatch: layout
+mismatch: $(DRAWN) $(OSDI) | check-pdk check-signoff check-ngspice
 	@mkdir -p build/mismatch
 	@for corner in slow fast; do \
 		for bench in offset tuning; do \
@@ -99,26 +156,13 @@ mismatch: layout
 	done
 	@cat build/mismatch/*.log | grep -E 'mismatch|^row'
 
-# model parameters of each corner from the model bench's block testbenches,
-# with the transistors' noise spectrum beside them
-MODEL_RUNS := build/signoff/highpass.sim.model/spec/model
-
-sweep-parameters: layout model
-	@mkdir -p build/sweeps
-	signoff sim $(CONFIG) model --samples 0 > build/sweeps/model_bench.log 2>&1 || \
-		{ tail -n 20 build/sweeps/model_bench.log; exit 1; }
-	@for corner in tt slow fast; do \
-		cp $(MODEL_RUNS)/$$corner/model_parameters.spice build/sweeps/parameters_$$corner.spice && \
-		cp $(MODEL_RUNS)/$$corner/filter_noise.txt build/sweeps/noise_transistors_$$corner.txt || exit 1; \
-	done
-
 include sweeps/model.mk
 include sweeps/transistors.mk
 
 # results table of the datasheet from the last whole sign-off run
-results:
+results: | check-python3
 	$(PYTHON) doc/results.py
 
 # one bench at one corner while designing
-$(BENCHES):
+$(BENCHES): $(DRAWN) $(OSDI) | check-pdk check-signoff check-ngspice
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

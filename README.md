@@ -214,6 +214,12 @@ Two commands cover the set-up.
     make signoff    # signoff run, whole, on every configuration in signoff/
     make test       # the Python tests, after the macro is drawn and extracted
 
+Both install the Python packages of `requirements.txt` first (once, as
+`build/requirements.stamp` records), and every target stops with a plain message when `PDK_ROOT` or a
+tool that it runs is missing. `make signoff` prints each configuration's
+verdict line and the log that holds the whole run. `make help` lists every
+target.
+
 `make layout` draws the macro into `build/layout` (every cell as a .mag
 file, `highpass.gds` and `highpass.lef`, and `core.gds` cut out of the
 macro's GDS), and `make extract` writes the flat extracted netlists of the
@@ -222,21 +228,28 @@ nodes and of the loop bench's wiring read. `make antenna` runs Magic's
 antenna check on the macro and on the core and fails on any violation or on
 a check that did not run to its end. `make BENCH CORNER=slow` runs one
 bench at one corner through `signoff sim` (benches: tuning, response,
-dynamic, ripple, offset, supply, highpass, loop, startup), and `make model`
+dynamic, ripple, offset, supply, highpass, loop, startup), after drawing
+the macro and compiling the model where they are missing, and `make model`
 compiles the Verilog-A model. Two runs outside CI are recorded in the
 documents: `make crossings` runs the shortest bench of each block at the
 crossings of the ranges, and `make mismatch` runs the offset and tuning
 benches with 30 samples at slow and fast. The long sweeps are outside CI
-too. `make sweeps` runs the `model` bench at the three corners, copies each
-corner's model parameters to `build/sweeps`, and runs the model's sweeps
-(THD against level, the tuning range, the cutoff over temperature with the
-resistor coefficients, the input DC stripped, noise, band edge and
-response). `make transistor-sweeps` runs the ripple rejection to 10 MHz,
-the output compliance, the input DC check and the band edge on
-transistors. Both write their tables to `doc/sweeps`, whose first lines
-name the generator, and `make plots` and `make transistor-plots` draw the
-datasheet's curves from those tables. `.ci/run` installs the Python
-packages, runs `make test`, compiles the model, runs `make antenna` and
+too. `make sweeps` runs the model's sweeps on the committed parameter cards
+in `model/cards` (THD against level, the tuning range, the cutoff over
+temperature with the resistor coefficients, the input DC stripped, noise,
+band edge, response, and the cutoff against the source resistance at
+`itune`), then draws the datasheet's curves. The model sits in the benches'
+own pins (`benches/pins.spice`). The noise table sets the whole filter's
+spectrum on transistors beside the model's, from the `model` bench's own
+`.noise`. `make sweep-parameters` runs that bench at the three corners and
+copies each corner's parameters and noise spectrum to `build/sweeps`, and
+`make sweeps` runs it once when the spectra are missing.
+`make transistor-sweeps` runs the ripple rejection to 10 MHz, the output
+compliance, the input DC check and the band edge on transistors
+(`sweeps/transistors.toml`). Both write their tables to `doc/sweeps`
+through one writer, with the generator and the run in their first lines,
+and `make plots` draws the datasheet's curves from those tables. `.ci/run`
+runs `make test`, compiles the model, runs `make antenna` and
 runs `make signoff`. On 2026-12-23 it took 731 s on 8 cores from a fresh
 clone with an empty HOME (commit 7002e93), with the whole macro extracted,
 its own configuration and the three faults that redraw the layout, inside
