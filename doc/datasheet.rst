@@ -94,7 +94,11 @@ macro).
        cutoff. It is made by a PTAT voltage across a res_xhigh_po of
        w = 0.35 µm and l = 182 µm, matched to Rf. The settings are
        -46.9 mV, +0.5 mV and +48.8 mV at 300 K for the 100 Hz, 320 Hz and
-       1000 Hz settings.
+       1000 Hz settings. They assume a source impedance of 1 GΩ in parallel
+       with 1.5 pF at the pin, whose resistance takes about 0.5 nA of the
+       tuning current. With an ideal source the cutoff is 1.1% to 2.1%
+       higher, and with 100 MΩ it is 9.5% to 16.9% lower (model,
+       ``make sweeps`` of 2026-12-23, section 6).
 
 3. Operating conditions
 -----------------------
@@ -190,7 +194,7 @@ The curves below are plotted from the tables of section 6.
 
 .. figure:: noise_spectrum.png
 
-   Output noise density at the 320 Hz setting at each corner, Verilog-A model (solid) and transistors with the extracted core (dashed), ``make sweeps`` (parameter set in the title).
+   Output noise density at the 320 Hz setting at each corner, Verilog-A model (solid) and transistors with the extracted macro (dashed), ``make sweeps`` (parameter set in the title).
 
 .. figure:: temperature.png
 
@@ -198,16 +202,27 @@ The curves below are plotted from the tables of section 6.
 
 .. figure:: ripple_sweep.png
 
-   Supply ripple rejection from 10 Hz to 10 MHz at the 320 Hz setting, transistors (extracted core, schematic mirrors), ``make transistor-sweeps``.
+   Supply ripple rejection from 10 Hz to 10 MHz at the 320 Hz setting, transistors (extracted core, schematic mirrors), ``make transistor-sweeps``, drawn by ``make plots``.
 
 6. Long sweeps
 --------------
 
 The tables below are recorded outside sign-off. Those of ``make sweeps``
 come from the Verilog-A model with the parameters of each corner (section
-7), and those of ``make transistor-sweeps`` from the extracted core with
-the schematic bias tree and mirrors. The first lines of each table name its
-generator, its run and its conditions.
+7). The model sits in the benches' own pins, with the pads of section 3 on
+``iin``, ``iref`` and ``itune``, the same tuning source and the same
+output probe, and only the resistor of the tuning source is a plain
+resistor matched to Rf in place of the kit's device. Those of
+``make transistor-sweeps`` come from the transistors, the band edge from
+the extracted macro and the others from an earlier run on the extracted
+core with the schematic bias tree and mirrors. One writer records every
+table, and the first lines of each name its generator, its run and its
+conditions.
+
+In the ``make sweeps`` run of 2026-12-23 on the parameters that the
+``model`` bench measured at each corner on the extracted macro that day,
+the model's cutoffs at the three settings lie within 0.07% of those that
+the ``model`` bench reads from the same model in its own pins.
 
 The cutoff over the whole tuning range at each corner is given below. The
 three settings are marked.
@@ -219,12 +234,16 @@ The response at the three settings at tt is given below.
 .. literalinclude:: sweeps/response.txt
 
 The mirrors and the S node roll the response off above the passband. The
-half-power point above the passband is given below from the model at each
-setting and corner, and then from the transistors at the 320 Hz setting.
+passband gain is taken as the largest gain of the sweep, and the band edge
+as the first frequency above it where the gain is 3.01 dB below it. The
+band edge is given below from the model at each setting and corner, and
+then from the transistors of the extracted macro at the 320 Hz setting
+(bench ``band_edge_transistors`` of ``make transistor-sweeps``, run alone
+at the three corners on 2026-12-23).
 
 .. literalinclude:: sweeps/band_edge.txt
 
-.. literalinclude:: sweeps/band_edge_transistors.csv
+.. literalinclude:: sweeps/band_edge_transistors.txt
 
 The THD of a 1 kHz tone against its level at the 320 Hz setting is given
 below. Its last row is the full scale at 1% THD. In the ``make sweeps``
@@ -240,7 +259,8 @@ filter on transistors (``make sweeps`` of 2026-12-23). The model puts its
 white and flicker noise
 straight at the output, so below about 500 Hz it reads up to about twice
 the transistors' density, where the filter shapes much of its own noise.
-Over the band the two agree within 5%.
+Over the band the model reads 4.3%, 3.6% and 5.2% above the transistors at
+tt, slow and fast.
 
 .. literalinclude:: sweeps/noise.txt
 
@@ -248,11 +268,16 @@ The temperature behaviour of silicon can only be estimated from the
 model, because the combined models of the sign-off give res_xhigh_po no
 temperature coefficient in ngspice. The silicon estimate applies the body
 coefficients that the kit's ngspice library simulates (tc1 = -1.47e-3/K
-and tc2 = +2.7e-6/K², about 27 °C) to the degeneration and to Rf, and to
-the matched tuning resistor outside the IP, so the tuning voltage keeps
-its PTAT law. The contact heads are about 0.03% of each device and are
-left out. The combined library's card value of -2.47e-3/K, without a
-square term, is applied in the same way as a bound. Both figures take the
+and tc2 = +2.7e-6/K², about 27 °C) together with those that the combined
+library gives the two contact heads of each device (-4.3e-4/K and
+-1.3e-5/K², 112 Ω at each end). The model carries one pair, weighted by
+the resistances of body and heads in the degeneration, which sets the
+cutoff (tc1 = -1.46997e-3/K and tc2 = +2.69955e-6/K²). The pair is
+applied to the degeneration, to Rf and to the matched tuning resistor
+outside the IP, so the tuning voltage keeps its PTAT law, and Rf's own
+pair (-1.46983e-3/K) would cancel against the equal tuning resistor. The
+combined library's card value of -2.47e-3/K, without a square term and
+without heads, is applied in the same way as a bound. Both figures take the
 MIM excess of the extraction (44 units of 79 fF, 3.48 pF) off CA and CB,
 because the top plate screens metal4 from metal3 in silicon. The cutoff
 against temperature is given below for both figures, and for the
@@ -264,14 +289,14 @@ simulate them.
 The silicon estimate and its bound at each corner's own temperature are
 given below against the window of ±40% around each setting, with the
 smallest margin to the window from 0 °C to 70 °C. A cutoff outside the
-window is flagged. In the temperature sweep (``sweeps/temperature.py``)
-run on 2026-12-23, on the model with the block-bench parameters of the
-extracted macro with its degeneration of 1062 µm, every figure lies inside
-it. The silicon estimate reads from -31.0% (slow at 0 °C, 1000 Hz setting)
-to +32.4% (fast at 70 °C, 1000 Hz setting), so its smallest margin is 7.6%,
-against 7.7% for the worst extracted corner (slow, 1000 Hz setting). The
-bound reads -32.6% and +39.6% at the same points, and its smallest margin
-is 0.4%.
+window is flagged. In the temperature sweep of the ``make sweeps`` run of
+2026-12-23, on the model with the parameters of the extracted macro with
+its degeneration of 1062 µm and with the 1 GΩ pad on ``itune``, every
+figure lies inside it. The silicon estimate reads from -32.5% (slow at
+0 °C, 1000 Hz setting) to +30.8% (fast at 70 °C, 1000 Hz setting), so its
+smallest margin is 7.5%, against 7.7% for the worst extracted corner
+(slow, 1000 Hz setting). The bound reads -34.1% and +38.0% at the same
+points, and its smallest margin is 2.0%.
 
 .. literalinclude:: sweeps/corner_cutoff.txt
 
@@ -294,7 +319,7 @@ to -96 nA, but from about -31 nA a 1 kHz tone loses more than 1 dB. The
 input DC at the 100 Hz setting must therefore stay between -31 nA and
 +24 nA, and at the other settings within the model's figures.
 
-.. literalinclude:: sweeps/input_dc_transistors.csv
+.. literalinclude:: sweeps/input_dc_transistors.txt
 
 Supply ripple of 20 mV reaches the output through junction and overlap
 capacitance, more so above 1 MHz. The rejection from 10 Hz to 10 MHz at
@@ -308,13 +333,26 @@ bias line, and the whole extracted macro reads 46.2 dB to 46.7 dB at
 100 kHz over the corners in the ``ripple`` bench (section 4). The sweep
 has not been run again on the macro.
 
-.. literalinclude:: sweeps/ripple_sweep.csv
+.. literalinclude:: sweeps/ripple_sweep.txt
 
 The output need not sit at exactly 0.9 V. The range of the ``iout``
 voltage over which the idle output stays within 1 nA and the gain within
 0.1 dB of their values at 0.9 V is given below.
 
-.. literalinclude:: sweeps/compliance.csv
+.. literalinclude:: sweeps/compliance.txt
+
+The settings are centred with a tuning source of 1 GΩ in parallel with
+1.5 pF at ``itune``, as at the other pins. In the model the pin sits at
+0.45 V to 0.56 V, so that resistance takes about 0.5 nA of a tuning
+current that is itself near zero at the 320 Hz setting, and the cutoff
+depends on the source's resistance. The cutoff with the pin's resistance to ground at 100 MΩ,
+1 GΩ and open is given below from the model at each setting and corner.
+In the ``make sweeps`` run of 2026-12-23 an ideal source (open) raises the
+cutoff by 1.1% (fast, 100 Hz setting) to 2.1% (slow, 1000 Hz setting), and
+100 MΩ lowers it by 9.5% to 16.9%, so each nanoampere that the source
+loses to ground lowers the cutoff by about 2.4% to 4.1%.
+
+.. literalinclude:: sweeps/itune_pad.txt
 
 7. Model
 --------

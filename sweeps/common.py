@@ -20,7 +20,7 @@ TABLES = ROOT / "doc" / "sweeps"
 OSDI = ROOT / "build" / "model" / "highpass.osdi"
 CARD = ROOT / "model" / "highpass_model.spice"
 CARDS = ROOT / "model" / "cards"
-TRANSISTOR_NOISE = BUILD / "transistor_noise"
+TRANSISTOR_NOISE = BUILD
 
 CORNERS = ("tt", "slow", "fast")
 SETTINGS = {100: -0.0469, 320: 0.0005, 1000: 0.0488}    # PTAT voltage at 300.15 K (V)
@@ -95,7 +95,7 @@ def arguments(description, transistor_noise=False):
                         help="corners simulated at once, one ngspice process each")
     if transistor_noise:
         parser.add_argument("--transistor-noise", type=Path, default=TRANSISTOR_NOISE,
-                            help="folder of filter_noise_<corner>.txt from the model bench")
+                            help="folder of noise_transistors_<corner>.txt from the model bench")
     options = parser.parse_args()
     options.parameters = options.parameters.resolve()
     global JOBS

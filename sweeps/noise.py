@@ -41,7 +41,7 @@ def corner_run(corner, options, folder):
 def transistor_run(corner, options):
     """The same from the whole filter's .noise that the model bench ran at
     this corner, copied by make transistor-noise, or the reason."""
-    path = options.transistor_noise / f"filter_noise_{corner}.txt"
+    path = options.transistor_noise / f"noise_transistors_{corner}.txt"
     try:
         data = read_wrdata(path, ["onoise_spectrum"])
         f = next(iter(data.values()))

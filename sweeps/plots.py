@@ -181,9 +181,8 @@ def ripple_sweep():
     run, rows = load("ripple_sweep.txt")
     points = [row for row in rows if "interpolated" not in row["note"]]
     # the run line lists every corner's conditions, too long for a title
-    source = run.split(", corners ")[0]
     fig, axes = figure("Supply ripple rejection, 20 mV on vdd, 320 Hz setting",
-                       f"{source}, make transistor-sweeps")
+                       run.split(", corners ")[0])
     for corner in CORNERS:
         curve = [row for row in points if row["corner"] == corner]
         if not curve:

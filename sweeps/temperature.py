@@ -60,6 +60,12 @@ def corner_run(corner, options, folder):
     return results
 
 
+def coefficient(value, digits=3):
+    """A coefficient as the notes write it, -1.47e-3 for -0.00147."""
+    mantissa, exponent = f"{value:.{digits - 1}e}".split("e")
+    return f"{mantissa}e{int(exponent)}"
+
+
 def margin(cutoffs, setting):
     """Smallest distance of the cutoffs from the +-40% limits, in % of the setting."""
     errors = [relative_error(value, setting) for value in cutoffs]
@@ -99,16 +105,18 @@ write_table(
     common.run_line(options.run),
     ["Cutoff (Hz) against die temperature at the three settings. tc1 (1/K) and tc2 (1/K^2)",
      "scale the degeneration, Rf and the bench resistor together about 27 C, and",
-     "removed_pf is taken off each of CA and CB. The silicon estimate has the body",
-     f"coefficients of res_xhigh_po that sky130.lib.spice simulates ({common.BODY_TC1:g}/K,",
-     f"{common.BODY_TC2:+g}/K^2) and those of its two heads ({common.HEAD_TC1:g}/K,",
-     f"{common.HEAD_TC2:g}/K^2, {common.head_ohms():.0f} ohm each), weighted by their",
-     f"resistances in the degeneration of {common.DEGENERATION_UM} um. In Rf the same",
-     f"weighting gives {common.RF_TC1:.6g}/K and {common.RF_TC2:.5g}/K^2, which cancels",
-     "against the equal bench resistor. The bound has the combined library's card value",
-     "and no tc2. The MIM excess is 44 units of 79 fF of metal4 over metal3, which the top",
-     "plate screens in silicon. The extracted rows have no coefficient and the capacitors",
-     "as extracted, as the transistor benches have them."],
+     "removed_pf is taken off each of CA and CB. The silicon estimate has the coefficients",
+     "of res_xhigh_po that sky130.lib.spice simulates for the body",
+     f"({coefficient(common.BODY_TC1)}/K, {coefficient(common.BODY_TC2)}/K^2) and that the "
+     f"combined library gives its heads ({coefficient(common.HEAD_TC1)}/K,",
+     f"{coefficient(common.HEAD_TC2)}/K^2, {common.head_ohms():.0f} ohm at each end), "
+     "weighted by their resistances in the",
+     f"degeneration of {common.DEGENERATION_UM} um. The same weighting gives Rf "
+     f"{coefficient(common.RF_TC1, 6)}/K and {coefficient(common.RF_TC2, 6)}/K^2,",
+     "which the equal bench resistor cancels. The bound has the combined library's card",
+     "value and no tc2. The MIM excess is 44 units of 79 fF of metal4 over metal3, which",
+     "the top plate screens in silicon. The extracted rows have no coefficient and the",
+     "capacitors as extracted, as the transistor benches have them."],
     [("corner", "s"), ("setting_hz", "d"), ("estimate", "s"), ("tc1", "g"), ("tc2", "g"),
      ("removed_pf", ".4g")]
     + [(f"fc_{temperature}c_hz", ".5g") for temperature in TEMPERATURES],
@@ -158,10 +166,10 @@ write_table(
     common.generator_line("temperature.py", options.run),
     common.run_line(options.run),
     ["Silicon estimate of the cutoff at each corner's own temperature, with the MIM excess",
-     f"of {excess_pf:.3g} pF taken off CA and CB. The estimate has the simulated",
-     "coefficients of res_xhigh_po, body and heads together",
-     f"({common.TC1_SIMULATED:.6g}/K, {common.TC2_SIMULATED:+.5g}/K^2), and the bound the",
-     f"combined library's card value ({common.TC1_CARD:g}/K). The error is against the setting's own frequency,",
+     f"of {excess_pf:.3g} pF taken off CA and CB. The estimate has the simulated coefficients",
+     f"of res_xhigh_po, body and heads together ({coefficient(common.TC1_SIMULATED, 6)}/K,",
+     f"{coefficient(common.TC2_SIMULATED, 6)}/K^2), and the bound the combined library's card",
+     f"value ({coefficient(common.TC1_CARD)}/K). The error is against the setting's own frequency,",
      "and the margin is the smallest distance from the limit of",
      f"+-{100 * LIMIT:.0f}% at the own temperature and from 0 C to 70 C, in % of the setting."],
     [("corner", "s"), ("setting_hz", "d"), ("temp_c", "g"),
