@@ -42,7 +42,7 @@ def corner_run(corner, options, folder):
 
 options = common.arguments("upper band edge")
 folder = common.sweep_folder("band_edge")
-results = common.each_corner(lambda corner: corner_run(corner, options, folder))
+results = common.each_corner(lambda corner: corner_run(corner, options, folder), options.jobs)
 
 rows, failures = [], []
 for corner in common.CORNERS:

@@ -26,7 +26,6 @@ CORNERS = ("tt", "slow", "fast")
 SETTINGS = {100: -0.0469, 320: 0.0005, 1000: 0.0488}    # PTAT voltage at 300.15 K (V)
 RUN_DEFAULT = "parameter cards"
 TIMEOUT = 900
-JOBS = 3
 
 # res_xhigh_po of 0.35 um in the kit's combined library: body and head
 # equations, and the coefficients of each about 27 C
@@ -98,8 +97,6 @@ def arguments(description, transistor_noise=False):
                             help="folder of noise_transistors_<corner>.txt from the model bench")
     options = parser.parse_args()
     options.parameters = options.parameters.resolve()
-    global JOBS
-    JOBS = options.jobs
     return options
 
 
@@ -128,13 +125,13 @@ def corner_parameters(folder, corner):
         raise SweepError(str(error)) from None
 
 
-def each_corner(work, corners=CORNERS):
-    """Results of work(corner) for every corner, JOBS corners at a time.
+def each_corner(work, jobs=3, corners=CORNERS):
+    """Results of work(corner) for every corner, jobs corners at a time.
 
     work runs the points of one corner one after another, so that no more
-    than JOBS ngspice processes run at once.
+    than jobs ngspice processes run at once.
     """
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(zip(corners, pool.map(work, corners)))
 
 

@@ -60,7 +60,7 @@ def corner_run(corner, options, folder):
 
 options = common.arguments("largest input DC that the filter strips")
 folder = common.sweep_folder("dc_strip")
-results = common.each_corner(lambda corner: corner_run(corner, options, folder))
+results = common.each_corner(lambda corner: corner_run(corner, options, folder), options.jobs)
 
 rows, failures = [], []
 for corner in common.CORNERS:

@@ -49,7 +49,7 @@ def corner_run(corner, options, folder):
 
 options = common.arguments("cutoff against the pad resistance at itune")
 folder = common.sweep_folder("itune_pad")
-results = common.each_corner(lambda corner: corner_run(corner, options, folder))
+results = common.each_corner(lambda corner: corner_run(corner, options, folder), options.jobs)
 
 rows, failures = [], []
 for corner in common.CORNERS:

@@ -57,7 +57,7 @@ def transistor_run(corner, options):
 
 options = common.arguments("output noise at the 320 Hz setting", transistor_noise=True)
 folder = common.sweep_folder("noise")
-results = common.each_corner(lambda corner: corner_run(corner, options, folder))
+results = common.each_corner(lambda corner: corner_run(corner, options, folder), options.jobs)
 for corner in common.CORNERS:
     results[f"{corner}_transistors"] = transistor_run(corner, options)
 COLUMNS = list(common.CORNERS) + [f"{corner}_transistors" for corner in common.CORNERS]

@@ -78,7 +78,7 @@ def margin(cutoffs, setting):
 
 options = common.arguments("cutoff against temperature")
 folder = common.sweep_folder("temperature")
-results = common.each_corner(lambda corner: corner_run(corner, options, folder))
+results = common.each_corner(lambda corner: corner_run(corner, options, folder), options.jobs)
 failures = []
 excess_pf = 1e12 * common.MIM_UNITS * common.MIM_EXCESS
 

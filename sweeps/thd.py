@@ -52,7 +52,7 @@ def corner_run(corner, options, folder):
 
 options = common.arguments("THD against level at the 320 Hz setting")
 folder = common.sweep_folder("thd")
-results = common.each_corner(lambda corner: corner_run(corner, options, folder))
+results = common.each_corner(lambda corner: corner_run(corner, options, folder), options.jobs)
 
 rows, failures = [], []
 for level in LEVELS:

@@ -46,7 +46,7 @@ def corner_run(corner, options, folder):
 
 options = common.arguments("cutoff over the tuning range")
 folder = common.sweep_folder("tuning")
-results = common.each_corner(lambda corner: corner_run(corner, options, folder))
+results = common.each_corner(lambda corner: corner_run(corner, options, folder), options.jobs)
 
 rows, failures = [], []
 for vtune in VTUNES:
