@@ -577,3 +577,34 @@ mended before the block was assembled.
 - Mirrored channel tracks alone left T to va at 4.2 against 1.6 fF in the
   two halves, because each T trunk sat beside a different tuning port. Both
   T trunks stand together past the last port (1.51 against 1.57 fF).
+
+32. The model's pins, supply and reference
+------------------------------------------
+
+Figures here are from ``signoff sim signoff/highpass.toml model`` at the
+three corners, whose ``filter`` testbench steps the supply of the extracted
+macro and turns its reference off.
+
+- Below about 0.9 V of supply the transistors' gain at 4 kHz does not fall
+  steadily. With the output node held at 0.9 V, the output PMOS drain
+  junctions power the filter from ``iout`` (136 µA at tt and 462 µA at fast
+  with ``vdd`` at 0 V), and the gain reads 1.99 at tt and 6.2 at fast
+  there. The model's supply gate is therefore fitted to the first crossings
+  of 90% and 50% of the gain from the top of the sweep, and what lies
+  below is left out. The output junction is modelled on its own from the
+  forward currents at 0.3 V and 0 V of supply.
+- The first reference diode of the model carried 1 pA at 0 V, so with the
+  reference off the model drew 0.16 nA against the 0.13 nA of the
+  transistors. The diode's law now has its value at 0 V subtracted.
+- The junction law fitted to forward currents has a slope of 53 to 63 mV,
+  so its saturation current of 10 pA flowed backwards out of ``iout`` in
+  operation. Its reverse side is faded out, and the output carries
+  0.8 aA at rest.
+- The reference pin's pad takes 0.58 nA of the 100 nA, so the model's bias
+  share first read 0.994 in the very testbench whose parameters it holds,
+  and its supply current 0.6% low. The card's reference current is the
+  diode's own, the pad's share taken off.
+- In the ngspice control language, a vector made with ``let`` belongs to
+  the current plot, and the next analysis starts another, so the reference
+  level computed before its operating point was not found after it. The
+  value is carried in a ``set`` variable instead.
