@@ -82,19 +82,19 @@ def judge(level, fit, idle):
     return Stair(level, shift, tones_db, fit.drift, verdict)
 
 
-def stairs(t, output, level):
+def stairs(t, output, level, tones_hz=TONES_HZ):
     """Idle fit of the lead-in and the judged stairs, in time order."""
     flat = plateaus(t, level)
     if not flat or flat[0][0] != 0.0:
         raise ValueError("input_dc: no quiet lead-in at the start")
     _, _, end = flat[0]
-    idle = window_fit(t, output, end - WINDOW_S, end)
+    idle = window_fit(t, output, end - WINDOW_S, end, tones_hz)
     if abs(idle.drift) > SETTLED_A:
         raise ValueError(f"input_dc: lead-in still moves by {idle.drift * 1e9:.3g} nA")
     for tone in idle.tones:
         if abs(20 * math.log10(max(tone, 1e-30) / TONE_A)) > TONE_DB:
             raise ValueError(f"input_dc: lead-in passes a tone at {tone * 1e9:.3g} nA of {TONE_A * 1e9:g}")
-    judged = [judge(step, window_fit(t, output, end - WINDOW_S, end), idle)
+    judged = [judge(step, window_fit(t, output, end - WINDOW_S, end, tones_hz), idle)
               for step, _, end in flat[1:]]
     if len(judged) < 2:
         raise ValueError("input_dc: fewer than two stairs")

@@ -7,9 +7,10 @@ from pathlib import Path
 MARGIN_V = 0.1
 
 
-def read_ascii_raw(path):
+def read_ascii_raw(path, kind="voltage"):
     """Node voltages of one operating point written by ngspice's write command
-    with filetype=ascii. Raises ValueError on a file that cannot be read whole."""
+    with filetype=ascii, or with kind="current" its branch currents. Raises
+    ValueError on a file that cannot be read whole."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -35,7 +36,9 @@ def read_ascii_raw(path):
     if str(len(variables)) != header.get("No. Variables"):
         raise ValueError(f"{path}: variable count differs from the header")
 
-    voltages = {}
+    if kind not in ("voltage", "current"):
+        raise ValueError(f"kind {kind!r}: voltage or current")
+    found = {}
     for fields, value in zip(variables, values):
         if len(fields) != 3:
             raise ValueError(f"{path}: unreadable variable line {' '.join(fields)}")
@@ -43,11 +46,11 @@ def read_ascii_raw(path):
             number = float(value)
         except ValueError:
             raise ValueError(f"{path}: non-numeric value {value}") from None
-        if fields[2] == "voltage":
-            voltages[fields[1]] = number
-    if not voltages:
-        raise ValueError(f"{path}: no node voltage")
-    return voltages
+        if fields[2] == kind:
+            found[fields[1]] = number
+    if not found:
+        raise ValueError(f"{path}: no {kind}")
+    return found
 
 
 def outside_rails(voltages, vdd, margin=MARGIN_V):

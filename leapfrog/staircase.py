@@ -45,8 +45,12 @@ def plateaus(t, envelope):
     return flat
 
 
-def analyse(t, output, envelope):
-    """Idle output, THD of every step and the 1% THD full scale."""
+def analyse(t, output, envelope, tone_hz=TONE_HZ, window_s=WINDOW_S):
+    """Idle output, THD of every step and the 1% THD full scale.
+
+    The last window_s of the lead-in and of every step is measured, and a
+    step's tone is at tone_hz.
+    """
     t = np.asarray(t, dtype=float)
     output = np.asarray(output, dtype=float)
     if output.size != t.size:
@@ -57,7 +61,9 @@ def analyse(t, output, envelope):
     if not flat or flat[0][0] != 0.0:
         raise ValueError("staircase: no quiet lead-in at the start")
     _, start, end = flat[0]
-    quiet = (t >= end - WINDOW_S) & (t <= end)
+    if end - start < window_s * 0.999:
+        raise ValueError(f"staircase: lead-in shorter than the {window_s:g} s window")
+    quiet = (t >= end - window_s) & (t <= end)
     idle = float(np.trapezoid(output[quiet], t[quiet]) / (t[quiet][-1] - t[quiet][0]))
 
     # tone steps
@@ -65,10 +71,12 @@ def analyse(t, output, envelope):
     for level, start, end in flat[1:]:
         if level <= 0:
             raise ValueError(f"staircase: step of level {level:g} after the lead-in")
-        window = (t >= end - WINDOW_S - 1e-9) & (t <= end + 1e-9)
+        if end - start < window_s * 0.999:
+            raise ValueError(f"staircase: step of {level:g} shorter than the {window_s:g} s window")
+        window = (t >= end - window_s - 1e-9) & (t <= end + 1e-9)
         levels.append(level)
-        thd_values.append(measure.thd(t[window], output[window], TONE_HZ))
-        amplitudes.append(measure.tone_amplitude(t[window], output[window], TONE_HZ))
+        thd_values.append(measure.thd(t[window], output[window], tone_hz))
+        amplitudes.append(measure.tone_amplitude(t[window], output[window], tone_hz))
     if len(levels) < 2:
         raise ValueError("staircase: fewer than two tone steps")
 

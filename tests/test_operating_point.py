@@ -104,3 +104,16 @@ def test_truncated_file_fails(tmp_path, divider):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         read_ascii_raw(tmp_path / "absent.raw")
+
+
+def test_divider_branch_currents(divider):
+    currents = read_ascii_raw(divider, "current")
+    assert set(currents) == {"i(vdd)", "i(vm)"}
+    voltages = read_ascii_raw(divider)
+    assert currents["i(vm)"] == pytest.approx(voltages["v(tap)"] / 1e6, rel=1e-6)
+    assert currents["i(vdd)"] == pytest.approx(-(1.8 - voltages["v(mid)"]) / 1e3, rel=1e-6)
+
+
+def test_unknown_kind_fails(divider):
+    with pytest.raises(ValueError, match="voltage or current"):
+        read_ascii_raw(divider, "charge")
