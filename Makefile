@@ -40,6 +40,8 @@ help:
 	@echo "make sweeps             model sweeps on the cards in SWEEP_CARDS (model/cards), then plots"
 	@echo "make plots              datasheet's curves from the tables in doc/sweeps"
 	@echo "make transistor-sweeps  ripple, compliance, input DC and band edge on transistors"
+	@echo "make datasheet-runs     power-down, sequencing, full scale, input range and reference"
+	@echo "                        runs on transistors, and their tables in doc/sweeps"
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -159,6 +161,7 @@ mismatch: $(DRAWN) $(OSDI) | check-pdk check-signoff check-ngspice
 
 include sweeps/model.mk
 include sweeps/transistors.mk
+include sweeps/datasheet.mk
 
 # Parameter cards of the model at tt, slow and fast, written by the model
 # bench and committed in model/cards; the model's defaults follow the tt

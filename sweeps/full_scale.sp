@@ -1,6 +1,7 @@
 * full-scale bench, tone staircase at 3.125 times each setting
 .include ../benches/settings.spice
 .include ../benches/pins.spice
+.include ../benches/matched_resistor.spice
 
 xdut     vdd      0      iin   iout  iref  itune  highpass
 

@@ -16,7 +16,7 @@ SETTINGS = (100, 320, 1000)
 TONES_HZ = {100: (1000.0, 2000.0), 320: (3200.0, 6400.0), 1000: (5000.0, 10000.0)}
 SIGNS    = {"pos": 1, "neg": -1}
 
-_spec = importlib.util.spec_from_file_location("input_dc", ROOT / "benches" / "input_dc.py")
+_spec = importlib.util.spec_from_file_location("input_dc", ROOT / "sweeps" / "input_dc.py")
 input_dc = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(input_dc)
 

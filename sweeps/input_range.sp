@@ -1,6 +1,7 @@
 * input range bench, input DC staircases of both signs stripped at each setting
 .include ../benches/settings.spice
 .include ../benches/pins.spice
+.include ../benches/matched_resistor.spice
 
 xdut     vdd      0      iin   iout  iref  itune  highpass
 

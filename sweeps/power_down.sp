@@ -1,6 +1,7 @@
 * power-down bench, wake-up from the off state and tuning current held while off
 .include ../benches/settings.spice
 .include ../benches/pins.spice
+.include ../benches/matched_resistor.spice
 
 xdut     vdd      0      iin   iout  iref  itune  highpass
 

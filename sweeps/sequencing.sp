@@ -1,6 +1,7 @@
 * sequencing bench, iout current and gain at 4 kHz against the supply, iout held at 0.9 V
 .include ../benches/settings.spice
 .include ../benches/pins.spice
+.include ../benches/matched_resistor.spice
 
 xdut     vdd      0      iin   iout  iref  itune  highpass
 
