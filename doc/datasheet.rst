@@ -78,19 +78,19 @@ macro).
      - 0.49 V to 0.58 V
      - Signal current from a source of 1 GΩ with 1.5 pF. A positive
        current flows into the pin. Its full scale and the input DC that
-       is stripped at each setting are given in section 10.
+       is stripped at each setting are given in section 6.
    * - ``iout``
      - output
      - held at 0.9 V
      - A receiver that holds the pin at 0.9 V and takes the output current.
-       The range over which the pin may move is given in section 6.
+       The range over which the pin may move is given in section 11.
    * - ``iref``
      - input
      - 0.53 V to 0.61 V
      - A 100 nA reference current into the pin, within the tolerance of
-       section 10. A source that stops it powers the filter down
-       (section 13). The source must not drive the pin above 1.95 V
-       while ``vdd`` is low (section 12).
+       section 6. A source that stops it powers the filter down
+       (section 9). The source must not drive the pin above 1.95 V
+       while ``vdd`` is low (section 8).
    * - ``itune``
      - input
      - 0.46 V to 0.71 V
@@ -102,9 +102,62 @@ macro).
        with 1.5 pF at the pin, whose resistance takes about 0.5 nA of the
        tuning current. With an ideal source the cutoff is 1.1% to 2.1%
        higher, and with 100 MΩ it is 9.5% to 16.9% lower (model,
-       ``make sweeps`` of 2026-12-23, section 6).
+       ``make sweeps`` of 2026-12-23, section 11).
 
-3. Operating conditions
+3. Absolute maximum ratings
+---------------------------
+
+The kit's device documentation (SkyWater SKY130 PDK documentation, Device
+Details) gives no absolute maximum ratings. It gives the voltages over
+which its device models are valid, and the ratings below are those ranges
+applied to the devices that each pin reaches. Stress beyond them is not
+characterised. The ratings and the documented limits that set them are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - Parameter
+     - Rating
+     - Set by
+   * - Supply ``vdd`` to ``vss``
+     - 0 V to 1.95 V
+     - V\ :sub:`DS` and V\ :sub:`GS` of nfet_01v8, pfet_01v8 and
+       pfet_01v8_lvt, 0 V to 1.95 V (Device Details, sections 1.8V NMOS
+       FET, 1.8V PMOS FET and 1.8V low-VT PMOS FET)
+   * - ``iin``, ``iout`` and ``itune``
+     - ``vss`` - 0.3 V to ``vdd`` + 0.1 V
+     - Each pin reaches n+ diffusion in the substrate, whose V\ :sub:`BS`
+       limit for nfet_01v8 is +0.3 V, and p+ diffusion in the n-well at
+       ``vdd``, whose V\ :sub:`BS` limit for the PMOS devices is -0.1 V
+       (the same sections)
+   * - ``iref``
+     - ``vss`` - 0.3 V to ``vss`` + 1.95 V
+     - The pin reaches n+ drains and the gates of nfet_01v8 only
+       (V\ :sub:`BS` up to +0.3 V, V\ :sub:`GS` up to 1.95 V)
+   * - Voltage across a MIM capacitor, a poly resistor or a diode
+     - 5 V
+     - Device Details, sections MiM capacitors, P- poly precision
+       resistors and Diodes. The supply rating keeps every device below it.
+   * - Pin currents
+     - not rated
+     - The kit documents no current limit for its transistors and diodes,
+       so the pin voltages above bound the pin currents. The one documented
+       current limit, 500 µA per µm of width for res_xhigh_po (section P-
+       poly precision resistors), allows 175 µA in Rf on ``itune``, and
+       Rf's own 5 V limit holds its current below 4 µA.
+   * - Die temperature
+     - not rated
+     - The kit's device documentation gives no temperature limit. The
+       filter is characterised from 0 °C to 70 °C only.
+
+Note that the specification's supply range reaches 1.98 V, 30 mV above
+the 1.95 V over which the kit's 1.8 V devices are modelled. The fast
+corner is simulated at 1.98 V, so its figures rest on models used beyond
+their documented range.
+
+4. Operating conditions
 -----------------------
 
 The filter is specified under the conditions below.
@@ -156,7 +209,7 @@ res_xhigh_po and the MIM capacitor.
      - 70 °C
      - low
 
-4. Electrical characteristics
+5. Electrical characteristics
 -----------------------------
 
 The table below is written by ``make results`` from the values that the
@@ -169,7 +222,7 @@ that the figure comes from. The cutoffs are untrimmed, and the settings
 put the typical cutoffs at about 0.88 of their nominal values. The
 combined models of the sign-off give res_xhigh_po no temperature
 coefficient in ngspice, and the centring keeps room for the silicon
-cutoff, which rises with temperature (section 6).
+cutoff, which rises with temperature (section 11).
 
 .. include:: results.rst
 
@@ -179,10 +232,196 @@ degeneration of 1062 µm). In every sample the three cutoffs and the DC
 margin met their rows, and the offset sigma read 2.12% at slow and 2.04% at
 fast.
 
-5. Typical performance curves
------------------------------
+6. Pin currents
+---------------
 
-The curves below are plotted from the tables of section 6.
+The figures of this section come from ``make datasheet-runs`` of
+2026-12-23 on the extracted macro, one run a corner without mismatch, with
+the benches ``full_scale``, ``input_range``, ``tuning`` and ``response``
+of ``sweeps/datasheet.toml``. The first lines of each table name its run
+and its conditions.
+
+6.1 Input full scale and DC range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The full scale is the peak of an input tone at 1% THD. The specification
+defines it at the 320 Hz setting with a 1 kHz tone, and at the other
+settings the tone moves with the cutoff, to 312.5 Hz and 3.125 kHz. The
+full scale is largest at the 320 Hz setting, 73.8 nA to 79.7 nA over the
+corners, as in the ``dynamic`` bench. At the 100 Hz setting the output
+clips abruptly (at tt the THD rises from 1.0% at 50 nA to 10.9% at
+75 nA), and the full scale reads 33.7 nA (fast) to 58.1 nA (slow). At the
+1000 Hz setting the THD rises steadily with the level and reaches 1% at
+36.4 nA (fast) to 43.4 nA (slow).
+
+The input DC is applied as stairs of 8 nA (16 nA and 40 nA for positive
+DC at the 320 Hz and 1000 Hz settings) under two 2 nA tones in the
+passband, and the limit is interpolated between stairs. Positive DC is
+stripped until integrator A rails, at no less than 23.7 nA, 82.0 nA and
+250.9 nA at the 100 Hz, 320 Hz and 1000 Hz settings (slow). Negative DC
+is stripped with both tones within 1 dB down to -30.3 nA (slow), -88.7 nA
+and -83.2 nA (fast) at the same settings. Beyond that the output stays
+held down to -96 nA while the tones fade, and from -104 nA the input
+diode turns off and passes no signal. The input DC must therefore stay
+within the ranges below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Full scale, smallest over the corners
+     - Input DC stripped, worst over the corners
+   * - 100 Hz
+     - 33.7 nA peak
+     - -30.3 nA to +23.7 nA
+   * - 320 Hz
+     - 73.8 nA peak
+     - -88.7 nA to +82.0 nA
+   * - 1000 Hz
+     - 36.4 nA peak
+     - -83.2 nA to +250.9 nA
+
+The figures of each corner and setting are given below, with the tuning
+current of section 6.2. The stairs themselves are recorded in
+``doc/sweeps/input_range.txt``.
+
+.. literalinclude:: sweeps/pin_currents.txt
+
+6.2 Tuning current
+~~~~~~~~~~~~~~~~~~~
+
+The tuning source's current at the three settings is the last column of
+the table above. It is PTAT, so it is largest at 70 °C, where the source
+must sink 47.0 nA at the 100 Hz setting and source 48.9 nA at the 1000 Hz
+setting. The pin voltage at each setting is given in section 2.
+
+6.3 Reference tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``tuning``, ``response`` and ``full_scale`` benches were run with 80,
+90, 110 and 120 nA into ``iref`` at tt and with 80 and 120 nA at slow and
+fast. Every row that the ``tuning`` and ``response`` benches carry (the
+three cutoffs, the tuning ratio, the passband gain, the stopband
+attenuation and the peaking) met its limit at every point, as the
+sign-off tool judged them, so the reference may lie from 80 nA to 120 nA
+for them. The cutoffs move by at most 1.4% (100 Hz setting, slow), and
+the gain, the attenuation and the peaking by at most 0.02 dB. The full
+scale follows the reference. At the 320 Hz setting it falls by 28% at
+80 nA and rises by 16% (fast) to 29% (tt) at 120 nA, and at the 1000 Hz
+setting it moves by -33% and +38%. At the 100 Hz setting it moves the
+other way, by +5% to +9% at 80 nA and by -9% to -18% at 120 nA. The
+``dynamic`` bench, and so the dynamic range row, was not run at these
+points. The change of each figure from its value at 100 nA is given
+below, and the values themselves in ``doc/sweeps/reference.txt``.
+
+.. literalinclude:: sweeps/reference_moves.txt
+
+7. Output polarity
+------------------
+
+A positive current into ``iin`` in the passband gives a positive current
+out of ``iout`` into the 0.9 V node, so the filter does not invert. In the
+``sequencing`` run of ``make datasheet-runs`` (2026-12-23, extracted
+macro) the gain from ``iin`` to ``iout`` at 4 kHz has a positive real part
+at a supply of 1.62 V at every setting and corner (last column of the
+table in section 8).
+
+8. Power sequencing
+-------------------
+
+While ``vdd`` is below the output node, the drain junctions of the output
+PMOS devices are forward-biased, and ``iout`` takes current from the
+0.9 V node into ``vdd``. The ``sequencing`` bench of ``make
+datasheet-runs`` (2026-12-23, extracted macro) holds ``iout`` at 0.9 V,
+keeps the reference and the tuning current on, and steps ``vdd`` from 0 V
+to 1.62 V in 20 mV steps, with an operating point and an AC point at
+4 kHz at each step. Its curves at the 320 Hz setting are shown below.
+
+.. figure:: sequencing.png
+
+   ``iout`` current and gain at 4 kHz against ``vdd`` with the output
+   node at 0.9 V, 320 Hz setting, transistors of the extracted macro,
+   ``make datasheet-runs``.
+
+The limits that the sweep gives at each corner and setting are listed
+below. The whole sweep is recorded in ``doc/sweeps/sequencing.txt``.
+
+.. literalinclude:: sweeps/sequencing_limits.txt
+
+At ``vdd`` = 0 V the pin takes 50.3 µA (slow) to 461.6 µA (fast) from the
+0.9 V node, and the current stays below 1 µA only once ``vdd`` exceeds
+0.18 V (slow) to 0.33 V (fast). Either ``vdd`` must come up before the
+output node, or the receiver must hold ``iout`` no more than 0.1 V above
+``vdd`` (section 3) until it does.
+
+The filter passes a 4 kHz tone within 1 dB from a supply of 1.16 V at
+every corner and setting (1.153 V at worst, slow at the 1000 Hz setting),
+below the operating range of section 4.
+
+While ``vdd`` is low the bias tree cannot take the reference current, and
+the 100 nA source of the bench drives the ``iref`` pin into the reverse
+breakdown of its junctions, to 9.9 V (slow) to 13.7 V (fast). The
+pin returns below its 1.95 V rating once ``vdd`` reaches 0.71 V (fast) to
+0.89 V (slow). The reference must therefore start only after ``vdd`` has
+reached 0.9 V, or come from a source that cannot drive the pin above
+1.95 V, such as a mirror on the same ``vdd``.
+
+A tuning current that flows while ``vdd`` is low drives ``itune`` to
+-0.55 V through its clamp diode at the 100 Hz setting, and at the 1000 Hz
+setting up to 0.64 V above ``vdd`` (slow, ``vdd`` at 0 V), beyond the
+ratings of section 3 in both directions.
+The tuning source must therefore start with the reference, as it must
+stop with it (section 9).
+
+9. Power-down by the reference
+------------------------------
+
+With no current into ``iref`` the bias tree carries no current and every
+block follows it, so the filter powers down without a pin of its own. The
+``power_down`` bench of ``make datasheet-runs`` (2026-12-23, extracted
+macro) starts from the operating point of the off state, with the supply
+up and the reference and the tuning current at zero, never from every node
+at zero. Both currents return through the pins' pads with 10 µs edges at
+1 ms, and a 10 nA tone at 4 kHz follows 20 ms later. The filter counts as
+working again once its idle output stays within 2.95 nA (4% of the
+smallest full scale, as the offset row allows) and the tone passes within
+1 dB.
+
+The supply current while off is 0.10 nA (slow) to 0.35 nA (fast). After
+the reference returns the filter works again within 1.4 ms to 3.0 ms at
+the 1000 Hz setting, 2.7 ms to 4.2 ms at the 320 Hz setting and 7.1 ms to
+11.8 ms at the 100 Hz setting, and its output settles within 1 nA at most
+12.8 ms after the return (fast, 100 Hz setting).
+
+CA and CB drift while the filter is off. When the reference returns, the
+output first takes a pulse of 428 nA to 463 nA from the 0.9 V node into
+``iout``, of which about 15 µs lie beyond 100 nA. At the 1000 Hz setting a
+swing out of the pin follows, of up to 140 nA (slow), and at slow and fast
+the output spends 479 µs and 176 µs beyond 100 nA in all. A receiver that must
+not see this transient should ignore the output for the wake time above.
+The transient comes from the transistors, and the Verilog-A model of
+section 12 is not characterised for it. The figures of each corner and
+setting are given below.
+
+.. literalinclude:: sweeps/power_down.txt
+
+The tuning source must stop with the reference. With the reference off
+the ``va`` buffer is off, so a tuning current that keeps flowing finds its
+own path. At the 100 Hz setting, where the source sinks current, ``itune``
+falls to -0.39 V to -0.55 V, and the whole current, 27 nA to 47 nA, comes
+from ``vss`` through the forward-biased n+ clamp diode on ``itune``, which
+injects it into the substrate. At the 1000 Hz setting, where the source
+sources current, ``itune`` rises to 0.12 V to 0.21 V and the current leaves
+through ``vss``. Less than 0.06 nA of it reaches ``vdd`` or ``iout`` in
+either case. The operating points of the bench with the tuning current
+held on are given below.
+
+.. literalinclude:: sweeps/tuning_held.txt
+
+10. Typical performance curves
+------------------------------
+
+The curves below are plotted from the tables of section 11.
 
 .. figure:: response.png
 
@@ -208,12 +447,12 @@ The curves below are plotted from the tables of section 6.
 
    Supply ripple rejection from 10 Hz to 10 MHz at the 320 Hz setting, transistors (extracted core, schematic mirrors), ``make transistor-sweeps``, drawn by ``make plots``.
 
-6. Long sweeps
---------------
+11. Long sweeps
+---------------
 
 The tables below are recorded outside sign-off. Those of ``make sweeps``
 come from the Verilog-A model with the parameters of each corner (section
-7). The model sits in the benches' own pins, with the pads of section 3 on
+12). The model sits in the benches' own pins, with the pads of section 4 on
 ``iin``, ``iref`` and ``itune``, the same tuning source and the same
 output probe, and only the resistor of the tuning source is a plain
 resistor matched to Rf in place of the kit's device. Those of
@@ -252,7 +491,7 @@ at the three corners on 2026-12-23).
 The THD of a 1 kHz tone against its level at the 320 Hz setting is given
 below. Its last row is the full scale at 1% THD. In the ``make sweeps``
 run of 2026-12-23 the model reads about 1.5 dB above the transistors, whose full scale the ``dynamic`` bench
-measures (row ``dynamic_range`` of section 4), because it leaves out the
+measures (row ``dynamic_range`` of section 5), because it leaves out the
 nonlinearity of the S node.
 
 .. literalinclude:: sweeps/thd.txt
@@ -334,7 +573,7 @@ with the schematic periphery before the periphery was drawn, it stays above
 17 dB at 10 MHz, so the supply must be filtered above 1 MHz where logic
 clocks share it. The drawn periphery couples more ripple into the NMOS
 bias line, and the whole extracted macro reads 46.2 dB to 46.7 dB at
-100 kHz over the corners in the ``ripple`` bench (section 4). The sweep
+100 kHz over the corners in the ``ripple`` bench (section 5). The sweep
 has not been run again on the macro.
 
 .. literalinclude:: sweeps/ripple_sweep.txt
@@ -358,8 +597,8 @@ loses to ground lowers the cutoff by about 2.4% to 4.1%.
 
 .. literalinclude:: sweeps/itune_pad.txt
 
-7. Model
---------
+12. Model
+---------
 
 A behavioural Verilog-A model of the whole filter, ``model/highpass.va``,
 has the pins of the top-level cell. It is compiled with OpenVAF by
@@ -442,9 +681,9 @@ The parameter file also holds ``hp_rbench``, ``hp_temp`` and ``hp_vdd``,
 which the sweep fixture uses for its matched tuning resistor and its
 corner. ``hp_tc1`` and ``hp_tc2`` must be 0 when the model is compared
 with ngspice, which drops the coefficients on the transistor side too.
-The silicon estimate of section 6 uses -1.47e-3/K and +2.7e-6/K², and its
+The silicon estimate of section 11 uses -1.47e-3/K and +2.7e-6/K², and its
 bound -2.47e-3/K alone. The model's agreement with the transistors is the row
-``model_agreement`` of section 4.
+``model_agreement`` of section 5.
 
 The model does not cover the following.
 
@@ -462,8 +701,8 @@ The model does not cover the following.
   sees on CA, which the filter's stopband does not show. The model holds
   CA and CB by 1 pS leaks only.
 
-8. Layout
----------
+13. Layout
+----------
 
 The whole filter is drawn in Magic from the kit's device generators by
 ``make layout`` as the macro ``highpass``, 618.00 µm by 522.82 µm
@@ -555,245 +794,6 @@ Matching is by placement, as listed below.
      - the tuning law, with Rf matched to the resistor outside the IP
        through the kit's sheet value only
 
-9. Absolute maximum ratings
----------------------------
-
-The kit's device documentation (SkyWater SKY130 PDK documentation, Device
-Details) gives no absolute maximum ratings. It gives the voltages over
-which its device models are valid, and the ratings below are those ranges
-applied to the devices that each pin reaches. Stress beyond them is not
-characterised. The ratings and the documented limits that set them are
-listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 26 50
-
-   * - Parameter
-     - Rating
-     - Set by
-   * - Supply ``vdd`` to ``vss``
-     - 0 V to 1.95 V
-     - V\ :sub:`DS` and V\ :sub:`GS` of nfet_01v8, pfet_01v8 and
-       pfet_01v8_lvt, 0 V to 1.95 V (Device Details, sections 1.8V NMOS
-       FET, 1.8V PMOS FET and 1.8V low-VT PMOS FET)
-   * - ``iin``, ``iout`` and ``itune``
-     - ``vss`` - 0.3 V to ``vdd`` + 0.1 V
-     - Each pin reaches n+ diffusion in the substrate, whose V\ :sub:`BS`
-       limit for nfet_01v8 is +0.3 V, and p+ diffusion in the n-well at
-       ``vdd``, whose V\ :sub:`BS` limit for the PMOS devices is -0.1 V
-       (the same sections)
-   * - ``iref``
-     - ``vss`` - 0.3 V to ``vss`` + 1.95 V
-     - The pin reaches n+ drains and the gates of nfet_01v8 only
-       (V\ :sub:`BS` up to +0.3 V, V\ :sub:`GS` up to 1.95 V)
-   * - Voltage across a MIM capacitor, a poly resistor or a diode
-     - 5 V
-     - Device Details, sections MiM capacitors, P- poly precision
-       resistors and Diodes. The supply rating keeps every device below it.
-   * - Pin currents
-     - not rated
-     - The kit documents no current limit for its transistors and diodes,
-       so the pin voltages above bound the pin currents. The one documented
-       current limit, 500 µA per µm of width for res_xhigh_po (section P-
-       poly precision resistors), allows 175 µA in Rf on ``itune``, and
-       Rf's own 5 V limit holds its current below 4 µA.
-   * - Die temperature
-     - not rated
-     - The kit's device documentation gives no temperature limit. The
-       filter is characterised from 0 °C to 70 °C only.
-
-Note that the specification's supply range reaches 1.98 V, 30 mV above
-the 1.95 V over which the kit's 1.8 V devices are modelled. The fast
-corner is simulated at 1.98 V, so its figures rest on models used beyond
-their documented range.
-
-10. Pin currents
-----------------
-
-The figures of this section come from ``make datasheet-runs`` of
-2026-12-23 on the extracted macro, one run a corner without mismatch, with
-the benches ``full_scale``, ``input_range``, ``tuning`` and ``response``
-of ``sweeps/datasheet.toml``. The first lines of each table name its run
-and its conditions.
-
-10.1 Input full scale and DC range
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The full scale is the peak of an input tone at 1% THD. The specification
-defines it at the 320 Hz setting with a 1 kHz tone, and at the other
-settings the tone moves with the cutoff, to 312.5 Hz and 3.125 kHz. The
-full scale is largest at the 320 Hz setting, 73.8 nA to 79.7 nA over the
-corners, as in the ``dynamic`` bench. At the 100 Hz setting the output
-clips abruptly (at tt the THD rises from 1.0% at 50 nA to 10.9% at
-75 nA), and the full scale reads 33.7 nA (fast) to 58.1 nA (slow). At the
-1000 Hz setting the THD rises steadily with the level and reaches 1% at
-36.4 nA (fast) to 43.4 nA (slow).
-
-The input DC is applied as stairs of 8 nA (16 nA and 40 nA for positive
-DC at the 320 Hz and 1000 Hz settings) under two 2 nA tones in the
-passband, and the limit is interpolated between stairs. Positive DC is
-stripped until integrator A rails, at no less than 23.7 nA, 82.0 nA and
-250.9 nA at the 100 Hz, 320 Hz and 1000 Hz settings (slow). Negative DC
-is stripped with both tones within 1 dB down to -30.3 nA (slow), -88.7 nA
-and -83.2 nA (fast) at the same settings. Beyond that the output stays
-held down to -96 nA while the tones fade, and from -104 nA the input
-diode turns off and passes no signal. The input DC must therefore stay
-within the ranges below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Setting
-     - Full scale, smallest over the corners
-     - Input DC stripped, worst over the corners
-   * - 100 Hz
-     - 33.7 nA peak
-     - -30.3 nA to +23.7 nA
-   * - 320 Hz
-     - 73.8 nA peak
-     - -88.7 nA to +82.0 nA
-   * - 1000 Hz
-     - 36.4 nA peak
-     - -83.2 nA to +250.9 nA
-
-The figures of each corner and setting are given below, with the tuning
-current of section 10.2. The stairs themselves are recorded in
-``doc/sweeps/input_range.txt``.
-
-.. literalinclude:: sweeps/pin_currents.txt
-
-10.2 Tuning current
-~~~~~~~~~~~~~~~~~~~
-
-The tuning source's current at the three settings is the last column of
-the table above. It is PTAT, so it is largest at 70 °C, where the source
-must sink 47.0 nA at the 100 Hz setting and source 48.9 nA at the 1000 Hz
-setting. The pin voltage at each setting is given in section 2.
-
-10.3 Reference tolerance
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The ``tuning``, ``response`` and ``full_scale`` benches were run with 80,
-90, 110 and 120 nA into ``iref`` at tt and with 80 and 120 nA at slow and
-fast. Every row that the ``tuning`` and ``response`` benches carry (the
-three cutoffs, the tuning ratio, the passband gain, the stopband
-attenuation and the peaking) met its limit at every point, as the
-sign-off tool judged them, so the reference may lie from 80 nA to 120 nA
-for them. The cutoffs move by at most 1.4% (100 Hz setting, slow), and
-the gain, the attenuation and the peaking by at most 0.02 dB. The full
-scale follows the reference. At the 320 Hz setting it falls by 28% at
-80 nA and rises by 16% (fast) to 29% (tt) at 120 nA, and at the 1000 Hz
-setting it moves by -33% and +38%. At the 100 Hz setting it moves the
-other way, by +5% to +9% at 80 nA and by -9% to -18% at 120 nA. The
-``dynamic`` bench, and so the dynamic range row, was not run at these
-points. The change of each figure from its value at 100 nA is given
-below, and the values themselves in ``doc/sweeps/reference.txt``.
-
-.. literalinclude:: sweeps/reference_moves.txt
-
-11. Output polarity
--------------------
-
-A positive current into ``iin`` in the passband gives a positive current
-out of ``iout`` into the 0.9 V node, so the filter does not invert. In the
-``sequencing`` run of ``make datasheet-runs`` (2026-12-23, extracted
-macro) the gain from ``iin`` to ``iout`` at 4 kHz has a positive real part
-at a supply of 1.62 V at every setting and corner (last column of the
-table in section 12).
-
-12. Power sequencing
---------------------
-
-While ``vdd`` is below the output node, the drain junctions of the output
-PMOS devices are forward-biased, and ``iout`` takes current from the
-0.9 V node into ``vdd``. The ``sequencing`` bench of ``make
-datasheet-runs`` (2026-12-23, extracted macro) holds ``iout`` at 0.9 V,
-keeps the reference and the tuning current on, and steps ``vdd`` from 0 V
-to 1.62 V in 20 mV steps, with an operating point and an AC point at
-4 kHz at each step. Its curves at the 320 Hz setting are shown below.
-
-.. figure:: sequencing.png
-
-   ``iout`` current and gain at 4 kHz against ``vdd`` with the output
-   node at 0.9 V, 320 Hz setting, transistors of the extracted macro,
-   ``make datasheet-runs``.
-
-The limits that the sweep gives at each corner and setting are listed
-below. The whole sweep is recorded in ``doc/sweeps/sequencing.txt``.
-
-.. literalinclude:: sweeps/sequencing_limits.txt
-
-At ``vdd`` = 0 V the pin takes 50.3 µA (slow) to 461.6 µA (fast) from the
-0.9 V node, and the current stays below 1 µA only once ``vdd`` exceeds
-0.18 V (slow) to 0.33 V (fast). Either ``vdd`` must come up before the
-output node, or the receiver must hold ``iout`` no more than 0.1 V above
-``vdd`` (section 9) until it does.
-
-The filter passes a 4 kHz tone within 1 dB from a supply of 1.16 V at
-every corner and setting (1.153 V at worst, slow at the 1000 Hz setting),
-below the operating range of section 3.
-
-While ``vdd`` is low the bias tree cannot take the reference current, and
-the 100 nA source of the bench drives the ``iref`` pin into the reverse
-breakdown of its junctions, to 9.9 V (slow) to 13.7 V (fast). The
-pin returns below its 1.95 V rating once ``vdd`` reaches 0.71 V (fast) to
-0.89 V (slow). The reference must therefore start only after ``vdd`` has
-reached 0.9 V, or come from a source that cannot drive the pin above
-1.95 V, such as a mirror on the same ``vdd``.
-
-A tuning current that flows while ``vdd`` is low drives ``itune`` to
--0.55 V through its clamp diode at the 100 Hz setting, and at the 1000 Hz
-setting up to 0.64 V above ``vdd`` (slow, ``vdd`` at 0 V), beyond the
-ratings of section 9 in both directions.
-The tuning source must therefore start with the reference, as it must
-stop with it (section 13).
-
-13. Power-down by the reference
--------------------------------
-
-With no current into ``iref`` the bias tree carries no current and every
-block follows it, so the filter powers down without a pin of its own. The
-``power_down`` bench of ``make datasheet-runs`` (2026-12-23, extracted
-macro) starts from the operating point of the off state, with the supply
-up and the reference and the tuning current at zero, never from every node
-at zero. Both currents return through the pins' pads with 10 µs edges at
-1 ms, and a 10 nA tone at 4 kHz follows 20 ms later. The filter counts as
-working again once its idle output stays within 2.95 nA (4% of the
-smallest full scale, as the offset row allows) and the tone passes within
-1 dB.
-
-The supply current while off is 0.10 nA (slow) to 0.35 nA (fast). After
-the reference returns the filter works again within 1.4 ms to 3.0 ms at
-the 1000 Hz setting, 2.7 ms to 4.2 ms at the 320 Hz setting and 7.1 ms to
-11.8 ms at the 100 Hz setting, and its output settles within 1 nA at most
-12.8 ms after the return (fast, 100 Hz setting).
-
-CA and CB drift while the filter is off. When the reference returns, the
-output first takes a pulse of 428 nA to 463 nA from the 0.9 V node into
-``iout``, of which about 15 µs lie beyond 100 nA. At the 1000 Hz setting a
-swing out of the pin follows, of up to 140 nA (slow), and at slow and fast
-the output spends 479 µs and 176 µs beyond 100 nA in all. A receiver that must
-not see this transient should ignore the output for the wake time above.
-The transient comes from the transistors, and the Verilog-A model of
-section 7 is not characterised for it. The figures of each corner and
-setting are given below.
-
-.. literalinclude:: sweeps/power_down.txt
-
-The tuning source must stop with the reference. With the reference off
-the ``va`` buffer is off, so a tuning current that keeps flowing finds its
-own path. At the 100 Hz setting, where the source sinks current, ``itune``
-falls to -0.39 V to -0.55 V, and the whole current, 27 nA to 47 nA, comes
-from ``vss`` through the forward-biased n+ clamp diode on ``itune``, which
-injects it into the substrate. At the 1000 Hz setting, where the source
-sources current, ``itune`` rises to 0.12 V to 0.21 V and the current leaves
-through ``vss``. Less than 0.06 nA of it reaches ``vdd`` or ``iout`` in
-either case. The operating points of the bench with the tuning current
-held on are given below.
-
-.. literalinclude:: sweeps/tuning_held.txt
-
 14. Views of the macro
 ----------------------
 
@@ -833,14 +833,14 @@ targets given, and are not committed themselves.
 
 The following is not covered by this release.
 
-- There is no trimming. Cutoffs and offset are as given in section 4.
+- There is no trimming. Cutoffs and offset are as given in section 5.
 - There is no on-chip PTAT source. The tuning current must come from
   outside the IP, through a resistor of the size given in section 2.
 - Temperatures outside 0 °C to 70 °C were not simulated.
 - Magic counts the plate-to-plate capacitance of every MIM unit a second
   time, as metal4 over metal3. The settings are centred on the extraction,
   so silicon may sit 3.8% (slow) to 4.8% (fast) above the simulated
-  cutoffs. The silicon estimate of section 6 takes the excess off.
+  cutoffs. The silicon estimate of section 11 takes the excess off.
 - The planted bias-tree fault (the pb diode cascoded by nc) fails the
   start-up row on the schematic, but drawn it starts at every corner,
   because the wiring capacitance drags the bias lines up with the supply.
@@ -852,10 +852,10 @@ The following is not covered by this release.
   buffer loops with the extracted wiring added, since the loops cannot be
   opened in the extracted core.
 - The temperature behaviour of silicon is known only from the model's
-  estimate in section 6.
+  estimate in section 11.
 - Supply ripple rejection falls below 40 dB above about 1.2 MHz, and no
   circuit cure has been made.
 - Negative input DC beyond about -31 nA at the 100 Hz setting moves the
-  response (section 6). No row holds the input DC range.
-- Any cell that reads not measured in section 4 is open. A cell that
+  response (section 11). No row holds the input DC range.
+- Any cell that reads not measured in section 5 is open. A cell that
   reads not held here belongs to a row that is judged at tt only.
