@@ -16,9 +16,10 @@ sys.path.insert(0, str(ROOT))
 
 from leapfrog.bench import check_operating_point, load, report
 from leapfrog.measure import cutoff_hz, integrated_noise, upper_edge_hz
-from leapfrog.model import (diode_bias, fit_noise, fit_tuning, level_at_distortion,
+from leapfrog.model import (diode_bias, fit_tuning, level_at_distortion,
                             limit_order, output_limit, ratio, worst_error_pct)
 from leapfrog.ngspice import NgspiceError, run_deck
+from leapfrog.noise import added_density, fit_noise
 from leapfrog.operating_point import read_ascii_raw
 
 DECKS = ROOT / "benches" / "model"
@@ -29,6 +30,9 @@ CHARGE = 1.602176634e-19
 NGSPICE_SECONDS = 1200
 SHIFT = 30e-9
 PAD_CAPACITANCE = 1.5e-12
+NOISE_BAND = (20.0, 10e3)
+NOISE_FIT = (10.0, 20e3)
+NODES = ("s", "ca", "cb", "out")
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -105,8 +109,7 @@ f, h = load("filter_band.txt", "i(vprobe)")
 band_edge = upper_edge_hz(f, h)
 
 f, density = load("filter_noise.txt", "onoise_spectrum")
-noise_white, noise_flicker = fit_noise(f, density, 4 * cutoff[320], f[-1])
-noise_filter = integrated_noise(f, density, 20.0, 10e3)
+noise_filter = integrated_noise(f, density, *NOISE_BAND)
 
 t, supply = load("filter_supply.txt", "i(vsup)")
 idle = t >= t[-1] / 2
@@ -197,6 +200,55 @@ v_in = read_ascii_raw(RUN / "op_mirrors.raw")["v(iin)"]
 
 
 # ----------------------------------------------------------------------------
+# Noise of the blocks
+# ----------------------------------------------------------------------------
+
+# Each node's own noise is read with the nb line held and the integrators
+# off. An integrator's noise is what it adds when it works, referred to its
+# capacitor through its gain. The nb line's noise is read in the source
+# that holds it, and its share at each node is the transfer from the iref
+# pin.
+
+line_levels = read_ascii_raw(RUN / "op_320.raw")
+(RUN / "noise_levels.spice").write_text(
+    "* nb line and va levels of the filter at the 320 Hz setting, written by model.py\n"
+    f".param level_nb = {line_levels['v(iref)']:.6f}\n"
+    f".param level_va = {line_levels['v(xdut.xcore_va)']:.6f}\n")
+simulate("noise")
+
+
+def spectrum(name, grid=None):
+    """One held-node density of the noise deck, on the grid of the others."""
+    f, density = load(f"noise_{name}.txt", "onoise_spectrum")
+    if grid is not None and not np.array_equal(f, grid):
+        raise SystemExit(f"noise_{name}.txt: frequencies differ from the other spectra")
+    return f, density
+
+
+f_noise, density = spectrum("nb_on")
+own = {"line": density}
+for node in NODES:
+    own[node] = spectrum(f"{node}_off", f_noise)[1]
+frequency, gain_noise_a = at_one_frequency("noise_gain_a.txt", "i(vhold_s)")
+frequency, gain_noise_b = at_one_frequency("noise_gain_b.txt", "i(vhold_ca)")
+try:
+    own["a"] = added_density(spectrum("s_on", f_noise)[1], own["s"]) / abs(gain_noise_a)
+    own["b"] = added_density(spectrum("ca_on", f_noise)[1], own["ca"]) / abs(gain_noise_b)
+except ValueError as error:
+    raise SystemExit(f"integrator noise: {error}") from None
+frequency, *shares = at_one_frequency("noise_line.txt", "i(vhold_s)", "i(vhold_ca)",
+                                      "i(vhold_cb)", "i(vprobe)")
+
+noise = {}
+for source, density in own.items():
+    white, flicker, slope = fit_noise(f_noise, density, *NOISE_FIT)
+    noise.update({f"noise_{source}_white": white, f"noise_{source}_flicker": flicker,
+                  f"noise_{source}_slope": slope})
+for node, share in zip(NODES, shares):
+    noise[f"line_{node}"] = share.real
+
+
+# ----------------------------------------------------------------------------
 # Model at the three settings
 # ----------------------------------------------------------------------------
 
@@ -214,7 +266,7 @@ parameters = {
     "ns": ns, "tune_quad": tune_quad, "rf": rf, "rbench": rbench, "i_sat": i_sat, "clip_order": clip_order,
     "gain_in": gain_in, "mirror_out": mirror_out, "mirror_ca": mirror_ca, "mirror_cb": mirror_cb,
     "f_upper": f_upper, "in_bias": in_bias, "in_slope": in_slope, "c_in": c_in, "v_in": v_in,
-    "noise_white": noise_white, "noise_flicker": noise_flicker, "idd": idd,
+    **noise, "idd": idd,
     "temp": TEMPERATURE, "vdd": VDD,
 }
 lines = [f"* model parameters at {CORNER}, written by benches/model.py from its block testbenches"]
@@ -228,6 +280,10 @@ model_cutoff = {}
 for setting in SETTINGS:
     f, h = load(f"check_{setting}.txt", "i(vprobe)")
     model_cutoff[setting] = cutoff_hz(f, h)
+f, density = load("check_noise.txt", "onoise_spectrum")
+noise_model = integrated_noise(f, density, *NOISE_BAND)
+if not noise_model > 0:
+    raise SystemExit("the model makes no noise")
 
 
 # ----------------------------------------------------------------------------
@@ -261,7 +317,15 @@ report("in_bias_na", in_bias * 1e9)
 report("in_slope_mv", in_slope * 1e3)
 report("c_in_pf", c_in * 1e12)
 report("band_edge_khz", band_edge / 1e3)
-report("noise_white_fa", noise_white * 1e15)
-report("noise_flicker_pa", noise_flicker * 1e12)
 report("noise_pa", noise_filter * 1e12)
+report("model_noise_pa", noise_model * 1e12)
+report("noise_error_db", 20 * math.log10(ratio(noise_model, noise_filter)))
+for source in ("s", "ca", "cb", "out", "line"):
+    report(f"noise_{source}_white_fa", noise[f"noise_{source}_white"] * 1e15)
+    report(f"noise_{source}_flicker_pa", noise[f"noise_{source}_flicker"] * 1e12)
+for source in ("a", "b"):
+    report(f"noise_{source}_white_uv", noise[f"noise_{source}_white"] * 1e6)
+    report(f"noise_{source}_flicker_uv", noise[f"noise_{source}_flicker"] * 1e6)
+for node in NODES:
+    report(f"line_{node}", noise[f"line_{node}"])
 report("idd_ua", idd * 1e6)

@@ -5,7 +5,7 @@
 import math
 
 import numpy as np
-from scipy.optimize import brentq, nnls
+from scipy.optimize import brentq
 
 from leapfrog.measure import _finite as measure_finite
 
@@ -161,21 +161,3 @@ def fit_tuning(currents, differences, gains, thermal_voltage):
     ns = -1.0 / (linear * thermal_voltage)
     return float(ns), float(-quad), float(rf), float(math.exp(intercept) / gains[0])
 
-
-def fit_noise(f, density, f_low, f_high):
-    """White level and flicker level at 1 Hz of an amplitude density,
-    density^2 = white^2 + flicker^2 / f, fitted over f_low to f_high."""
-    f = _finite("frequency", f)
-    density = _finite("density", density)
-    if f.size != density.size:
-        raise ValueError("frequency and density differ in length")
-    inside = (f >= f_low) & (f <= f_high)
-    if np.count_nonzero(inside) < 3:
-        raise ValueError(f"fewer than three points from {f_low:g} to {f_high:g} Hz")
-    power = density[inside] ** 2
-    weights = 1.0 / power
-    basis = np.column_stack((np.ones(power.size), 1.0 / f[inside])) * weights[:, None]
-    solution, _ = nnls(basis, power * weights)
-    if solution[0] <= 0:
-        raise ValueError("no white noise in the fit")
-    return float(math.sqrt(solution[0])), float(math.sqrt(solution[1]))

@@ -10,6 +10,7 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     inout vdd, vss, iin, iout, iref, itune;
     electrical vdd, vss, iin, iout, iref, itune;
     electrical s, ca, cb, va;
+    electrical line;
 
     // ------------------------------------------------------------------------
     // Parameters, from the block testbenches at one corner
@@ -35,8 +36,6 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     parameter real mirror_ca     = 1.0;                        // CA copy
     parameter real mirror_cb     = 0.5;                        // CB copy
     parameter real f_upper       = 50e3      from (0:inf);     // pole of the S node and mirrors at rest (Hz)
-    parameter real noise_white   = 0.0       from [0:inf);     // output white noise (A/sqrt(Hz))
-    parameter real noise_flicker = 0.0       from [0:inf);     // output flicker noise at 1 Hz (A/sqrt(Hz))
     parameter real idd           = 0.0       from [0:inf);     // supply current (A)
     parameter real v_in          = 0.54;                       // input pin voltage at rest (V)
     parameter real in_bias       = 100e-9    from (0:inf);     // standing current of the input diode (A)
@@ -47,7 +46,42 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     parameter real v_a           = 0.5;                        // steering gate line va (V)
     parameter real r_a           = 1e3       from (0:inf);     // output resistance of the va buffer (ohm)
 
+    // ------------------------------------------------------------------------
+    // Noise, from the block testbenches with the loop open
+    // ------------------------------------------------------------------------
+
+    // Densities are white, and flicker at 1 Hz falling as 1/f^slope. The
+    // integrators' noise is referred to their capacitors (V/sqrt(Hz)), the
+    // others are currents (A/sqrt(Hz)). The nb line's noise is a current at
+    // the iref pin, and line_* is the share of it that each node takes.
+    parameter real noise_s_white      = 0.0  from [0:inf);   // S, input stage and output mirror diode
+    parameter real noise_s_flicker    = 0.0  from [0:inf);
+    parameter real noise_s_slope      = 1.0  from (0:inf);
+    parameter real noise_ca_white     = 0.0  from [0:inf);   // CA copy and sinks
+    parameter real noise_ca_flicker   = 0.0  from [0:inf);
+    parameter real noise_ca_slope     = 1.0  from (0:inf);
+    parameter real noise_cb_white     = 0.0  from [0:inf);   // CB copy and sink
+    parameter real noise_cb_flicker   = 0.0  from [0:inf);
+    parameter real noise_cb_slope     = 1.0  from (0:inf);
+    parameter real noise_out_white    = 0.0  from [0:inf);   // output copy and sink
+    parameter real noise_out_flicker  = 0.0  from [0:inf);
+    parameter real noise_out_slope    = 1.0  from (0:inf);
+    parameter real noise_a_white      = 0.0  from [0:inf);   // integrator A at CA
+    parameter real noise_a_flicker    = 0.0  from [0:inf);
+    parameter real noise_a_slope      = 1.0  from (0:inf);
+    parameter real noise_b_white      = 0.0  from [0:inf);   // integrator B at CB
+    parameter real noise_b_flicker    = 0.0  from [0:inf);
+    parameter real noise_b_slope      = 1.0  from (0:inf);
+    parameter real noise_line_white   = 0.0  from [0:inf);   // nb line at the iref pin
+    parameter real noise_line_flicker = 0.0  from [0:inf);
+    parameter real noise_line_slope   = 1.0  from (0:inf);
+    parameter real line_s             = -1.0;                // current injected into S per unit of iref
+    parameter real line_ca            = -1.0;                // into CA
+    parameter real line_cb            = -0.5;                // into CB
+    parameter real line_out           = -1.0;                // out of iout
+
     real dt, rhalf_t, rf_t, vab, n, u_a, u_b, x, a, b, y;
+    real on;
 
     analog begin
 
@@ -101,11 +135,40 @@ module highpass(vdd, vss, iin, iout, iref, itune);
         // Output copy. A positive S current leaves iout into the 0.9 V node,
         // as the transistors' PMOS copy sources it.
         I(iout, vss) <+ -mirror_out * y;
-        I(iout, vss) <+ white_noise(noise_white * noise_white, "white");
-        I(iout, vss) <+ flicker_noise(noise_flicker * noise_flicker, 1.0, "flicker");
 
         // supply
         I(vdd, vss) <+ idd;
+
+        // Noise of each node's own blocks. A current contribution at S, CA
+        // or CB stands for a current that the transistors inject into that
+        // node, one at iout for a current that they take from the pin.
+        on = 1.0;
+        I(s, vss)    <+ white_noise(noise_s_white * noise_s_white * on, "s_white");
+        I(s, vss)    <+ flicker_noise(noise_s_flicker * noise_s_flicker * on, noise_s_slope, "s_flicker");
+        I(ca, vss)   <+ white_noise(noise_ca_white * noise_ca_white * on, "ca_white");
+        I(ca, vss)   <+ flicker_noise(noise_ca_flicker * noise_ca_flicker * on, noise_ca_slope, "ca_flicker");
+        I(cb, vss)   <+ white_noise(noise_cb_white * noise_cb_white * on, "cb_white");
+        I(cb, vss)   <+ flicker_noise(noise_cb_flicker * noise_cb_flicker * on, noise_cb_slope, "cb_flicker");
+        I(iout, vss) <+ white_noise(noise_out_white * noise_out_white * on, "out_white");
+        I(iout, vss) <+ flicker_noise(noise_out_flicker * noise_out_flicker * on, noise_out_slope, "out_flicker");
+
+        // integrators, through their gain at the operating point, so that
+        // their noise follows n and the limit
+        I(s, vss)    <+ white_noise(pow(ddx(a, V(ca)) * noise_a_white, 2) * on, "a_white");
+        I(s, vss)    <+ flicker_noise(pow(ddx(a, V(ca)) * noise_a_flicker, 2) * on, noise_a_slope, "a_flicker");
+        I(ca, vss)   <+ white_noise(pow(ddx(b, V(cb)) * noise_b_white, 2) * on, "b_white");
+        I(ca, vss)   <+ flicker_noise(pow(ddx(b, V(cb)) * noise_b_flicker, 2) * on, noise_b_slope, "b_flicker");
+
+        // The nb line feeds the sinks at iout, CA and CB and the input
+        // bias, so its noise is one source, held on a 1 ohm node and shared.
+        // At low frequency the CB and output shares cancel at iout.
+        I(line, vss) <+ V(line, vss);
+        I(line, vss) <+ white_noise(noise_line_white * noise_line_white * on, "line_white");
+        I(line, vss) <+ flicker_noise(noise_line_flicker * noise_line_flicker * on, noise_line_slope, "line_flicker");
+        I(s, vss)    <+ line_s * V(line, vss);
+        I(ca, vss)   <+ line_ca * V(line, vss);
+        I(cb, vss)   <+ line_cb * V(line, vss);
+        I(iout, vss) <+ -line_out * V(line, vss);
 
     end
 

@@ -19,5 +19,12 @@
 + mirror_out={hp_mirror_out}  mirror_ca={hp_mirror_ca}  mirror_cb={hp_mirror_cb}
 + f_upper={hp_f_upper}
 + v_in={hp_v_in}              in_bias={hp_in_bias}      in_slope={hp_in_slope}     c_in={hp_c_in}
-+ noise_white={hp_noise_white}  noise_flicker={hp_noise_flicker}
++ noise_s_white={hp_noise_s_white}        noise_s_flicker={hp_noise_s_flicker}        noise_s_slope={hp_noise_s_slope}
++ noise_ca_white={hp_noise_ca_white}      noise_ca_flicker={hp_noise_ca_flicker}      noise_ca_slope={hp_noise_ca_slope}
++ noise_cb_white={hp_noise_cb_white}      noise_cb_flicker={hp_noise_cb_flicker}      noise_cb_slope={hp_noise_cb_slope}
++ noise_out_white={hp_noise_out_white}    noise_out_flicker={hp_noise_out_flicker}    noise_out_slope={hp_noise_out_slope}
++ noise_a_white={hp_noise_a_white}        noise_a_flicker={hp_noise_a_flicker}        noise_a_slope={hp_noise_a_slope}
++ noise_b_white={hp_noise_b_white}        noise_b_flicker={hp_noise_b_flicker}        noise_b_slope={hp_noise_b_slope}
++ noise_line_white={hp_noise_line_white}  noise_line_flicker={hp_noise_line_flicker}  noise_line_slope={hp_noise_line_slope}
++ line_s={hp_line_s}  line_ca={hp_line_ca}  line_cb={hp_line_cb}  line_out={hp_line_out}
 + idd={hp_idd}

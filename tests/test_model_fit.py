@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from leapfrog.model import (distortion, fit_noise, fit_tuning, level_at_distortion, limit_order,
+from leapfrog.model import (distortion, fit_tuning, level_at_distortion, limit_order,
                             output_limit, diode_bias, ratio, soft_limit, worst_error_pct)
 
 THERMAL_VOLTAGE = 0.025852
@@ -114,28 +114,6 @@ def test_tuning_fit_refuses_a_reversed_law():
         fit_tuning(currents, -differences, gains, THERMAL_VOLTAGE)
     with pytest.raises(ValueError):
         fit_tuning(currents[:2], differences[:2], gains[:2], THERMAL_VOLTAGE)
-
-
-# ----------------------------------------------------------------------------
-# Noise
-# ----------------------------------------------------------------------------
-
-def test_noise_fit_recovers_white_and_flicker():
-    f = np.logspace(1, 4.5, 60)
-    density = np.sqrt((1.5e-12) ** 2 + (3e-11) ** 2 / f)
-    white, flicker = fit_noise(f, density, 20, 20e3)
-    assert white == pytest.approx(1.5e-12, rel=1e-3)
-    assert flicker == pytest.approx(3e-11, rel=1e-3)
-
-
-def test_noise_fit_refuses_short_or_garbled_input():
-    f = np.logspace(1, 4.5, 60)
-    density = np.full(f.size, 1e-12)
-    with pytest.raises(ValueError):
-        fit_noise(f, density, 30e3, 40e3)
-    density[5] = np.inf
-    with pytest.raises(ValueError):
-        fit_noise(f, density, 20, 20e3)
 
 
 # ----------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 model bench, Verilog-A model at the three settings
 * ----------------------------------------------------------------------------
-* check.sp    cutoffs of the model with the block testbench parameters
+* check.sp    cutoffs and noise of the model from its block testbenches
 * ----------------------------------------------------------------------------
 
 * The model sits in the filter's own pins and tuning source, so the bench's
@@ -19,6 +19,7 @@ vsup     vsupply  0       {vdd}
 isig     0        iin     dc 0  ac 1
 
 nfilter  vdd  0  iin  iout  iref  itune  highpass_model
+hnoise   nout     0       vprobe  1
 
 .control
 set num_threads=1
@@ -40,5 +41,13 @@ alterparam setting = 1000
 reset
 ac dec 40 5 50k
 wrdata check_1000.txt i(vprobe)
+
+* output noise at the 320 Hz setting, on the transistors' grid; the
+* spectrum plot comes just before the integrated one
+alterparam setting = 320
+reset
+noise v(nout) isig dec 20 20 20k
+setplot previous
+wrdata check_noise.txt onoise_spectrum
 .endc
 .end
