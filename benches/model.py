@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from leapfrog.bench import check_operating_point, load, report
 from leapfrog.measure import cutoff_hz, integrated_noise, upper_edge_hz
-from leapfrog.model import (diode_bias, fit_tuning, level_at_distortion,
-                            limit_order, output_limit, ratio, worst_error_pct)
+from leapfrog.model import (diode_bias, fit_tuning, level_at_distortion, limit_order,
+                            output_limit, pole_share, ratio, worst_error_pct)
 from leapfrog.ngspice import NgspiceError, run_deck
 from leapfrog.noise import added_density, fit_noise
 from leapfrog.operating_point import read_ascii_raw
@@ -50,6 +50,7 @@ NETLIST = Path(environment("SIGNOFF_NETLIST"))
 VDD = float(environment("SIGNOFF_VDD"))
 TEMPERATURE = float(environment("SIGNOFF_TEMP"))
 CORNER = environment("SIGNOFF_CORNER")
+IREF = float(environment("SIGNOFF_IREF"))
 
 
 # ----------------------------------------------------------------------------
@@ -249,6 +250,23 @@ for node, share in zip(NODES, shares):
 
 
 # ----------------------------------------------------------------------------
+# S node
+# ----------------------------------------------------------------------------
+
+# The S diode's standing current is y_dc, which CB's balance sets: its sink,
+# the nb line's share at CB times iref, over the CB copy. When the diode's
+# current falls, part of the S node's time constant grows as 1/current,
+# which distorts a large tone at 1 kHz; that share comes from the band edge
+# with the current lowered.
+s_bias = abs(noise["line_cb"]) * IREF / mirror_cb
+f, h = load("mirrors_band_low.txt", "i(vprobe)")
+try:
+    s_share = pole_share(SHIFT, s_bias, f_upper, upper_edge_hz(f, h))
+except ValueError as error:
+    raise SystemExit(f"S node: {error}") from None
+
+
+# ----------------------------------------------------------------------------
 # Model at the three settings
 # ----------------------------------------------------------------------------
 
@@ -265,7 +283,7 @@ parameters = {
     "rhalf": rhalf, "kf_a": gain_a * kf_scale * rhalf, "kf_b": gain_b * kf_scale * rhalf,
     "ns": ns, "tune_quad": tune_quad, "rf": rf, "rbench": rbench, "i_sat": i_sat, "clip_order": clip_order,
     "gain_in": gain_in, "mirror_out": mirror_out, "mirror_ca": mirror_ca, "mirror_cb": mirror_cb,
-    "f_upper": f_upper, "in_bias": in_bias, "in_slope": in_slope, "c_in": c_in, "v_in": v_in,
+    "f_upper": f_upper, "s_bias": s_bias, "s_share": s_share, "in_bias": in_bias, "in_slope": in_slope, "c_in": c_in, "v_in": v_in,
     **noise, "idd": idd,
     "temp": TEMPERATURE, "vdd": VDD,
 }
@@ -313,6 +331,8 @@ report("mirror_out", mirror_out)
 report("mirror_ca", mirror_ca)
 report("mirror_cb", mirror_cb)
 report("f_upper_khz", f_upper / 1e3)
+report("s_bias_na", s_bias * 1e9)
+report("s_share", s_share)
 report("in_bias_na", in_bias * 1e9)
 report("in_slope_mv", in_slope * 1e3)
 report("c_in_pf", c_in * 1e12)

@@ -136,6 +136,21 @@ def diode_bias(shift, rest, up, down):
     return 2 * shift * rest / spread
 
 
+def pole_share(shift, bias, rest, low):
+    """Share of a node's time constant that grows as 1/(bias + y) with the
+    current y of its diode, from its pole at rest and with the diode's
+    standing current bias lowered by shift; the rest stays constant."""
+    for name, value in (("shift", shift), ("bias", bias), ("rest", rest), ("low", low)):
+        if not math.isfinite(value) or not value > 0:
+            raise ValueError(f"{name} must be positive, not {value}")
+    if not shift < bias:
+        raise ValueError(f"shift {shift:g} must lie below the standing current {bias:g}")
+    share = (rest / low - 1.0) * (bias - shift) / shift
+    if not 0 <= share < 1:
+        raise ValueError(f"the pole moves from {rest:g} to {low:g}, a share of {share:g} outside 0 to 1")
+    return share
+
+
 def fit_tuning(currents, differences, gains, thermal_voltage):
     """Tuning law from a sweep of the tuning current.
 

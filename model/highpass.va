@@ -36,6 +36,8 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     parameter real mirror_ca     = 1.0;                        // CA copy
     parameter real mirror_cb     = 0.5;                        // CB copy
     parameter real f_upper       = 50e3      from (0:inf);     // pole of the S node and mirrors at rest (Hz)
+    parameter real s_bias        = 100e-9    from (0:inf);     // standing current of the S diode (A)
+    parameter real s_share       = 0.3       from [0:1);       // share of the S pole's time constant that goes as 1/current
     parameter real idd           = 0.0       from [0:inf);     // supply current (A)
     parameter real v_in          = 0.54;                       // input pin voltage at rest (V)
     parameter real in_bias       = 100e-9    from (0:inf);     // standing current of the input diode (A)
@@ -81,7 +83,7 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     parameter real line_out           = -1.0;                // out of iout
 
     real dt, rhalf_t, rf_t, vab, n, u_a, u_b, x, a, b, y;
-    real on;
+    real on, s_level, s_log;
 
     analog begin
 
@@ -117,8 +119,17 @@ module highpass(vdd, vss, iin, iout, iref, itune);
         a = i_sat / n * u_a / pow(1.0 + pow(u_a * u_a + 1e-24, clip_order / 2.0), 1.0 / clip_order);
         b = i_sat / n * u_b / pow(1.0 + pow(u_b * u_b + 1e-24, clip_order / 2.0), 1.0 / clip_order);
 
-        // summing node S, one pole; V(s) is the S current in amperes
-        I(s, vss) <+ V(s, vss) + ddt(V(s, vss) / (`M_TWO_PI * f_upper));
+        // Summing node S, one pole; V(s) is the S current in amperes. When
+        // the diode's current s_bias + y falls, s_share of the time constant
+        // grows as 1/(s_bias + y), which sets the full scale at 1 kHz. Below
+        // 1/1000 of s_bias the logarithm goes on as its tangent.
+        s_level = 1.0 + V(s, vss) / s_bias;
+        if (s_level > 1e-3)
+            s_log = ln(s_level);
+        else
+            s_log = ln(1e-3) + (s_level - 1e-3) / 1e-3;
+        I(s, vss) <+ V(s, vss) + ddt((s_share * s_bias * s_log + (1.0 - s_share) * V(s, vss))
+                                     / (`M_TWO_PI * f_upper));
         I(s, vss) <+ -(gain_in * x + a);
         y = V(s, vss);
 

@@ -17,7 +17,7 @@
 + i_sat={hp_i_sat}            clip_order={hp_clip_order}
 + gain_in={hp_gain_in}
 + mirror_out={hp_mirror_out}  mirror_ca={hp_mirror_ca}  mirror_cb={hp_mirror_cb}
-+ f_upper={hp_f_upper}
++ f_upper={hp_f_upper}          s_bias={hp_s_bias}        s_share={hp_s_share}
 + v_in={hp_v_in}              in_bias={hp_in_bias}      in_slope={hp_in_slope}     c_in={hp_c_in}
 + noise_s_white={hp_noise_s_white}        noise_s_flicker={hp_noise_s_flicker}        noise_s_slope={hp_noise_s_slope}
 + noise_ca_white={hp_noise_ca_white}      noise_ca_flicker={hp_noise_ca_flicker}      noise_ca_slope={hp_noise_ca_slope}

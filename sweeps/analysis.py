@@ -13,7 +13,7 @@ import numpy as np
 PARAMETER_NAMES = (
     "cap_a", "cap_b", "rhalf", "kf_a", "kf_b", "ns", "tune_quad", "rf", "rbench",
     "i_sat", "clip_order", "gain_in", "mirror_out", "mirror_ca", "mirror_cb", "f_upper",
-    "v_in", "in_bias", "in_slope", "c_in",
+    "s_bias", "s_share", "v_in", "in_bias", "in_slope", "c_in",
     *(f"noise_{source}_{term}" for source in ("s", "ca", "cb", "out", "a", "b", "line")
       for term in ("white", "flicker", "slope")),
     "line_s", "line_ca", "line_cb", "line_out", "idd", "temp", "vdd",

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from leapfrog.model import (distortion, fit_tuning, level_at_distortion, limit_order,
-                            output_limit, diode_bias, ratio, soft_limit, worst_error_pct)
+                            output_limit, diode_bias, pole_share, ratio, soft_limit,
+                            worst_error_pct)
 
 THERMAL_VOLTAGE = 0.025852
 
@@ -117,7 +118,7 @@ def test_tuning_fit_refuses_a_reversed_law():
 
 
 # ----------------------------------------------------------------------------
-# Input diode
+# Input diode and S node
 # ----------------------------------------------------------------------------
 
 def test_diode_bias_either_way():
@@ -134,6 +135,32 @@ def test_diode_bias_refuses_a_diode_that_does_not_move():
         diode_bias(30e-9, 47e3, 50e3, 52e3)
     with pytest.raises(ValueError):
         diode_bias(0.0, 47e3, 61.1e3, 32.9e3)
+
+
+def pole_at(current, bias, share, rest=50e3):
+    """Pole of a node whose time constant is share * bias / current plus
+    the constant rest of it, 1/(2 pi rest) at the standing current."""
+    return rest / (share * bias / current + 1.0 - share)
+
+
+def test_pole_share_known_answers():
+    assert pole_share(30e-9, 100e-9, 50e3, pole_at(70e-9, 100e-9, 0.3)) == pytest.approx(0.3)
+    assert pole_share(30e-9, 100e-9, 50e3, pole_at(70e-9, 100e-9, 0.6)) == pytest.approx(0.6)
+    assert pole_share(60e-9, 200e-9, 50e3, pole_at(140e-9, 200e-9, 0.3)) == pytest.approx(0.3)
+    assert pole_share(30e-9, 100e-9, 50e3, 50e3) == 0.0
+
+
+def test_pole_share_refuses_a_pole_that_rises_or_a_shift_past_the_bias():
+    with pytest.raises(ValueError):
+        pole_share(30e-9, 100e-9, 50e3, 60e3)
+    with pytest.raises(ValueError):
+        pole_share(30e-9, 100e-9, 50e3, 10e3)
+    with pytest.raises(ValueError):
+        pole_share(100e-9, 100e-9, 50e3, 40e3)
+    with pytest.raises(ValueError):
+        pole_share(30e-9, 100e-9, float("nan"), 40e3)
+    with pytest.raises(ValueError):
+        pole_share(30e-9, -100e-9, 50e3, 40e3)
 
 
 # ----------------------------------------------------------------------------

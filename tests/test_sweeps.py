@@ -311,7 +311,8 @@ DEFAULT_CORNER = {
     "cap_a": 80e-12, "cap_b": 80e-12, "rhalf": 3.95e6, "kf_a": 0.81, "kf_b": 0.81,
     "ns": 1.4, "tune_quad": 0.0, "rf": 1.04e6, "rbench": 1.04e6, "i_sat": 80e-9,
     "clip_order": 3.0, "gain_in": 1.0, "mirror_out": 1.0, "mirror_ca": 1.0, "mirror_cb": 0.5,
-    "f_upper": 50e3, "v_in": 0.54, "in_bias": 100e-9, "in_slope": 0.036, "c_in": 1e-12,
+    "f_upper": 50e3, "s_bias": 100e-9, "s_share": 0.3,
+    "v_in": 0.54, "in_bias": 100e-9, "in_slope": 0.036, "c_in": 1e-12,
     "idd": 0.0, "temp": 27.0, "vdd": 1.8,
     **{f"noise_{source}_{term}": 1.0 if term == "slope" else 0.0
        for source in ("s", "ca", "cb", "out", "a", "b", "line") for term in ("white", "flicker", "slope")},

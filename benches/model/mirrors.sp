@@ -61,5 +61,13 @@ ac lin 1 100 100
 wrdata mirrors_s.txt i(vprobe) i(vhold_ca) i(vhold_cb)
 ac dec 10 1k 10meg
 wrdata mirrors_band.txt i(vprobe)
+
+* band edge with the S diode's current lowered, for the law of the S node
+alter iinject dc = 30n
+op
+set filetype=ascii
+write op_mirrors_s_low.raw
+ac dec 10 1k 10meg
+wrdata mirrors_band_low.txt i(vprobe)
 .endc
 .end
