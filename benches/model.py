@@ -17,10 +17,11 @@ sys.path.insert(0, str(ROOT))
 from leapfrog.bench import check_operating_point, load, report
 from leapfrog.cards import card_text, read_card
 from leapfrog.measure import cutoff_hz, integrated_noise, upper_edge_hz
-from leapfrog.model import (card_drift_pct, complex_at, diode_bias, fit_noise, fit_tuning,
-                            junction_law, level_at_distortion, limit_order, output_limit, ratio,
+from leapfrog.model import (card_drift_pct, complex_at, diode_bias, fit_tuning, junction_law,
+                            level_at_distortion, limit_order, output_limit, pole_share, ratio,
                             signed_error_pct, supply_gate, worst_error_pct)
 from leapfrog.ngspice import NgspiceError, run_deck
+from leapfrog.noise import added_density, fit_noise
 from leapfrog.operating_point import read_ascii_raw
 
 DECKS = ROOT / "benches" / "model"
@@ -33,6 +34,9 @@ NGSPICE_SECONDS = 1200
 SHIFT = 30e-9
 PAD_CAPACITANCE = 1.5e-12
 PAD_RESISTANCE = 1e9
+NOISE_BAND = (20.0, 10e3)
+NOISE_FIT = (10.0, 20e3)
+NODES = ("s", "ca", "cb", "out")
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -125,8 +129,7 @@ f, h = load("filter_band.txt", "i(vprobe)")
 band_edge = upper_edge_hz(f, h)
 
 f, density = load("filter_noise.txt", "onoise_spectrum")
-noise_white, noise_flicker = fit_noise(f, density, 4 * cutoff[320], f[-1])
-noise_filter = integrated_noise(f, density, 20.0, 10e3)
+noise_filter = integrated_noise(f, density, *NOISE_BAND)
 
 t, supply = load("filter_supply.txt", "i(vsup)")
 idle = t >= t[-1] / 2
@@ -232,6 +235,72 @@ v_in = read_ascii_raw(RUN / "op_mirrors.raw")["v(iin)"]
 
 
 # ----------------------------------------------------------------------------
+# Noise of the blocks
+# ----------------------------------------------------------------------------
+
+# Each node's own noise is read with the nb line held and the integrators
+# off. An integrator's noise is what it adds when it works, referred to its
+# capacitor through its gain. The nb line's noise is read in the source
+# that holds it, and its share at each node is the transfer from the iref
+# pin.
+
+line_levels = read_ascii_raw(RUN / "op_320.raw")
+(RUN / "noise_levels.spice").write_text(
+    "* nb line and va levels of the filter at the 320 Hz setting, written by model.py\n"
+    f".param level_nb = {line_levels['v(iref)']:.6f}\n"
+    f".param level_va = {line_levels['v(xdut.xcore_va)']:.6f}\n")
+simulate("noise")
+
+
+def spectrum(name, grid=None):
+    """One held-node density of the noise deck, on the grid of the others."""
+    f, density = load(f"noise_{name}.txt", "onoise_spectrum")
+    if grid is not None and not np.array_equal(f, grid):
+        raise SystemExit(f"noise_{name}.txt: frequencies differ from the other spectra")
+    return f, density
+
+
+f_noise, density = spectrum("nb_on")
+own = {"line": density}
+for node in NODES:
+    own[node] = spectrum(f"{node}_off", f_noise)[1]
+frequency, gain_noise_a = at_one_frequency("noise_gain_a.txt", "i(vhold_s)")
+frequency, gain_noise_b = at_one_frequency("noise_gain_b.txt", "i(vhold_ca)")
+try:
+    own["a"] = added_density(spectrum("s_on", f_noise)[1], own["s"]) / abs(gain_noise_a)
+    own["b"] = added_density(spectrum("ca_on", f_noise)[1], own["ca"]) / abs(gain_noise_b)
+except ValueError as error:
+    raise SystemExit(f"integrator noise: {error}") from None
+frequency, *shares = at_one_frequency("noise_line.txt", "i(vhold_s)", "i(vhold_ca)",
+                                      "i(vhold_cb)", "i(vprobe)")
+
+noise = {}
+for source, density in own.items():
+    white, flicker, slope = fit_noise(f_noise, density, *NOISE_FIT)
+    noise.update({f"noise_{source}_white": white, f"noise_{source}_flicker": flicker,
+                  f"noise_{source}_slope": slope})
+for node, share in zip(NODES, shares):
+    noise[f"line_{node}"] = share.real
+
+
+# ----------------------------------------------------------------------------
+# S node
+# ----------------------------------------------------------------------------
+
+# The S diode's standing current is y_dc, which CB's balance sets: its sink,
+# the nb line's share at CB times iref, over the CB copy. When the diode's
+# current falls, part of the S node's time constant grows as 1/current,
+# which distorts a large tone at 1 kHz; that share comes from the band edge
+# with the current lowered.
+s_bias = abs(noise["line_cb"]) * REFERENCE / mirror_cb
+f, h = load("mirrors_band_low.txt", "i(vprobe)")
+try:
+    s_share = pole_share(SHIFT, s_bias, f_upper, upper_edge_hz(f, h))
+except ValueError as error:
+    raise SystemExit(f"S node: {error}") from None
+
+
+# ----------------------------------------------------------------------------
 # Model at the three settings
 # ----------------------------------------------------------------------------
 
@@ -248,8 +317,9 @@ parameters = {
     "rhalf": rhalf, "kf_a": gain_a * kf_scale * rhalf, "kf_b": gain_b * kf_scale * rhalf,
     "ns": ns, "tune_quad": tune_quad, "rf": rf, "rbench": rbench, "i_sat": i_sat, "clip_order": clip_order,
     "gain_in": gain_in, "mirror_out": mirror_out, "mirror_ca": mirror_ca, "mirror_cb": mirror_cb,
-    "f_upper": f_upper, "in_bias": in_bias, "in_slope": in_slope, "c_in": c_in, "v_in": v_in,
-    "noise_white": noise_white, "noise_flicker": noise_flicker,
+    "f_upper": f_upper, "s_bias": s_bias, "s_share": s_share,
+    "in_bias": in_bias, "in_slope": in_slope, "c_in": c_in, "v_in": v_in,
+    **noise,
     "idd": idd, "idd_off": idd_off, "v_half": v_half, "v_knee": v_knee,
     "i_junction": i_junction, "v_junction": v_junction,
     "i_ref": REFERENCE - v_ref / PAD_RESISTANCE, "v_ref": v_ref, "ref_slope": ref_slope,
@@ -272,6 +342,11 @@ for setting in SETTINGS:
     target = 10 * cutoff[setting]
     gain_error[setting] = signed_error_pct(complex_at(f, h, target),
                                            complex_at(f_transistors, h_transistors, target))
+
+f, density = load("check_noise.txt", "onoise_spectrum")
+noise_model = integrated_noise(f, density, *NOISE_BAND)
+if not noise_model > 0:
+    raise SystemExit("the model makes no noise")
 
 # The card is the parameters with the model's own cutoffs beside them. A
 # card that differs from the committed one means a design change without
@@ -319,13 +394,23 @@ report("mirror_out", mirror_out)
 report("mirror_ca", mirror_ca)
 report("mirror_cb", mirror_cb)
 report("f_upper_khz", f_upper / 1e3)
+report("s_bias_na", s_bias * 1e9)
+report("s_share", s_share)
 report("in_bias_na", in_bias * 1e9)
 report("in_slope_mv", in_slope * 1e3)
 report("c_in_pf", c_in * 1e12)
 report("band_edge_khz", band_edge / 1e3)
-report("noise_white_fa", noise_white * 1e15)
-report("noise_flicker_pa", noise_flicker * 1e12)
 report("noise_pa", noise_filter * 1e12)
+report("model_noise_pa", noise_model * 1e12)
+report("noise_error_db", 20 * math.log10(ratio(noise_model, noise_filter)))
+for source in ("s", "ca", "cb", "out", "line"):
+    report(f"noise_{source}_white_fa", noise[f"noise_{source}_white"] * 1e15)
+    report(f"noise_{source}_flicker_pa", noise[f"noise_{source}_flicker"] * 1e12)
+for source in ("a", "b"):
+    report(f"noise_{source}_white_uv", noise[f"noise_{source}_white"] * 1e6)
+    report(f"noise_{source}_flicker_uv", noise[f"noise_{source}_flicker"] * 1e6)
+for node in NODES:
+    report(f"line_{node}", noise[f"line_{node}"])
 report("idd_ua", idd * 1e6)
 report("idd_off_na", idd_off * 1e9)
 report("v_half_v", v_half)

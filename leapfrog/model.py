@@ -5,7 +5,7 @@
 import math
 
 import numpy as np
-from scipy.optimize import brentq, nnls
+from scipy.optimize import brentq
 
 from leapfrog.measure import _finite as measure_finite
 
@@ -136,6 +136,21 @@ def diode_bias(shift, rest, up, down):
     return 2 * shift * rest / spread
 
 
+def pole_share(shift, bias, rest, low):
+    """Share of a node's time constant that grows as 1/(bias + y) with the
+    current y of its diode, from its pole at rest and with the diode's
+    standing current bias lowered by shift; the rest stays constant."""
+    for name, value in (("shift", shift), ("bias", bias), ("rest", rest), ("low", low)):
+        if not math.isfinite(value) or not value > 0:
+            raise ValueError(f"{name} must be positive, not {value}")
+    if not shift < bias:
+        raise ValueError(f"shift {shift:g} must lie below the standing current {bias:g}")
+    share = (rest / low - 1.0) * (bias - shift) / shift
+    if not 0 <= share < 1:
+        raise ValueError(f"the pole moves from {rest:g} to {low:g}, a share of {share:g} outside 0 to 1")
+    return share
+
+
 def fit_tuning(currents, differences, gains, thermal_voltage):
     """Tuning law from a sweep of the tuning current.
 
@@ -160,25 +175,6 @@ def fit_tuning(currents, differences, gains, thermal_voltage):
         raise ValueError(f"tuning runs the wrong way (Rf {rf:g}, slope {linear:g})")
     ns = -1.0 / (linear * thermal_voltage)
     return float(ns), float(-quad), float(rf), float(math.exp(intercept) / gains[0])
-
-
-def fit_noise(f, density, f_low, f_high):
-    """White level and flicker level at 1 Hz of an amplitude density,
-    density^2 = white^2 + flicker^2 / f, fitted over f_low to f_high."""
-    f = _finite("frequency", f)
-    density = _finite("density", density)
-    if f.size != density.size:
-        raise ValueError("frequency and density differ in length")
-    inside = (f >= f_low) & (f <= f_high)
-    if np.count_nonzero(inside) < 3:
-        raise ValueError(f"fewer than three points from {f_low:g} to {f_high:g} Hz")
-    power = density[inside] ** 2
-    weights = 1.0 / power
-    basis = np.column_stack((np.ones(power.size), 1.0 / f[inside])) * weights[:, None]
-    solution, _ = nnls(basis, power * weights)
-    if solution[0] <= 0:
-        raise ValueError("no white noise in the fit")
-    return float(math.sqrt(solution[0])), float(math.sqrt(solution[1]))
 
 
 def supply_gate(supplies, gains):
