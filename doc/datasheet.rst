@@ -227,20 +227,29 @@ setting and corner, and then from the transistors at the 320 Hz setting.
 .. literalinclude:: sweeps/band_edge_transistors.csv
 
 The THD of a 1 kHz tone against its level at the 320 Hz setting is given
-below. Its last row is the full scale at 1% THD. In the ``make sweeps``
-run of 2026-12-23 the model reads about 1.5 dB above the transistors, whose full scale the ``dynamic`` bench
-measures (row ``dynamic_range`` of section 4), because it leaves out the
-nonlinearity of the S node.
+below. Its last row is the full scale at 1% THD. The transistors' full
+scale is measured by the ``dynamic`` bench (row ``dynamic_range`` of
+section 4). It is set by the mirrors rather than the integrators: as the
+diode current of the input node and of S falls at the trough of a large
+tone, their capacitances charge more slowly, which distorts in proportion
+to frequency. The model carries the input diode's law and lets a share
+``hp_s_share`` of the S node's time constant grow as one over the S
+diode's current.
 
 .. literalinclude:: sweeps/thd.txt
 
 The output noise density at the 320 Hz setting is given below, with the rms
 from 20 Hz to 10 kHz in the last row, from the model and from the whole
-filter on transistors (``make sweeps`` of 2026-12-23). The model puts its
-white and flicker noise
-straight at the output, so below about 500 Hz it reads up to about twice
-the transistors' density, where the filter shapes much of its own noise.
-Over the band the two agree within 5%.
+filter on transistors (``make sweeps`` of 2026-12-23). The model's noise
+is a prediction from block testbenches, not a fit to the filter. Each of
+S, CA, CB and ``iout`` takes the noise of its own blocks, read with the
+loop open, the integrators' noise is referred to their capacitors and
+passes through their gain, and the nb line's noise is one source that
+every node shares. Its shares at CB and at the output cancel at low
+frequency, as on transistors. In the ``model`` bench of 2026-12-23
+(``signoff sim signoff/highpass.toml model``, extracted macro) the
+model's rms from 20 Hz to 10 kHz reads 0.06 dB, 0.03 dB and 0.09 dB below
+the transistors' ``.noise`` at tt, slow and fast.
 
 .. literalinclude:: sweeps/noise.txt
 
@@ -343,7 +352,7 @@ card. The core of a deck at one corner reads as follows.
     .end
 
 The ``model`` bench of the sign-off run measures the parameters at each
-corner with three testbenches in ``benches/model`` and writes them to ``model_parameters.spice``
+corner with four testbenches in ``benches/model`` and writes them to ``model_parameters.spice``
 in its run folder. ``make sweep-parameters`` copies them to
 ``build/sweeps/parameters_<corner>.spice``. The testbench of each parameter
 is listed below.
@@ -380,14 +389,31 @@ is listed below.
    * - ``hp_f_upper``
      - pole of the S node and the output mirror
      - ``mirrors``, band edge from a current into S
+   * - ``hp_s_bias``, ``hp_s_share``
+     - standing current of the S diode, and the share of the S node's time
+       constant that grows as one over its current
+     - CB's sink (the nb line's share at CB times ``iref``) over the CB
+       copy, and ``mirrors``, band edge with the S current lowered by 30 nA
    * - ``hp_v_in``, ``hp_in_bias``, ``hp_in_slope``, ``hp_c_in``
      - input pin voltage at rest, the input diode's standing current and
        slope, and the pin capacitance without the source's 1.5 pF
      - ``mirrors``, pin admittance at rest and with the input current
        moved by ±30 nA
-   * - ``hp_noise_white``, ``hp_noise_flicker``
-     - output noise density, white and at 1 Hz
-     - ``filter``, the whole filter on transistors
+   * - ``hp_noise_s_*``, ``hp_noise_ca_*``, ``hp_noise_cb_*``,
+       ``hp_noise_out_*``
+     - noise current that the blocks of each node inject there, white,
+       flicker at 1 Hz and flicker slope
+     - ``noise``, the whole filter with S, CA, CB and the nb line held and
+       both integrators off
+   * - ``hp_noise_a_*``, ``hp_noise_b_*``
+     - noise of each integrator referred to its capacitor
+     - ``noise``, what each integrator adds when it works, over its gain
+   * - ``hp_noise_line_*``, ``hp_line_s``, ``hp_line_ca``, ``hp_line_cb``,
+       ``hp_line_out``
+     - noise of the nb line as a current at ``iref``, and its share at S,
+       CA, CB and ``iout``
+     - ``noise``, current in the source that holds the line, and the
+       transfer from ``iref`` to each held node
    * - ``hp_idd``
      - supply current
      - ``filter``
@@ -410,10 +436,10 @@ The model does not cover the following.
 - Output compliance. ``iout`` is an ideal current whatever its voltage.
 - Mismatch. The model has no offset and no spread between samples.
 - The asymmetric DC limit of the transistors. Its limiter is symmetric.
-- The nonlinearity of the S node, so its full scale reads about 1.5 dB
-  high.
-- The shape of the noise below the cutoff. Its noise is fitted over the
-  passband and added at the output.
+- The third harmonic that the mirrors make at the trough of a large tone,
+  so its full scale reads high, most at the fast corner.
+- Noise correlated between the integrators through ``va`` and the
+  reference level. Each integrator's noise is its own source.
 - Pin voltages other than ``iin``. ``iref`` and ``va`` sit at fixed
   default levels, not at those of section 2.
 - The output conductance of about 1.7 nS that the ``blocks`` testbench
