@@ -165,10 +165,17 @@ include sweeps/datasheet.mk
 
 # Parameter cards of the model at tt, slow and fast, written by the model
 # bench and committed in model/cards; the model's defaults follow the tt
-# card, so the model is compiled again.
+# card, so the model is compiled again. The bench's card-drift row misses
+# whenever the committed cards are out of date, which is when this runs, so
+# its verdict is not read here; the cards are taken only from corners whose
+# bench ran to its figures.
 model-cards: $(DRAWN) $(OSDI) | check-pdk check-signoff check-ngspice check-openvaf
-	$(model_bench)
+	@mkdir -p build/sweeps
+	-signoff sim $(CONFIG) model --samples 0 > build/sweeps/model_bench.log 2>&1
 	$(PYTHON) -m leapfrog.cards $(MODEL_RUNS)
+	@for corner in tt slow fast; do \
+		cp $(MODEL_RUNS)/$$corner/filter_noise.txt build/sweeps/noise_transistors_$$corner.txt || exit 1; \
+	done
 	$(MAKE) model
 
 # results table of the datasheet from the last whole sign-off run

@@ -115,7 +115,12 @@ def install(runs, cards, model):
     model's defaults to the tt card."""
     for corner in CORNERS:
         source = Path(runs) / corner / "model_parameters.spice"
-        read_card(source)
+        log = Path(runs) / corner / "command.log"
+        if not log.is_file() or "card_drift_pct = " not in log.read_text():
+            raise ValueError(f"{log}: the model bench did not reach its figures")
+        missing = [name for name in CONDITIONS if name not in read_card(source)]
+        if missing:
+            raise ValueError(f"{source}: no " + ", ".join(missing))
         shutil.copyfile(source, Path(cards) / f"highpass_{corner}.spice")
         print(f"card {corner}: {source} -> {Path(cards) / f'highpass_{corner}.spice'}")
     typical = read_card(Path(cards) / "highpass_tt.spice")

@@ -36,8 +36,8 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     parameter real mirror_ca     = 9.967792e-01;               // CA copy
     parameter real mirror_cb     = 4.983885e-01;               // CB copy
     parameter real f_upper       = 5.012954e+04  from (0:inf); // pole of the S node and mirrors at rest (Hz)
-    parameter real s_bias        = 100e-9    from (0:inf);     // standing current of the S diode (A)
-    parameter real s_share       = 0.3       from [0:1);       // share of the S pole's time constant that goes as 1/current
+    parameter real s_bias        = 9.897612e-08  from (0:inf); // standing current of the S diode (A)
+    parameter real s_share       = 3.197062e-01  from [0:1);   // share of the S pole's time constant that goes as 1/current
     parameter real idd           = 1.830979e-06  from [0:inf); // supply current at 100 nA reference (A)
     parameter real idd_off       = 1.290240e-10  from [0:inf); // supply current with no reference (A)
     parameter real v_half        = 9.451734e-01  from (0:inf); // supply at which the passband gain halves (V)
@@ -48,7 +48,7 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     parameter real in_bias       = 1.096510e-07  from (0:inf); // standing current of the input diode (A)
     parameter real in_slope      = 5.151377e-02  from (0:inf); // input diode slope, n UT (V)
     parameter real c_in          = 1.368799e-12  from [0:inf); // input pin capacitance (F)
-    parameter real i_ref         = 1.000000e-07  from (0:inf); // reference current of the parameters (A)
+    parameter real i_ref         = 9.942197e-08  from (0:inf); // reference current of the parameters (A)
     parameter real v_ref         = 5.780350e-01;               // reference pin voltage at i_ref (V)
     parameter real ref_slope     = 5.042935e-02  from (0:inf); // reference diode slope (V)
     parameter real bias_floor    = 0.02      from (0:inf);     // bias share below which the signal paths close
@@ -63,31 +63,31 @@ module highpass(vdd, vss, iin, iout, iref, itune);
     // integrators' noise is referred to their capacitors (V/sqrt(Hz)), the
     // others are currents (A/sqrt(Hz)). The nb line's noise is a current at
     // the iref pin, and line_* is the share of it that each node takes.
-    parameter real noise_s_white      = 0.0  from [0:inf);   // S, input stage and output mirror diode
-    parameter real noise_s_flicker    = 0.0  from [0:inf);
-    parameter real noise_s_slope      = 1.0  from (0:inf);
-    parameter real noise_ca_white     = 0.0  from [0:inf);   // CA copy and sinks
-    parameter real noise_ca_flicker   = 0.0  from [0:inf);
-    parameter real noise_ca_slope     = 1.0  from (0:inf);
-    parameter real noise_cb_white     = 0.0  from [0:inf);   // CB copy and sink
-    parameter real noise_cb_flicker   = 0.0  from [0:inf);
-    parameter real noise_cb_slope     = 1.0  from (0:inf);
-    parameter real noise_out_white    = 0.0  from [0:inf);   // output copy and sink
-    parameter real noise_out_flicker  = 0.0  from [0:inf);
-    parameter real noise_out_slope    = 1.0  from (0:inf);
-    parameter real noise_a_white      = 0.0  from [0:inf);   // integrator A at CA
-    parameter real noise_a_flicker    = 0.0  from [0:inf);
-    parameter real noise_a_slope      = 1.0  from (0:inf);
-    parameter real noise_b_white      = 0.0  from [0:inf);   // integrator B at CB
-    parameter real noise_b_flicker    = 0.0  from [0:inf);
-    parameter real noise_b_slope      = 1.0  from (0:inf);
-    parameter real noise_line_white   = 0.0  from [0:inf);   // nb line at the iref pin
-    parameter real noise_line_flicker = 0.0  from [0:inf);
-    parameter real noise_line_slope   = 1.0  from (0:inf);
-    parameter real line_s             = -1.0;                // current injected into S per unit of iref
-    parameter real line_ca            = -1.0;                // into CA
-    parameter real line_cb            = -0.5;                // into CB
-    parameter real line_out           = -1.0;                // out of iout
+    parameter real noise_s_white      = 4.336425e-13  from [0:inf); // S, input stage and output mirror diode
+    parameter real noise_s_flicker    = 5.478352e-12  from [0:inf);
+    parameter real noise_s_slope      = 8.358219e-01  from (0:inf);
+    parameter real noise_ca_white     = 2.531436e-13  from [0:inf); // CA copy and sinks
+    parameter real noise_ca_flicker   = 3.588993e-12  from [0:inf);
+    parameter real noise_ca_slope     = 8.401343e-01  from (0:inf);
+    parameter real noise_cb_white     = 1.789701e-13  from [0:inf); // CB copy and sink
+    parameter real noise_cb_flicker   = 2.537410e-12  from [0:inf);
+    parameter real noise_cb_slope     = 8.401355e-01  from (0:inf);
+    parameter real noise_out_white    = 2.531123e-13  from [0:inf); // output copy and sink
+    parameter real noise_out_flicker  = 3.588265e-12  from [0:inf);
+    parameter real noise_out_slope    = 8.401314e-01  from (0:inf);
+    parameter real noise_a_white      = 1.734674e-06  from [0:inf); // integrator A at CA
+    parameter real noise_a_flicker    = 3.211992e-05  from [0:inf);
+    parameter real noise_a_slope      = 8.507835e-01  from (0:inf);
+    parameter real noise_b_white      = 1.735014e-06  from [0:inf); // integrator B at CB
+    parameter real noise_b_flicker    = 3.211742e-05  from [0:inf);
+    parameter real noise_b_slope      = 8.507582e-01  from (0:inf);
+    parameter real noise_line_white   = 2.349443e-13  from [0:inf); // nb line at the iref pin
+    parameter real noise_line_flicker = 3.578356e-12  from [0:inf);
+    parameter real noise_line_slope   = 8.400345e-01  from (0:inf);
+    parameter real line_s             = -1.168287e+00;       // current injected into S per unit of iref
+    parameter real line_ca            = -1.167798e+00;       // into CA
+    parameter real line_cb            = -4.932856e-01;       // into CB
+    parameter real line_out           = -9.866801e-01;       // out of iout
 
     real dt, rhalf_t, rf_t, vab, n, i_bias, bias, gate, on, limit, u_a, u_b, x, a, b, y;
     real s_level, s_log;
