@@ -496,7 +496,14 @@ diode current of the input node and of S falls at the trough of a large
 tone, their capacitances charge more slowly, which distorts in proportion
 to frequency. The model carries the input diode's law and lets a share
 ``hp_s_share`` of the S node's time constant grow as one over the S
-diode's current.
+diode's current. A tone driven straight into S, past the input mirror,
+reaches 1% at 94.4 nA at tt, and one with CA and CB held, so that the
+integrators stand still, at 78.1 nA against 78.0 nA in the closed filter
+(transient runs on the extracted macro, 2026-12-23). In the ``make sweeps``
+run of 2026-12-23 the model's full scale reads 85.0, 85.5 and 85.6 nA at
+tt, slow and fast, against the transistors' 78.0, 79.7 and 73.8 nA
+(0.7 dB, 0.6 dB and 1.3 dB high). The rest at fast is a third harmonic of
+the mirrors that the model leaves out.
 
 .. literalinclude:: sweeps/thd.txt
 
@@ -609,33 +616,39 @@ loses to ground lowers the cutoff by about 2.4% to 4.1%.
 ---------
 
 A behavioural Verilog-A model of the whole filter, ``model/highpass.va``,
-has the pins of the top-level cell. It is compiled with OpenVAF by
+has the pins of the top-level cell and is meant for a system designer who
+simulates the chip around the IP. It is compiled with OpenVAF by
 ``make model`` into ``build/model/highpass.osdi`` and loaded in ngspice by
-``pre_osdi``. Its card, ``model/highpass_model.spice``, takes every value
-from ``hp_*`` parameters, which the deck defines before it includes the
-card. The core of a deck at one corner reads as follows.
+``pre_osdi``. Its output current has the sign of the transistors': a
+positive current into ``iin`` in the passband leaves ``iout`` into the
+0.9 V node. It draws its supply current from ``vdd`` and scales every
+standing current with the current that its ``iref`` diode takes, so with
+the supply low or the reference off it passes no signal and draws the off
+current of section 9. With ``vdd`` below the output node, its output
+junction conducts into ``vdd`` as section 8 describes.
 
-::
+Three parameter cards ship beside the model, ``model/cards/highpass_tt.spice``,
+``highpass_slow.spice`` and ``highpass_fast.spice``, one a corner of
+section 4. Each is written by the ``model`` bench of the sign-off from its
+testbenches on the extracted macro (``make model-cards`` runs it at the
+three corners and copies the cards), and its first line names that
+generator. The defaults in ``model/highpass.va`` are the tt card. The
+``.model`` statement ``model/highpass_model.spice`` takes every value from
+the card's ``hp_*`` parameters, and the deck sets ``hp_tc1`` and
+``hp_tc2``. The complete deck below, ``model/highpass_tb.sp``, places the
+model in the pins, sources and load of section 4 and prints its cutoffs
+at the three settings. It runs from a clone with no PDK and no sign-off
+tool after ``make model`` (``ngspice -b model/highpass_tb.sp``), and a
+test checks that it gives the cutoffs that the tt card records
+(``hp_fc_100``, ``hp_fc_320``, ``hp_fc_1000``) within 0.5%.
 
-    filter model at tt
-    .include build/sweeps/parameters_tt.spice
-    .param hp_tc1 = 0
-    .param hp_tc2 = 0
-    .include model/highpass_model.spice
+.. literalinclude:: ../model/highpass_tb.sp
 
-    nfilter  vdd  vss  iin  iout  iref  itune  highpass_model
-
-    .control
-    pre_osdi build/model/highpass.osdi
-    ac dec 100 1 10meg
-    .endc
-    .end
-
-The ``model`` bench of the sign-off run measures the parameters at each
-corner with four testbenches in ``benches/model`` and writes them to ``model_parameters.spice``
-in its run folder. ``make sweep-parameters`` copies them to
-``build/sweeps/parameters_<corner>.spice``. The testbench of each parameter
-is listed below.
+The ``model`` bench measures the parameters at each corner with four
+testbenches on the extracted macro in ``benches/model`` (``filter``, the
+whole filter, and ``blocks``, ``mirrors`` and ``noise``, each with the loop
+held open), then runs the model itself in the same pins (``check``). The
+testbench of each parameter is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -694,34 +707,93 @@ is listed below.
        CA, CB and ``iout``
      - ``noise``, current in the source that holds the line, and the
        transfer from ``iref`` to each held node
-   * - ``hp_idd``
-     - supply current
-     - ``filter``
+   * - ``hp_idd``, ``hp_idd_off``
+     - supply current at the 1000 Hz setting, and with no reference
+     - ``filter``, an idle transient, and the operating point with the
+       supply up, no reference and no tuning current
+   * - ``hp_v_half``, ``hp_v_knee``
+     - supply at which the passband gain halves, and the width of the
+       supply gate
+     - ``filter``, gain at 4 kHz with the supply stepped down from 1.6 V,
+       the first crossings of 90% and 50%
+   * - ``hp_i_junction``, ``hp_v_junction``
+     - output PMOS drain junctions into ``vdd``
+     - ``filter``, ``iout`` current with ``vdd`` at 0.3 V and 0 V
+   * - ``hp_i_ref``, ``hp_v_ref``, ``hp_ref_slope``
+     - reference diode: its current at rest less the pad's share, its
+       pin voltage and its slope
+     - ``filter``, operating points at 100% and 80% of the reference
    * - ``hp_tc1``, ``hp_tc2``
      - temperature coefficients of the degeneration and Rf, linear and
        square
      - set by the deck
 
-The parameter file also holds ``hp_rbench``, ``hp_temp`` and ``hp_vdd``,
-which the sweep fixture uses for its matched tuning resistor and its
-corner. ``hp_tc1`` and ``hp_tc2`` must be 0 when the model is compared
-with ngspice, which drops the coefficients on the transistor side too.
-The silicon estimate of section 11 uses -1.47e-3/K and +2.7e-6/K², and its
-bound -2.47e-3/K alone. The model's agreement with the transistors is the row
-``model_agreement`` of section 5.
+Each card also holds ``hp_rbench``, ``hp_temp`` and ``hp_vdd``, the
+matched tuning resistor and the corner that the model sweeps use, and the
+model's own cutoffs in the bench's pins. ``hp_tc1`` and ``hp_tc2`` must be
+0 when the model is compared with ngspice, which drops the coefficients on
+the transistor side too. The silicon estimate of section 11 uses the
+coefficients that the kit's ``sky130.lib.spice`` simulates, and its bound
+-2.47e-3/K alone.
+
+The model is held to the transistors by four rows of section 5, each at
+every corner, from the ``model`` bench of the whole sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``model_agreement``
+     - worst cutoff error of the three settings, model against transistors
+     - at most 5%
+   * - ``model_gain_error``
+     - worst error of the complex gain at ten times the transistors'
+       cutoff, read from both sweeps as they are, so that a flipped sign
+       reads 200%
+     - at most 5%
+   * - ``model_noise_error``
+     - output noise from 20 Hz to 10 kHz at the 320 Hz setting, the
+       model's own ``.noise`` of its summed block densities against the
+       transistors' ``.noise``
+     - within ±1 dB
+   * - ``model_card_drift``
+     - largest difference between the card just measured and the
+       committed card of the corner, so that a design change without new
+       cards fails
+     - at most 1%
+
+The model's noise sources are silent in a transient, as every noise source
+in ngspice is. A transient of the model shows no noise, and the noise
+figures come from ``.noise`` only.
 
 The model does not cover the following.
 
-- Supply coupling. The supply draws a constant ``hp_idd``.
+- Supply coupling. Ripple on ``vdd`` does not reach the output, and the
+  supply current does not move with the setting (it is the 1000 Hz
+  setting's).
+- The wake transient of section 9. The model's capacitors hold no charge
+  history of the off state, and its gate opens with the reference at
+  once.
+- The transistors' behaviour below the supply gate. Below about 0.9 V the
+  transistors are powered backwards from the output node (section 8),
+  which the model does not follow beyond its output junction.
 - Output compliance. ``iout`` is an ideal current whatever its voltage.
 - Mismatch. The model has no offset and no spread between samples.
+- The transistors' bump of up to 0.4 dB near 3 to 4 kHz at the 1000 Hz
+  setting and the extra phase of their mirrors above about 10 kHz. The
+  model has one pole at S, so its complex gain at ten times the cutoff of
+  the 1000 Hz setting differs from the transistors' by 2.3% at tt, 1.5% at
+  slow and 3.7% at fast (``model`` bench of 2026-12-23, extracted macro).
 - The asymmetric DC limit of the transistors. Its limiter is symmetric.
 - The third harmonic that the mirrors make at the trough of a large tone,
   so its full scale reads high, most at the fast corner.
 - Noise correlated between the integrators through ``va`` and the
   reference level. Each integrator's noise is its own source.
-- Pin voltages other than ``iin``. ``iref`` and ``va`` sit at fixed
-  default levels, not at those of section 2.
+- The ``itune`` pin's own level. ``va`` sits at a fixed default level,
+  not at that of section 2.
 - The output conductance of about 1.7 nS that the ``blocks`` testbench
   sees on CA, which the filter's stopband does not show. The model holds
   CA and CB by 1 pS leaks only.
