@@ -290,9 +290,9 @@ The drawn core, the model and the datasheet were reviewed as layout,
 netlists, decks and documents, and the IP was tried as a chip integrator, a
 new user and a system designer would. The findings and their fixes are kept
 below. Results are from the whole sign-off of the extracted macro that the
-README's results table gives, unless the entry names another run. R32 to
-R40 belong to the model and the datasheet and R42 to the extended
-temperature range, which this release does not build yet.
+README's results table gives, unless the entry names another run. R42
+belongs to the extended temperature range, which this release does not
+build yet.
 
 .. list-table::
    :header-rows: 1
@@ -386,14 +386,117 @@ temperature range, which this release does not build yet.
        55.9 and 60.5 fF (2.24 and 2.53 fF to va), X 95.1 and 98.9 fF, for
        the signal and reference halves of each integrator in the
        extracted macro. pc still lies beside ref
-   * - R32 to R40
-     - The model's sign, supply and reference, parameter cards, noise,
-       pins, the build targets, the sweeps' tables and the datasheet's
-       missing sections.
-     - serious and minor
-     - Planned in the architecture's section 7.
-     - the model bench; tests; the datasheet
-     - not built yet
+   * - R32
+     - The model's output has the opposite sign to the transistors'
+       (+1.006 against -1.0008 at 3.15 kHz), and the agreement compared
+       magnitudes only.
+     - serious
+     - The model's output current leaves ``iout`` for a positive input,
+       and the ``model`` bench compares the complex gain at ten times the
+       transistors' cutoff, read from both sweeps as they are.
+     - ``model``, project row ``model_gain_error`` (at most 5%)
+     - met: 2.30%, 1.45% and 3.69% at tt, slow and fast (1000 Hz setting
+       worst, ``make model-cards`` of 2026-12-23); a flipped sign reads
+       about 200%
+   * - R33
+     - With ``vdd`` at 0 V or no reference, the model gave the same cutoff
+       and noise and drew 1.83 µA.
+     - serious
+     - The model's ``iref`` pin is the reference diode, every standing
+       current, the limit and the signal paths scale with its current,
+       a supply gate fitted to the transistors' gain against supply closes
+       them, the supply current follows both, and the output junction into
+       ``vdd`` is modelled from the transistors' forward currents.
+     - a test of the model with ``vdd`` at 0 V and with ``iref`` off
+     - met: the gain falls below 1e-3 in both states, the supply current
+       with no reference equals the card's off current (0.129 nA at tt),
+       and with ``vdd`` at 0 V the output takes the junction's 136 µA
+       (failure record 32)
+   * - R34
+     - The model could not be used as shipped: no committed parameters,
+       stale defaults, and a datasheet deck that included a file no clone
+       has.
+     - serious
+     - Cards for tt, slow and fast written by the ``model`` bench and
+       committed by ``make model-cards``, the model's defaults set to the tt
+       card, the bench's comparison of its card with the committed one,
+       and a complete deck in the datasheet that a test runs.
+     - project row ``model_card_drift`` (at most 1%); a test of the
+       datasheet's deck with no kit and no sign-off tool; a test that the
+       defaults equal the tt card
+     - met: the deck gives 88.92, 283.53 and 882.03 Hz against the tt
+       card's 88.91, 283.62 and 882.25 Hz
+   * - R35
+     - The model's noise was a fit to the filter's own ``.noise``
+       (4.0 against 1.8 pA/√Hz at 20 Hz), and its full scale read 94.5
+       against 79.3 nA with no run behind the stated cause.
+     - serious
+     - Noise densities from the ``noise`` testbench with the loop open
+       (each node's own blocks, the integrators referred to their
+       capacitors through their gain, the nb line as one shared source),
+       summed by the model's own ``.noise``. The full scale was traced to
+       the mirrors' dynamic distortion at the input and S nodes, and the S
+       node's time constant now grows in part as one over its current.
+     - ``model``, project row ``model_noise_error`` (within ±1 dB)
+     - met: -0.06, -0.03 and -0.09 dB at tt, slow and fast. The model's
+       full scale reads 85.0, 85.5 and 85.6 nA against 78.0, 79.7 and
+       73.8 nA on transistors (``make sweeps``); the rest at fast is a
+       third harmonic of the mirrors that is left out and stated
+   * - R36
+     - The sweeps lacked the pad on ``itune``, so every model curve read
+       1.5% to 2.4% above the results table.
+     - serious
+     - One pins file for the benches and the sweeps, only the matched
+       resistor differs; the pin table states the source impedance at
+       ``itune`` and its effect; the silicon estimate carries the heads'
+       coefficients too.
+     - ``make sweeps``; the datasheet
+     - met: the sweeps' cutoffs lie within 0.07% of the ``model`` bench's.
+       An ideal tuning source raises the cutoff by 1.1% to 2.1% against
+       the 1 GΩ that the settings assume, 100 MΩ lowers it by 9.5% to 17%
+   * - R37
+     - ``make response CORNER=slow`` failed after ``make test`` and on a
+       fresh clone, ``make layout`` without ``PDK_ROOT`` gave a bare error,
+       and there was no help.
+     - minor
+     - Bench targets draw the macro and compile the model where they are
+       missing, a check of ``PDK_ROOT`` and of every tool, ``make help``,
+       a verdict line for each configuration, and the Python packages
+       installed by ``make test`` and ``make signoff``.
+     - reading; a fresh clone
+     - met: ``.ci/run`` calls ``make test`` and ``make signoff`` as they
+       stand on a fresh clone with an empty HOME
+   * - R38
+     - ``cutoff_hz`` returned 216.6 Hz instead of 220.8 Hz from a sweep
+       cut at 500 Hz.
+     - minor
+     - A sweep whose gain still rises by more than 0.01 dB over its top
+       fifth of a decade is refused.
+     - a test
+     - met: the cut sweeps fail, the whole one gives its cutoff within
+       0.1%, and every bench's sweep still passes
+   * - R39
+     - Two table writers and two band-edge definitions in ``doc/sweeps``.
+     - minor
+     - ``sweeps/table.py`` writes every table and ``upper_edge_hz`` (the
+       peak reference) is the one edge; the transistor sweeps moved to
+       ``sweeps/``, so ``benches/`` holds the sign-off benches alone.
+     - ``duplicates``; reading
+     - met
+   * - R40
+     - The datasheet had no ratings, pin currents, polarity, power
+       sequencing, power-down, shipped views, note that the model's noise
+       is silent in a transient, and counted its model testbenches wrong.
+     - minor
+     - A section each, from runs at each corner on the extracted macro
+       (``make datasheet-runs``).
+     - reading
+     - met: off current 0.13, 0.10 and 0.35 nA, the filter works
+       again at most 11.8 ms after the reference returns, the output
+       transient reaches 463 nA, the tone passes from a supply of 1.16 V,
+       ``iout`` takes up to 462 µA with ``vdd`` at 0 V, and the rows of the
+       ``tuning`` and ``response`` benches hold for ``iref`` from 80 to
+       120 nA
    * - R41
      - The planted bias-tree slip is not a dead state on the extracted
        core, so no start-up or wake-up bench catches it.

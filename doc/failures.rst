@@ -608,3 +608,73 @@ macro and turns its reference off.
   the current plot, and the next analysis starts another, so the reference
   level computed before its operating point was not found after it. The
   value is carried in a ``set`` variable instead.
+
+33. The model's noise and full scale
+------------------------------------
+
+Figures here are from ``signoff sim signoff/highpass.toml model`` at the
+three corners and from transient runs of the extracted macro at tt.
+
+- The model's noise was a white and flicker fit to the whole filter's
+  output, added at ``iout``. That cannot carry the nb line's noise, which
+  the loop cancels at the output at low frequency because CB's sink and
+  the output sink share the line, nor the high-pass shaping of the noise
+  at S, so it read 4.0 against 1.8 pA/√Hz at 20 Hz. The noise now comes
+  from the ``noise`` testbench with the loop open, and the model's own
+  ``.noise`` is compared with the transistors'. With the sign of the nb
+  line's output share turned round, the model reads 2.1 dB high, so the
+  correlation matters.
+- The kit's flicker noise falls as 1/f^0.84 here. A fit with plain 1/f was
+  10% off, so each density carries its own slope.
+- The full scale was said to be set by the S node with no run behind it.
+  With CA and CB held the 1% point stays at 78.1 nA (78.0 nA closed), and
+  at 100 Hz the THD at 75 nA falls about eightfold, so the distortion is
+  dynamic and comes from the mirrors: the input and S nodes charge their
+  capacitance through diodes whose current falls at the trough of the
+  tone. The S pole moves from 34.5 kHz to 52.9 kHz as the S current goes
+  from 40 nA to 130 nA. The model now lets part of the S node's time
+  constant grow as one over its current, which leaves it 0.5 dB high at
+  tt and 1.3 dB at fast, where a third harmonic of the mirrors remains.
+
+34. Sweeps, pins and build targets
+----------------------------------
+
+- The model sweeps had no pad on ``itune``, so about 0.5 nA of a tuning
+  current near zero was missing and every model curve read 1.5% to 2.4%
+  high. The benches and the sweeps now include one pins file.
+- ``cutoff_hz`` took the largest gain of a sweep cut short as its passband
+  and returned a cutoff without error. It now refuses a sweep whose top
+  end still rises.
+- A compiled model copied with a newer time stamp than the Verilog-A
+  source that had just changed was taken as current by make, and the
+  model showed the old sign (-0.995 in the passband). Figures of that
+  run were thrown away, and the model was compiled again.
+- ngspice 45 looks for a relative ``.include`` in the folder of every file
+  that it has read before the including file's own, so a stray copy of
+  the project supplied an old pins file once. The sweeps copy each card
+  into the run folder.
+
+35. The pins while the supply is low
+------------------------------------
+
+Figures here are from ``make datasheet-runs`` at the three corners on the
+extracted macro.
+
+- Until ``vdd`` reaches 0.71 V to 0.89 V the bias tree cannot sink the
+  reference current, so an ideal 100 nA source drives the ``iref`` pin to
+  9.9 V to 13.7 V in simulation, far beyond the 1.95 V that its gates
+  take. No clamp is drawn. The datasheet asks for the reference to start
+  after ``vdd`` has passed 0.9 V, or to come from a source that cannot
+  rise above 1.95 V, such as a mirror on the same ``vdd``.
+- With the output node held at 0.9 V and ``vdd`` low, the output PMOS
+  drain junctions conduct, 462 µA at fast with ``vdd`` at 0 V, and the
+  filter is powered backwards from ``iout``. The datasheet asks for
+  ``vdd`` to come up before the output node. No circuit change is made.
+- The fast corner's 1.98 V lies 30 mV above the 1.95 V to which the kit's
+  documentation models its 1.8 V devices. The figures at fast use the
+  models there as they are, and the datasheet says so.
+- The full scale falls to 33.7 nA at the 100 Hz setting (fast) and
+  36.4 nA at the 1000 Hz setting, against about 78 nA at 320 Hz. At the
+  100 Hz setting the output clips, and at the 1000 Hz setting the THD
+  rises steadily with level; the cause there was not traced. The
+  datasheet states both.
