@@ -5,7 +5,6 @@
 
 import datetime
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -16,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from leapfrog.wrdata import read_wrdata
 from sweeps import input_range, sequencing
+from sweeps.runs import RunFailed, figures, status
 from sweeps.table import number, read_table, write_table
 
 CORNERS   = ("tt", "slow", "fast")
@@ -24,49 +24,12 @@ RUNS      = ROOT / "build" / "datasheet"
 TABLES    = ROOT / "doc" / "sweeps"
 CONFIG    = "sweeps/datasheet.toml"
 GENERATOR = "sweeps/datasheet.py (make datasheet-runs) from the transistors of the extracted macro"
-FIGURE    = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 REFERENCE_NA = 100.0
-
-
-class RunFailed(Exception):
-    """A run that gave no usable figures, with the reason."""
 
 
 # ----------------------------------------------------------------------------
 # Run records
 # ----------------------------------------------------------------------------
-
-def figures(text):
-    """Figures printed as name = value, refusing a value that is no number."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise RunFailed(f"figure {name} reads '{value}'") from None
-        if not math.isfinite(number):
-            raise RunFailed(f"figure {name} is {value}")
-        found[name] = number
-    return found
-
-
-def status(log):
-    """Reason why the run of this log failed, or None when it passed."""
-    log = Path(log)
-    if not log.is_file():
-        return "no log of the run"
-    lines = [line.strip() for line in log.read_text().splitlines() if line.strip()]
-    if not lines or not lines[-1].startswith("exit "):
-        return "run log without an exit status"
-    if lines[-1] != "exit 0":
-        summary = lines[0] if len(lines) > 1 else "no output"
-        return f"{lines[-1]}, {summary}"
-    return None
-
 
 def wall_seconds(path):
     """Elapsed time of one run, or None without a time record."""

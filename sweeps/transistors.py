@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -16,55 +15,19 @@ sys.path.insert(0, str(ROOT))
 from leapfrog.measure import db
 from leapfrog.wrdata import read_wrdata
 from sweeps import band_edge_transistors, compliance, input_dc, ripple_sweep
+from sweeps.runs import RunFailed, figures, status
 from sweeps.table import write_table
 
 CORNERS = ("tt", "slow", "fast")
 RUNS    = ROOT / "build" / "transistor-sweeps"
 TABLES  = ROOT / "doc" / "sweeps"
 SOURCE  = "transistors of the extracted macro"
-FIGURE  = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 GENERATOR = "sweeps/transistors.py (make transistor-sweeps) from the"
 
 
 # ----------------------------------------------------------------------------
 # Run records
 # ----------------------------------------------------------------------------
-
-class RunFailed(Exception):
-    """A run that gave no usable figures, with the reason."""
-
-
-def figures(text):
-    """Figures printed as name = value, refusing a value that is no number."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise RunFailed(f"figure {name} reads '{value}'") from None
-        if not math.isfinite(number):
-            raise RunFailed(f"figure {name} is {value}")
-        found[name] = number
-    return found
-
-
-def status(log):
-    """Reason why the run of this log failed, or None when it passed."""
-    log = Path(log)
-    if not log.is_file():
-        return "no log of the run"
-    lines = [line.strip() for line in log.read_text().splitlines() if line.strip()]
-    if not lines or not lines[-1].startswith("exit "):
-        return "run log without an exit status"
-    if lines[-1] != "exit 0":
-        summary = lines[0] if len(lines) > 1 else "no output"
-        return f"{lines[-1]}, {summary}"
-    return None
-
 
 class Run:
     """Copied run folder of one bench at one corner."""

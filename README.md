@@ -113,6 +113,9 @@ rows are marked.
 | unity-gain frequency of integrator A, core alone (project row) | 272 to 633 Hz | 399.3 | 312.5 | 523.9 |
 | model cutoff against the transistors, worst of the three settings | at most 5% | 0.52% | 0.41% | 0.55% |
 | model cutoff at the 100 Hz setting (project row) | 60 to 140 Hz | 88.9 | 70.5 | 115.9 |
+| model's signed gain at ten times the cutoff against the transistors, worst setting (project row) | at most 5% | 2.30% | 1.45% | 3.69% |
+| model's output noise against the transistors' .noise (project row) | within ±1 dB | -0.06 | -0.03 | -0.09 |
+| model card against the committed card (project row) | at most 1% | CARD_TT | CARD_SLOW | CARD_FAST |
 
 Against the extracted core with the schematic periphery of the previous
 release, three figures moved. The cutoffs rose by about 0.6%, because the
@@ -230,7 +233,15 @@ a check that did not run to its end. `make BENCH CORNER=slow` runs one
 bench at one corner through `signoff sim` (benches: tuning, response,
 dynamic, ripple, offset, supply, highpass, loop, startup), after drawing
 the macro and compiling the model where they are missing, and `make model`
-compiles the Verilog-A model. Two runs outside CI are recorded in the
+compiles the Verilog-A model. The model ships with a parameter card for
+each corner in `model/cards`, written by the `model` bench of the
+sign-off; `make model-cards` runs that bench at the three corners, copies
+the cards and sets the model's defaults to the tt card, and it must be run
+and its cards committed after any change that moves them, since the bench
+fails on a card that drifts from the committed one by more than 1%.
+`model/highpass_tb.sp` is a complete deck of the model in its pins, which
+runs with no PDK and no sign-off tool (datasheet, section 12). `make help`
+lists every target. Two runs outside CI are recorded in the
 documents: `make crossings` runs the shortest bench of each block at the
 crossings of the ranges, and `make mismatch` runs the offset and tuning
 benches with 30 samples at slow and fast. The long sweeps are outside CI
@@ -246,7 +257,9 @@ copies each corner's parameters and noise spectrum to `build/sweeps`, and
 `make sweeps` runs it once when the spectra are missing.
 `make transistor-sweeps` runs the ripple rejection to 10 MHz, the output
 compliance, the input DC check and the band edge on transistors
-(`sweeps/transistors.toml`). Both write their tables to `doc/sweeps`
+(`sweeps/transistors.toml`), and `make datasheet-runs` the power-down,
+power sequencing, full scale and input range at each setting and the
+reference tolerance (`sweeps/datasheet.toml`). Both write their tables to `doc/sweeps`
 through one writer, with the generator and the run in their first lines,
 and `make plots` draws the datasheet's curves from those tables. `.ci/run`
 runs `make test`, compiles the model, runs `make antenna` and
