@@ -78,7 +78,8 @@ that `make layout` writes.
 
 The figures below come from the whole `signoff run` of each configuration
 in the CI runs of 2026-12-23 from a fresh clone (`.ci/run`, commits c08f29b
-and 7002e93, which gave the same values).
+and 7002e93, which gave the same values, and commit e91664f for the model
+rows, where every other figure came out the same).
 Every figure of the filter is from the extracted macro, except the phase
 margin, which comes from schematic copies of the integrator halves and the
 `va` buffer with the core's extracted wiring capacitance added, and the
@@ -115,7 +116,7 @@ rows are marked.
 | model cutoff at the 100 Hz setting (project row) | 60 to 140 Hz | 88.9 | 70.5 | 115.9 |
 | model's signed gain at ten times the cutoff against the transistors, worst setting (project row) | at most 5% | 2.30% | 1.45% | 3.69% |
 | model's output noise against the transistors' .noise (project row) | within ±1 dB | -0.06 | -0.03 | -0.09 |
-| model card against the committed card (project row) | at most 1% | CARD_TT | CARD_SLOW | CARD_FAST |
+| model card against the committed card (project row) | at most 1% | 0.00003% | 0.00003% | 0.00004% |
 
 Against the extracted core with the schematic periphery of the previous
 release, three figures moved. The cutoffs rose by about 0.6%, because the
@@ -263,11 +264,12 @@ reference tolerance (`sweeps/datasheet.toml`). Both write their tables to `doc/s
 through one writer, with the generator and the run in their first lines,
 and `make plots` draws the datasheet's curves from those tables. `.ci/run`
 runs `make test`, compiles the model, runs `make antenna` and
-runs `make signoff`. On 2026-12-23 it took 731 s on 8 cores from a fresh
-clone with an empty HOME (commit 7002e93), with the whole macro extracted,
-its own configuration and the three faults that redraw the layout, inside
-the 30 minutes that CI aims at (589 s to 701 s with the extracted core
-alone).
+runs `make signoff`. On 2026-12-23 it took 1171 s on 8 cores from a fresh
+clone with an empty HOME (commit e91664f), inside the 30 minutes that CI
+aims at. The model bench, with its noise testbench, its pin laws and the
+model's own `.noise`, takes about 3.5 minutes a corner, and the three
+faults that redraw the layout rerun their rows (731 s at commit 7002e93,
+before the model's rows were added).
 
 The configurations are `signoff/highpass.toml` (kind models, every row of
 the specification on the whole extracted macro), `signoff/highpass_ip.toml`
