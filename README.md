@@ -131,8 +131,11 @@ macro's devices. The other figures moved by less than 2%.
 The macro's own configuration passes DRC (the kit's KLayout deck and
 Magic's full rules), LVS, the LEF check and its row, and ends in SIGNOFF
 PASS, and so does the core's. Magic's antenna check (`make antenna`) finds
-no violation on the macro or the core. The filter's configuration lists one
-open item in `signoff/pending`, which every CI run prints. It is a listed
+no violation on the macro or the core. `signoff/pending`, which every CI
+run prints, lists the parts not built yet (the extended temperature range,
+the power-down bench, the ripple rows at every setting, the macro at chip
+level, the on-chip tuning source and the fourth-order section) and one open
+item of the filter's configuration. That item is a listed
 miss: the planted bias-tree slip of the design failure record (the pb diode
 cascoded by nc) fails the start-up row on the schematic, but drawn it
 starts at every corner, because the wiring capacitance drags the bias lines
