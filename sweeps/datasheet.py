@@ -13,9 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from leapfrog.wrdata import read_wrdata
 from sweeps import input_range, sequencing
-from sweeps.runs import RunFailed, figures, status
+from sweeps.runs import RunFailed, RunFolder, status
 from sweeps.table import number, read_table, write_table
 
 CORNERS   = ("tt", "slow", "fast")
@@ -42,45 +41,17 @@ def wall_seconds(path):
         return None
 
 
-class Run:
+class Run(RunFolder):
     """One signoff sim run of a bench at a corner, or at one point of a sweep."""
 
     def __init__(self, runs, name, bench, corner, point=None):
+        folder = Path(runs) / name / "spec" / bench / (point or corner)
+        failure = status(Path(runs) / f"{name}.log")
+        if failure is None and not folder.is_dir():
+            failure = f"no run folder {folder.relative_to(runs)}"
+        super().__init__(folder, corner, failure)
         self.name = name
         self.bench = bench
-        self.corner = corner
-        self.folder = Path(runs) / name / "spec" / bench / (point or corner)
-        self.failure = status(Path(runs) / f"{name}.log")
-        if self.failure is None and not self.folder.is_dir():
-            self.failure = f"no run folder {self.folder.relative_to(runs)}"
-
-    def figures(self, *names):
-        if self.failure is not None:
-            raise RunFailed(self.failure)
-        path = self.folder / "post.log"
-        if not path.is_file():
-            raise RunFailed(f"no post.log in {self.folder.name}")
-        found = figures(path.read_text())
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise RunFailed(f"post.log lacks {', '.join(missing)}")
-        return found
-
-    def load(self, name, *vectors):
-        try:
-            data = read_wrdata(self.folder / name, vectors)
-        except ValueError as error:
-            raise RunFailed(str(error)) from None
-        scale = next(iter(data.values()))
-        return (scale,) + tuple(data[vector] for vector in vectors)
-
-    def conditions(self):
-        """Corner conditions from the title of the run's deck."""
-        deck = self.folder / "run.sp"
-        lines = deck.read_text().splitlines() if deck.is_file() else []
-        if lines and lines[0].startswith("* run at "):
-            return lines[0][len("* run at "):].strip()
-        return self.corner
 
     def date(self):
         log = self.folder / "run.log"

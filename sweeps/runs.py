@@ -6,6 +6,8 @@ import math
 import re
 from pathlib import Path
 
+from leapfrog.wrdata import read_wrdata
+
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -43,3 +45,41 @@ def status(log):
         summary = lines[0] if len(lines) > 1 else "no output"
         return f"{lines[-1]}, {summary}"
     return None
+
+
+class RunFolder:
+    """Run folder of one bench at one corner, with the reason it failed or
+    None."""
+
+    def __init__(self, folder, corner, failure):
+        self.folder = Path(folder)
+        self.corner = corner
+        self.failure = failure
+
+    def figures(self, *names):
+        if self.failure is not None:
+            raise RunFailed(self.failure)
+        path = self.folder / "post.log"
+        if not path.is_file():
+            raise RunFailed(f"no post.log in {self.folder.name}")
+        found = figures(path.read_text())
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise RunFailed(f"post.log lacks {', '.join(missing)}")
+        return found
+
+    def load(self, name, *vectors):
+        try:
+            data = read_wrdata(self.folder / name, vectors)
+        except ValueError as error:
+            raise RunFailed(str(error)) from None
+        scale = next(iter(data.values()))
+        return (scale,) + tuple(data[vector] for vector in vectors)
+
+    def conditions(self):
+        """Corner conditions from the title of the run's deck."""
+        deck = self.folder / "run.sp"
+        lines = deck.read_text().splitlines() if deck.is_file() else []
+        if lines and lines[0].startswith("* run at "):
+            return lines[0][len("* run at "):].strip()
+        return self.corner

@@ -13,9 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from leapfrog.measure import db
-from leapfrog.wrdata import read_wrdata
 from sweeps import band_edge_transistors, compliance, input_dc, ripple_sweep
-from sweeps.runs import RunFailed, figures, status
+from sweeps.runs import RunFailed, RunFolder, status
 from sweeps.table import write_table
 
 CORNERS = ("tt", "slow", "fast")
@@ -29,41 +28,14 @@ GENERATOR = "sweeps/transistors.py (make transistor-sweeps) from the"
 # Run records
 # ----------------------------------------------------------------------------
 
-class Run:
+class Run(RunFolder):
     """Copied run folder of one bench at one corner."""
 
     def __init__(self, runs, bench, corner):
+        super().__init__(Path(runs) / bench / corner, corner,
+                         status(Path(runs) / f"{bench}-{corner}.log"))
         self.bench = bench
-        self.corner = corner
-        self.folder = Path(runs) / bench / corner
-        self.failure = status(Path(runs) / f"{bench}-{corner}.log")
         self.cpu_s = cpu_seconds(Path(runs) / f"{bench}-{corner}.time")
-
-    def figures(self, *names):
-        path = self.folder / "post.log"
-        if not path.is_file():
-            raise RunFailed("no post.log in the run folder")
-        found = figures(path.read_text())
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise RunFailed(f"post.log lacks {', '.join(missing)}")
-        return found
-
-    def load(self, name, *vectors):
-        try:
-            data = read_wrdata(self.folder / name, vectors)
-        except ValueError as error:
-            raise RunFailed(str(error)) from None
-        scale = next(iter(data.values()))
-        return (scale,) + tuple(data[vector] for vector in vectors)
-
-    def conditions(self):
-        """Corner conditions from the title of the run's deck."""
-        deck = self.folder / "run.sp"
-        lines = deck.read_text().splitlines() if deck.is_file() else []
-        if lines and lines[0].startswith("* run at "):
-            return lines[0][len("* run at "):].strip()
-        return self.corner
 
 
 def cpu_seconds(path):

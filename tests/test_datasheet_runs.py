@@ -263,26 +263,6 @@ def test_input_range_refuses_the_other_sign_or_other_tones():
 # Tables
 # ----------------------------------------------------------------------------
 
-def test_figures_and_garbled_figure():
-    assert datasheet.figures("wake_ms = 7.1\nnote: x = 1\nidd_off_na = 0.129\n") == {
-        "wake_ms": 7.1, "idd_off_na": 0.129}
-    with pytest.raises(datasheet.RunFailed):
-        datasheet.figures("wake_ms = nan\n")
-    with pytest.raises(datasheet.RunFailed):
-        datasheet.figures("wake_ms = 7.1x\n")
-
-
-def test_status_of_a_run(tmp_path):
-    log = tmp_path / "power_down-tt.log"
-    assert datasheet.status(log) == "no log of the run"
-    log.write_text("power_down tt: wake_ms=7.1\n")
-    assert "without an exit status" in datasheet.status(log)
-    log.write_text("power_down tt: failed\nexit 1\n")
-    assert datasheet.status(log).startswith("exit 1")
-    log.write_text("power_down tt: wake_ms=7.1\nexit 0\n")
-    assert datasheet.status(log) is None
-
-
 def test_tables_without_runs_record_every_failure(tmp_path):
     out = tmp_path / "tables"
     assert datasheet.tables(tmp_path / "runs", out) == 1

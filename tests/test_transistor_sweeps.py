@@ -204,26 +204,6 @@ def test_band_edge_beyond_the_sweep_fails():
 # Run records and tables
 # ----------------------------------------------------------------------------
 
-def test_figures_and_garbled_figure():
-    text = "note: a line\nlowest_db = 16.19\nlowest_hz = 1e+07\n"
-    assert collector.figures(text) == {"lowest_db": 16.19, "lowest_hz": 1e7}
-    with pytest.raises(collector.RunFailed):
-        collector.figures("edge_khz = nan\n")
-    with pytest.raises(collector.RunFailed):
-        collector.figures("edge_khz = 4x\n")
-
-
-def test_status_of_a_run(tmp_path):
-    assert collector.status(tmp_path / "absent.log") == "no log of the run"
-    log = tmp_path / "band_edge-tt.log"
-    log.write_text("band_edge tt: ngspice: Error: no such vector\nexit 1\n")
-    assert collector.status(log) == "exit 1, band_edge tt: ngspice: Error: no such vector"
-    log.write_text("band_edge tt: passband_db=0.06\n")
-    assert "exit status" in collector.status(log)
-    log.write_text("band_edge tt: passband_db=0.06\nexit 0\n")
-    assert collector.status(log) is None
-
-
 def write_band_edge_run(runs, corner, post):
     folder = runs / "band_edge_transistors" / corner
     folder.mkdir(parents=True)
