@@ -540,8 +540,8 @@ build yet.
      - minor
      - The whole sign-off is timed on the drawn macro and recorded.
      - the CI time
-     - met: 1060 s and 1171 s on 8 cores from a fresh clone with an
-       empty HOME (2026-12-23, commits 979e772 and e91664f, with the
+     - met: 965 s, 1060 s and 1171 s on 8 cores from a fresh clone with
+       an empty HOME (2026-12-23, commits ff1a932, 979e772 and e91664f, with the
        model's noise testbench and rows), against the 30-minute aim; 731 s
        at commit 7002e93
    * - R46

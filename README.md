@@ -267,9 +267,9 @@ reference tolerance (`sweeps/datasheet.toml`). Both write their tables to `doc/s
 through one writer, with the generator and the run in their first lines,
 and `make plots` draws the datasheet's curves from those tables. `.ci/run`
 runs `make test`, compiles the model, runs `make antenna` and
-runs `make signoff`. On 2026-12-23 it took 1060 s and 1171 s on 8 cores
-from a fresh clone with an empty HOME (commits 979e772 and e91664f), inside
-the 30 minutes that CI aims at. The model bench, with its noise testbench, its pin laws and the
+runs `make signoff`. On 2026-12-23 it took 965 s, 1060 s and 1171 s on 8
+cores from a fresh clone with an empty HOME (commits ff1a932, 979e772 and
+e91664f), inside the 30 minutes that CI aims at. The model bench, with its noise testbench, its pin laws and the
 model's own `.noise`, takes about 3.5 minutes a corner, and the three
 faults that redraw the layout rerun their rows (731 s at commit 7002e93,
 before the model's rows were added).
