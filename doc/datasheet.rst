@@ -100,9 +100,10 @@ macro).
        -46.9 mV, +0.5 mV and +48.8 mV at 300 K for the 100 Hz, 320 Hz and
        1000 Hz settings. They assume a source impedance of 1 GΩ in parallel
        with 1.5 pF at the pin, whose resistance takes about 0.5 nA of the
-       tuning current. With an ideal source the cutoff is 1.1% to 2.1%
-       higher, and with 100 MΩ it is 9.5% to 16.9% lower (model,
-       ``make sweeps`` of 2026-12-23, section 11).
+       tuning current. In the model, whose pin sits lower, the cutoff is
+       1.1% to 2.1% higher with an ideal source and 9.5% to 16.9% lower
+       with 100 MΩ (``make sweeps`` of 2026-12-23). On the transistors
+       both shifts are larger, most at slow (section 11).
 
 3. Absolute maximum ratings
 ---------------------------
@@ -214,15 +215,19 @@ res_xhigh_po and the MIM capacitor.
 
 The table below is written by ``make results`` from the values that the
 last whole ``make signoff`` run recorded, and its first sentence gives the
-date of that run. A row is judged at every corner unless its
-configuration holds it to tt, where its other cells read not held here. A
-cell reads not measured where that run has no value. Mismatch rows give
-the sigma or the worst of 30 fixed-seed samples at tt. The source column names the netlist
-that the figure comes from. The cutoffs are untrimmed, and the settings
-put the typical cutoffs at about 0.88 of their nominal values. The
-combined models of the sign-off give res_xhigh_po no temperature
-coefficient in ngspice, and the centring keeps room for the silicon
-cutoff, which rises with temperature (section 11).
+date of that run. A row is judged at every corner unless its configuration
+holds it to tt, where its other cells read not held here. A cell reads not
+measured where that run has no value. The passband gain, stopband
+attenuation, dynamic range, supply ripple, offset and drift rows are
+measured at the 320 Hz setting alone, although their names give no
+setting; at the 1000 Hz setting the ripple rejection falls below 40 dB
+near 40 kHz (section 11). Mismatch rows give the sigma or the worst of 30
+fixed-seed samples at tt. The source column names the netlist that the
+figure comes from. The cutoffs are untrimmed, and the settings put the
+typical cutoffs at about 0.88 of their nominal values. The combined models
+of the sign-off give res_xhigh_po no temperature coefficient in ngspice,
+and the centring keeps room for the silicon cutoff, which rises with
+temperature (section 11).
 
 .. include:: results.rst
 
@@ -280,6 +285,9 @@ within the ranges below.
    * - 1000 Hz
      - 36.4 nA peak
      - -83.2 nA to +250.9 nA
+
+Integrator A absorbs a drift below the cutoff as it absorbs DC, so the
+input DC plus the peak of any such drift must stay within the range given.
 
 The figures of each corner and setting are given below, with the tuning
 current of section 6.2. The stairs themselves are recorded in
@@ -392,6 +400,15 @@ the reference returns the filter works again within 1.4 ms to 3.0 ms at
 the 1000 Hz setting, 2.7 ms to 4.2 ms at the 320 Hz setting and 7.1 ms to
 11.8 ms at the 100 Hz setting, and its output settles within 1 nA at most
 12.8 ms after the return (fast, 100 Hz setting).
+
+These wake times hold with no current into ``iin``: the bench applies
+none until the tone. Input DC through the off state and the wake lengthens
+the wake, and at the 100 Hz setting +20 nA, inside the DC range of
+section 6.1, takes longer than the wake time above. No run of the project
+gives the wake time with input DC. While the reference is off the input
+mirror has no bias, so a current into ``iin`` drives the pin above ``vdd``
+and a current out of it drives the pin below ``vss``, outside the ratings
+of section 3, as a tuning current held on can (below).
 
 CA and CB drift while the filter is off. When the reference returns, the
 output first takes a pulse of 428 nA to 463 nA from the 0.9 V node into
@@ -591,6 +608,16 @@ bias line, and the whole extracted macro reads 46.2 dB to 46.7 dB at
 100 kHz over the corners in the ``ripple`` bench (section 5). The sweep
 has not been run again on the macro.
 
+The sweep and the ``ripple`` bench run at the 320 Hz setting only. At the
+1000 Hz setting the rejection dips below 40 dB between about 40 kHz and
+50 kHz, to 35.8 dB to 38.3 dB at every corner, on the extracted macro in
+the runs of the Design review of the architecture (section 5, finding
+R47), which the sign-off's pending list repeats. No run of the project
+has measured the rejection at the 100 Hz or 1000 Hz setting, and the
+ripple rows at every setting stand in that pending list. Where logic puts
+ripple near 40 kHz on the supply, it must be filtered for the 1000 Hz
+setting.
+
 .. literalinclude:: sweeps/ripple_sweep.txt
 
 The output need not sit at exactly 0.9 V. The range of the ``iout``
@@ -608,7 +635,12 @@ depends on the source's resistance. The cutoff with the pin's resistance to grou
 In the ``make sweeps`` run of 2026-12-23 an ideal source (open) raises the
 cutoff by 1.1% (fast, 100 Hz setting) to 2.1% (slow, 1000 Hz setting), and
 100 MΩ lowers it by 9.5% to 16.9%, so each nanoampere that the source
-loses to ground lowers the cutoff by about 2.4% to 4.1%.
+loses to ground lowers the cutoff by about 2.4% to 4.1%. These are the
+model's figures. On the transistors the pin sits higher, at 0.46 V to
+0.71 V (section 2), so a resistance to ground takes more of the tuning
+current and both shifts are larger, most at slow, where the tuning
+current is smallest (section 6.2). No run of the project gives the
+transistors' shifts.
 
 .. literalinclude:: sweeps/itune_pad.txt
 
@@ -950,8 +982,10 @@ The following is not covered by this release.
   opened in the extracted core.
 - The temperature behaviour of silicon is known only from the model's
   estimate in section 11.
-- Supply ripple rejection falls below 40 dB above about 1.2 MHz, and no
-  circuit cure has been made.
+- Supply ripple rejection falls below 40 dB above about 1.2 MHz at the
+  320 Hz setting, and at the 1000 Hz setting also between about 40 kHz
+  and 50 kHz, to 35.8 dB to 38.3 dB (section 11). No circuit cure has
+  been made for either.
 - Negative input DC beyond about -31 nA at the 100 Hz setting moves the
   response (section 11). No row holds the input DC range.
 - Any cell that reads not measured in section 5 is open. A cell that

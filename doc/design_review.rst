@@ -555,3 +555,11 @@ build yet.
      - met: the estimate reads -31.0% to +32.4% and the bound -32.6% to
        +39.6% at the corners' own temperatures (model with the macro's
        block-bench parameters, temperature sweep of 2026-12-23)
+   * - D1
+     - The datasheet claimed more than the macro: model-only ``itune`` pad
+       shifts, wake times without input DC, a DC range silent on drift,
+       ripple rows without their setting.
+     - minor
+     - Qualified in sections 2, 5, 6.1, 9, 11 and 15.
+     - reading
+     - stated

@@ -86,8 +86,10 @@ margin, which comes from schematic copies of the integrator halves and the
 model rows, whose block testbenches run the drawn core and the mirrors
 inside the extracted macro with the schematic bias tree. Offset, DC margin
 and the cutoffs over mismatch come from 30 fixed-seed samples at tt; every
-other figure is one run without mismatch at each corner. The project's own
-rows are marked.
+other figure is one run without mismatch at each corner. The gain at
+10 fc, the attenuation, the peaking, full scale, noise, dynamic range,
+ripple, offset and drift rows are measured at the 320 Hz setting alone
+(datasheet, sections 5 and 11). The project's own rows are marked.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
