@@ -402,9 +402,9 @@ the 1000 Hz setting, 2.7 ms to 4.2 ms at the 320 Hz setting and 7.1 ms to
 12.8 ms after the return (fast, 100 Hz setting).
 
 These wake times hold with no current into ``iin``: the bench applies
-none until the tone. Input DC through the off state and the wake lengthens
-the wake, and at the 100 Hz setting +20 nA, inside the DC range of
-section 6.1, takes longer than the wake time above. No run of the project
+none until the tone. Input DC through the off state and the wake can
+lengthen the wake, and at the 100 Hz setting +20 nA, inside the DC range
+of section 6.1, takes longer than the wake time above. No run of the project
 gives the wake time with input DC. While the reference is off the input
 mirror has no bias, so a current into ``iin`` drives the pin above ``vdd``
 and a current out of it drives the pin below ``vss``, outside the ratings
