@@ -220,14 +220,13 @@ holds it to tt, where its other cells read not held here. A cell reads not
 measured where that run has no value. The passband gain, stopband
 attenuation, dynamic range, supply ripple, offset and drift rows are
 measured at the 320 Hz setting alone, although their names give no
-setting; at the 1000 Hz setting the ripple rejection falls below 40 dB
-near 40 kHz (section 11). Mismatch rows give the sigma or the worst of 30
-fixed-seed samples at tt. The source column names the netlist that the
-figure comes from. The cutoffs are untrimmed, and the settings put the
-typical cutoffs at about 0.88 of their nominal values. The combined models
-of the sign-off give res_xhigh_po no temperature coefficient in ngspice,
-and the centring keeps room for the silicon cutoff, which rises with
-temperature (section 11).
+setting; section 11 gives the ripple at the 1000 Hz setting. Mismatch rows
+give the sigma or the worst of 30 fixed-seed samples at tt. The source
+column names the netlist that the figure comes from. The cutoffs are
+untrimmed, and the settings put the typical cutoffs at about 0.88 of their
+nominal values. The combined models of the sign-off give res_xhigh_po no
+temperature coefficient in ngspice, and the centring keeps room for the
+silicon cutoff, which rises with temperature (section 11).
 
 .. include:: results.rst
 
@@ -608,13 +607,12 @@ bias line, and the whole extracted macro reads 46.2 dB to 46.7 dB at
 100 kHz over the corners in the ``ripple`` bench (section 5). The sweep
 has not been run again on the macro.
 
-The sweep and the ``ripple`` bench run at the 320 Hz setting only. At the
+The ``ripple`` bench, like the sweep, runs at the 320 Hz setting. At the
 1000 Hz setting the rejection dips below 40 dB between about 40 kHz and
 50 kHz, to 35.8 dB to 38.3 dB at every corner, on the extracted macro in
 the runs of the Design review of the architecture (section 5, finding
-R47), which the sign-off's pending list repeats. No run of the project
-has measured the rejection at the 100 Hz or 1000 Hz setting, and the
-ripple rows at every setting stand in that pending list. Where logic puts
+R47), as the sign-off's pending list records. No run of the project has
+measured the rejection at the 100 Hz or 1000 Hz setting. Where logic puts
 ripple near 40 kHz on the supply, it must be filtered for the 1000 Hz
 setting.
 
